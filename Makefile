@@ -1,0 +1,32 @@
+# Plavon build, main job and tests
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+SCHEMATIC := build/schematic
+LEAVES := plavon_bias plavon_cmp plavon_timing plavon_lcbc plavon_ctrl
+LEAF_NETLISTS := $(LEAVES:%=build/leaf/%.spice)
+CELLS := $(SCHEMATIC)/plavon_bias.spice $(SCHEMATIC)/plavon_core.spice $(SCHEMATIC)/plavon_ctrl.spice
+
+.PHONY: build sim test cells clean
+
+build: $(CELLS)
+
+# schematics are typed out from the device tables
+cells: cells/devices.py cells/gen_cells.py
+	$(PYTHON) cells/gen_cells.py
+
+build/leaf/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $@.log 2>&1
+	@grep -q '^.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*, see $@.log"; exit 1; }
+
+$(SCHEMATIC)/plavon_bias.spice $(SCHEMATIC)/plavon_ctrl.spice: $(SCHEMATIC)/%.spice: build/leaf/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(SCHEMATIC)/plavon_core.spice: spice/plavon_core.spice build/leaf/plavon_cmp.spice build/leaf/plavon_timing.spice build/leaf/plavon_lcbc.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,215 @@
+"""Device tables of the Plavon leaf cells. cells/gen_cells.py types them out as xschem schematics."""
+
+LV_N, LV_P, HV_N = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"
+
+
+def mos(model, name, d, g, s, w, l, why="", b=None):
+    bulk = b or ("VDD" if "pmos" in model else "VSS")
+    return {"model": model, "name": name, "nets": (d, g, s, bulk), "w": w, "l": l, "why": why}
+
+
+def rppd(name, p, m, w, l, b, why=""):
+    return {"model": "rppd", "name": name, "nets": (p, m), "w": w, "l": l, "b": b, "body": "VSS", "why": why}
+
+
+def cmim(name, p, m, w, l, why=""):
+    return {"model": "cap_cmim", "name": name, "nets": (p, m), "w": w, "l": l, "why": why}
+
+
+# mirror unit: one lv PMOS of 1/10 um carries IB/4
+UNIT_W, UNIT_L = 1.0, 10.0
+# lv NMOS unit of the reference follower and the comparator input, at IB/4
+LVN_W, LVN_L = 0.3, 5.0
+
+
+def bias():
+    d = []
+    for i in range(4):
+        d.append(mos(LV_P, f"MP1_{i}", "M1", "PB", "VDD", UNIT_W, UNIT_L, "mirror unit, long for output resistance"))
+        d.append(mos(LV_P, f"MC1_{i}", "PB", "PC", "M1", UNIT_W, UNIT_L, "cascode unit, same density as MP1"))
+    for i in range(4):
+        d.append(mos(LV_P, f"MP2_{i}", "M2", "PB", "VDD", UNIT_W, UNIT_L, "1:1 with MP1"))
+        d.append(mos(LV_P, f"MC2_{i}", "VG", "PC", "M2", UNIT_W, UNIT_L, "1:1 with MC1"))
+    d.append(mos(LV_N, "MCAS", "PB", "VCG", "DL", 4.0, 1.0, "holds the follower drain at VG"))
+    for i in range(4):
+        d.append(mos(LV_N, f"MLV_{i}", "DL", "VG", "VB", LVN_W, LVN_L, "follower unit, same as the comparator input"))
+    d.append(rppd("R1", "VB", "VSS", 0.5, 96.0, 199, "10 Mohm sets IB = VB/R"))
+    d.append(mos(HV_N, "MHV", "VG", "VG", "VSS", 40.0, 0.5, "wide thick oxide sets VB near 0.2 V"))
+    # cascode gate: replica of MCAS stacked on a replica of MHV, at IB/4
+    d.append(mos(LV_P, "MP3", "VCG", "PB", "VDD", UNIT_W, UNIT_L, "one unit, IB/4"))
+    d.append(mos(LV_N, "MLC", "VCG", "VCG", "VH3", 1.0, 1.0, "MCAS over 4 at IB/4"))
+    d.append(mos(HV_N, "MHC", "VH3", "VH3", "VSS", 10.0, 0.5, "MHV over 4 at IB/4"))
+    # PMOS cascode gate: a unit diode stacked under a wide diode, at IB/4
+    d.append(mos(LV_P, "MPD0", "PD0", "PD0", "VDD", 4.0, 1.0, "its VSG is the drop across each MP, 0.1 to 0.3 V"))
+    d.append(mos(LV_P, "MPD", "PC", "PC", "PD0", UNIT_W, UNIT_L, "unit density, so PC + VSG(MC) = VDD - VSG(MPD0)"))
+    d.append(mos(HV_N, "MNP", "PC", "VG", "VSS", 10.0, 0.5, "MHV over 4, IB/4"))
+    # start-up
+    d.append(mos(LV_P, "MSW", "NST", "ENB", "VDD", 0.3, 0.13, "no start-up current while disabled"))
+    d.append(mos(LV_P, "MST_0", "NST1", "SG", "NST", 0.15, 2.0, "injects into VG while SG is low"))
+    d.append(mos(LV_P, "MST_1", "VG", "SG", "NST1", 0.15, 2.0, "stacked, so its off-current into VG stays in pA"))
+    d.append(mos(LV_P, "MSC_0", "NST2", "SG", "NST", 0.15, 2.0, "also lifts VCG, so that MCAS can conduct"))
+    d.append(mos(LV_P, "MSC_1", "VCG", "SG", "NST2", 0.15, 2.0, "stacked like MST"))
+    d.append(mos(LV_P, "MP4", "M4", "PB", "VDD", UNIT_W, UNIT_L, "IB/4 lifts SG once the loop runs"))
+    d.append(mos(LV_P, "MC4", "SG", "PC", "M4", UNIT_W, UNIT_L, "cascoded, so SG waits for PC as well as PB"))
+    d.append(mos(LV_N, "MLK", "SG", "VSS", "VSS", 0.15, 2.0, "gate-off leakage re-arms SG, far below IB/4"))
+    d.append(mos(LV_N, "MARM", "SG", "ENB", "VSS", 0.3, 0.13, "arms the start-up while disabled"))
+    # enable
+    d.append(mos(LV_P, "MEN_PB", "PB", "EN", "VDD", 0.3, 0.13, "holds the mirror off"))
+    d.append(mos(HV_N, "MEN_VG", "VG", "ENB", "VSS", 0.3, 0.45, "discharges VG"))
+    d.append(mos(LV_P, "MIP", "ENB", "EN", "VDD", 0.3, 0.13, "enable inverter"))
+    d.append(mos(LV_N, "MIN", "ENB", "EN", "VSS", 0.3, 0.13, "enable inverter"))
+    return {"title": "plavon_bias: thin/thick-oxide reference, IB = VB/R", "ports": ["VDD", "VSS", "EN", "VG", "PB", "PC"],
+            "devices": d}
+
+
+# C1 and C2 unit
+CAP_W = CAP_L = 10.0
+
+
+def cmp():
+    d = [mos(LV_P, "MPL", "ML", "PB", "VDD", UNIT_W, UNIT_L, "one unit, ICMP = IB/4"),
+         mos(LV_P, "MCL", "X", "PC", "ML", UNIT_W, UNIT_L, "cascode unit"),
+         mos(LV_N, "MCG", "X", "VG", "VC1", LVN_W, LVN_L, "one follower unit at IB/4, so it trips at VC1 = VB"),
+         mos(HV_N, "MNI", "CMP", "X", "VSS", 0.3, 0.45, "thick oxide trips 0.2 V or more above VB, small for little CX")]
+    for i in range(4):
+        d.append(mos(LV_P, f"MPI_{i}", "CMP", "PB", "VDD", UNIT_W, UNIT_L, "IB limits crowbar and the CMP rise"))
+    return {"title": "plavon_cmp: common-gate comparator and current-limited inverter",
+            "ports": ["VDD", "VSS", "VG", "PB", "PC", "VC1", "CMP"], "devices": d}
+
+
+def timing():
+    d = []
+    for i in range(2):
+        d.append(mos(LV_P, f"MPH_{i}", "MH", "PB", "VDD", UNIT_W, UNIT_L, "two units, ICH = IB/2"))
+        d.append(mos(LV_P, f"MCH_{i}", "VC1", "PC", "MH", UNIT_W, UNIT_L, "cascode unit"))
+    for i in range(6):
+        d.append(cmim(f"C1_{i}", "VC1", "VSS", CAP_W, CAP_L, "C1 unit, six make C1"))
+    d.append(mos(HV_N, "MRS", "VC1", "RST", "VSS", 1.0, 0.45, "thick oxide for fA off-current, RON far below TRST/(9 C1)"))
+    return {"title": "plavon_timing: C1, its charging mirror and reset switch",
+            "ports": ["VDD", "VSS", "PB", "PC", "RST", "VC1"], "devices": d}
+
+
+def lcbc():
+    d = [mos(LV_N, "MCO", "VDD", "VSS", "NL", 1.0, 1.0, "cutoff cascode holds the leakage device's VDS off VDD"),
+         mos(LV_N, "MLK", "NL", "VSS", "VC2", 1.0, 8.0, "gate-grounded leakage source, sized for QLEAK at tt"),
+         mos(HV_N, "MPS", "VC2", "SW", "VC1", 0.5, 0.45, "thick oxide pass switch, fA off-current")]
+    for i in range(2):
+        d.append(cmim(f"C2_{i}", "VC2", "VSS", CAP_W, CAP_L, "C2 unit, C2 = C1/3"))
+    return {"title": "plavon_lcbc: leakage-current-based compensation",
+            "ports": ["VDD", "VSS", "VC1", "SW"], "devices": d}
+
+
+CELLS = {"plavon_bias": bias(), "plavon_cmp": cmp(), "plavon_timing": timing(), "plavon_lcbc": lcbc()}
+
+
+# control logic
+# Every gate's pull-up runs through a PMOS source on PS at IB/4 a unit, so a slow input draws at most that
+# current, and the pull-downs are thick oxide for fA off-current.
+SRC_W, SRC_L = 0.3, 1.0
+LOGIC_P = (0.3, 0.5)
+LOGIC_N = (0.3, 0.45)
+
+
+def source(name, drain, units):
+    return mos(LV_P, f"{name}_S", drain, "PS", "VDD", SRC_W * units, SRC_L, f"{units} x IB/4 starving source")
+
+
+def pull_up(name, drain, gate, top):
+    return mos(LV_P, name, drain, gate, top, *LOGIC_P)
+
+
+def pull_down(name, drain, gate, bottom):
+    return mos(HV_N, name, drain, gate, bottom, *LOGIC_N)
+
+
+def inverter(name, inp, out, units=4):
+    top = f"{name}_T"
+    return [source(name, top, units), pull_up(f"{name}_P", out, inp, top), pull_down(f"{name}_N", out, inp, "VSS")]
+
+
+def nand(name, inputs, out, units=4):
+    top = f"{name}_T"
+    d = [source(name, top, units)]
+    below = "VSS"
+    for i, inp in enumerate(inputs):
+        d.append(pull_up(f"{name}_P{i}", out, inp, top))
+        drain = out if i == len(inputs) - 1 else f"{name}_X{i}"
+        d.append(pull_down(f"{name}_N{i}", drain, inp, below))
+        below = drain
+    return d
+
+
+def nor(name, inputs, out, units=4):
+    top = f"{name}_T"
+    d = [source(name, top, units)]
+    above = top
+    for i, inp in enumerate(inputs):
+        drain = out if i == len(inputs) - 1 else f"{name}_X{i}"
+        d.append(pull_up(f"{name}_P{i}", drain, inp, above))
+        d.append(pull_down(f"{name}_N{i}", out, inp, "VSS"))
+        above = drain
+    return d
+
+
+def schmitt(name, inp, out, units=4):
+    # feedback device fed by its own starved source, so the crowbar stays at IB/4 a unit
+    top, mid, fed = f"{name}_T", f"{name}_X", f"{name}_F"
+    return [source(name, top, units),
+            pull_up(f"{name}_P", out, inp, top),
+            pull_down(f"{name}_N1", out, inp, mid),
+            pull_down(f"{name}_N0", mid, inp, "VSS"),
+            source(f"{name}F", fed, 2 * units),
+            pull_down(f"{name}_NF", fed, out, mid)]
+
+
+def ctrl():
+    d = []
+    # starving bias, forced on while disabled so that the logic holds its state at full strength
+    d.append(mos(LV_P, "MPSW", "PSD", "ENB", "VDD", 0.3, 0.5, "disconnects the PS diode while disabled"))
+    d.append(mos(LV_P, "MPSD", "PS", "PS", "PSD", SRC_W, SRC_L, "diode that every starving source mirrors"))
+    d.append(mos(HV_N, "MNSK", "PS", "VG", "VSS", 10.0, 0.5, "MHV over 4, IB/4"))
+    d.append(mos(HV_N, "MFRC", "PS", "ENB", "VSS", 0.3, 0.45, "PS to ground while disabled"))
+    d.append(mos(LV_P, "MENP", "ENB", "EN", "VDD", 0.3, 0.13, "EN has clean edges"))
+    d.append(mos(LV_N, "MENN", "ENB", "EN", "VSS", 0.3, 0.13, "EN has clean edges"))
+
+    # comparator edge
+    d += schmitt("S1", "CMP", "TRIP")
+
+    # reset, stretched by its own delay
+    d.append(mos(HV_N, "MDN", "N", "TRIP", "VSS", 0.3, 0.45, "empties N during the trip"))
+    d.append(source("MCN", "N", 4))
+    d += schmitt("S2", "N", "STRETCH")
+    d += nor("GRB", ["TRIP", "STRETCH", "RUNB"], "RSTB")
+    d += inverter("GRS", "RSTB", "RST", units=16)
+
+    # charge share pulse after reset
+    d.append(mos(HV_N, "MDM", "M", "RST", "VSS", 0.3, 0.45, "empties M during reset"))
+    d.append(source("MCM", "M", 1))
+    d += schmitt("S3", "M", "MLOW")
+    d += inverter("GMH", "MLOW", "MHIGH")
+    d += nor("GSW", ["RST", "MHIGH"], "SW", units=16)
+
+    # toggle flip-flop on the rising edge of RST
+    d += nand("F1", ["F4", "F2"], "F1")
+    d += nand("F2", ["F1", "RST"], "F2")
+    d += nand("F3", ["F2", "RST", "F4"], "F3")
+    d += nand("F4", ["F3", "QB"], "F4")
+    d += nand("F5", ["F2", "QB"], "Q")
+    d += nand("F6", ["Q", "F3"], "QB")
+
+    # run request, held until CLK has fallen
+    d += nor("GRN", ["EN", "Q"], "RUNB")
+    # RUN must rise before the bias, and so PS, exists
+    d.append(mos(LV_P, "GRU_P", "RUN", "RUNB", "VDD", 0.3, 2.0, "not starved, long for the slow RUNB edge"))
+    d.append(mos(HV_N, "GRU_N", "RUN", "RUNB", "VSS", 0.3, 2.0, "not starved, long for the slow RUNB edge"))
+
+    # output buffer
+    d.append(mos(LV_P, "MB1P", "CLKB", "Q", "VDD", 0.3, 2.0, "long, slow input edge"))
+    d.append(mos(HV_N, "MB1N", "CLKB", "Q", "VSS", 0.3, 2.0, "long, slow input edge"))
+    d.append(mos(LV_P, "MB2P", "CLK", "CLKB", "VDD", 1.0, 0.13, "drives a cell input and 20 fF"))
+    d.append(mos(LV_N, "MB2N", "CLK", "CLKB", "VSS", 0.5, 0.13, "drives a cell input and 20 fF"))
+    return {"title": "plavon_ctrl: reset and share one-shots, toggle flip-flop, enable",
+            "ports": ["VDD", "VSS", "EN", "VG", "CMP", "RST", "SW", "CLK", "RUN"], "devices": d}
+
+
+CELLS["plavon_ctrl"] = ctrl()

@@ -1,0 +1,1 @@
+"""Plavon measurement helpers: ngspice wrdata files to signoff figures."""

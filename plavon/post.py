@@ -1,0 +1,145 @@
+"""Signoff post script: python3 -m plavon.post BENCH
+
+Reads the wrdata files a bench deck wrote in $SIGNOFF_DIR (default: the current
+directory) and prints figures as `name = number` lines. Exits non-zero with a
+message on stderr when a figure cannot be measured.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from plavon.measure import (MeasureError, NotSettled, average, drift_pct, edges, first_crossing,
+                            frequency_khz, full_swing_cycles, load_wrdata, periods, settle,
+                            sens_pct_per_v)
+
+OSC_FILE = "osc.txt"
+DRIFT_FILES = {0: "drift_0.txt", 27: "drift_27.txt", 50: "drift_50.txt", 70: "drift_70.txt"}
+SUPPLY_FILES = {"lo": "supply_lo.txt", "nom": "supply_nom.txt", "hi": "supply_hi.txt"}
+STARTUP_FILE = "startup.txt"
+BIAS_FILE = "bias.txt"
+LOOP_FILE = "loop.txt"
+
+NOMINAL_VDD = 1.2      # supply of the drift bench and of supply_nom.txt
+MIN_VDD = 1.08         # startup: the supply is up, and the CLK thresholds are taken at it
+SETTLE_SKIP = 2        # periods always discarded at the start of a record
+BIAS_BAND = 0.01       # bias current settled within 1 % of its final value
+BIAS_FINAL_SPAN = 0.05  # final value: mean over the last 5 % of the record
+
+
+def _path(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def _env_volts(var):
+    s = os.environ.get(var)
+    if s is None:
+        raise MeasureError(f"environment variable {var} not set")
+    try:
+        return float(s)
+    except ValueError:
+        raise MeasureError(f"{var}={s!r} is not a number") from None
+
+
+def _clk_khz(name, vdd):
+    d = load_wrdata(_path(name), ["time", "v(clk)"])
+    try:
+        return frequency_khz(settle(periods(d["time"], d["v(clk)"], vdd), skip=SETTLE_SKIP))
+    except MeasureError as e:
+        raise type(e)(f"{name}: {e}") from None
+
+
+def osc():
+    vdd = _env_volts("SIGNOFF_VDD")
+    d = load_wrdata(_path(OSC_FILE), ["time", "v(clk)", "i(vsup)", "i(vbias)", "i(vcore)", "i(vctrl)"])
+    t, clk = d["time"], d["v(clk)"]
+    cycles = full_swing_cycles(t, clk, vdd)
+    rise = edges(t, clk, 0.1 * vdd, 0.9 * vdd)
+    try:
+        p = settle(periods(t, clk, vdd), skip=SETTLE_SKIP)
+    except NotSettled as e:
+        print("full_swing_cycles = 0")
+        raise NotSettled(f"{OSC_FILE}: {cycles} full-swing cycles, {e}") from None
+    # settled periods p[k:] run from rising edge k to the last rising edge
+    t0, t1 = rise[len(rise) - 1 - len(p)], rise[-1]
+    return [("full_swing_cycles", cycles),
+            ("freq_khz", frequency_khz(p)),
+            ("power_nw", vdd * average(t, -d["i(vsup)"], t0, t1) * 1e9),
+            ("bias_na", average(t, -d["i(vbias)"], t0, t1) * 1e9),
+            ("core_na", average(t, -d["i(vcore)"], t0, t1) * 1e9),
+            ("ctrl_na", average(t, -d["i(vctrl)"], t0, t1) * 1e9)]
+
+
+def drift():
+    freqs = {T: _clk_khz(name, NOMINAL_VDD) for T, name in DRIFT_FILES.items()}
+    return [(f"freq_{T}_khz", f) for T, f in freqs.items()] + [("drift_pct", drift_pct(freqs, 27))]
+
+
+def supply():
+    vdds = {"lo": _env_volts("SIGNOFF_VDD_MIN"), "nom": NOMINAL_VDD, "hi": _env_volts("SIGNOFF_VDD_MAX")}
+    freqs = {key: _clk_khz(SUPPLY_FILES[key], vdds[key]) for key in vdds}
+    sens = sens_pct_per_v({vdds[key]: f for key, f in freqs.items()}, NOMINAL_VDD)
+    return [(f"freq_{key}_khz", f) for key, f in freqs.items()] + [("sens_pct_per_v", sens)]
+
+
+def startup():
+    d = load_wrdata(_path(STARTUP_FILE), ["time", "v(vdd)", "v(clk)"])
+    t = d["time"]
+    try:
+        t_up = first_crossing(t, d["v(vdd)"], MIN_VDD)
+    except MeasureError as e:
+        raise MeasureError(f"{STARTUP_FILE}: v(vdd) {e}") from None
+    rise = edges(t, d["v(clk)"], 0.1 * MIN_VDD, 0.9 * MIN_VDD)
+    if rise.size == 0:
+        raise MeasureError(f"{STARTUP_FILE}: no full-swing rising CLK edge")
+    return [("first_edge_us", (rise[0] - t_up) * 1e6)]
+
+
+def bias():
+    """startup_us: from the supply reaching MIN_VDD to the bias current entering
+    and staying in its final band (negative if it settled before the supply got there)."""
+    d = load_wrdata(_path(BIAS_FILE), ["time", "v(vdd)", "i(vsense)"])
+    t, i = d["time"], d["i(vsense)"]
+    try:
+        t_up = first_crossing(t, d["v(vdd)"], MIN_VDD)
+    except MeasureError as e:
+        raise MeasureError(f"{BIAS_FILE}: v(vdd) {e}") from None
+    final = average(t, i, t[-1] - BIAS_FINAL_SPAN * (t[-1] - t[0]), t[-1])
+    if final == 0:
+        raise MeasureError(f"{BIAS_FILE}: final current is zero")
+    excess = np.abs(i - final) - BIAS_BAND * abs(final)
+    out = np.flatnonzero(excess > 0)
+    if out.size == 0:
+        raise MeasureError(f"{BIAS_FILE}: current within the band from the first sample; no startup recorded")
+    j = out[-1]
+    if j == len(t) - 1:
+        raise MeasureError(f"{BIAS_FILE}: current outside the band at the end of the record")
+    t_in = t[j] + excess[j] / (excess[j] - excess[j + 1]) * (t[j + 1] - t[j])
+    loop = load_wrdata(_path(LOOP_FILE), ["frequency", "mag"])
+    return [("startup_us", (t_in - t_up) * 1e6), ("loop_gain", float(np.max(loop["mag"])))]
+
+
+BENCHES = {"osc": osc, "drift": drift, "supply": supply, "startup": startup, "bias": bias}
+
+
+def _fmt(x):
+    return str(x) if isinstance(x, int) else f"{x:.9g}"
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m plavon.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]]()
+    except MeasureError as e:
+        print(f"{argv[0]}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {_fmt(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

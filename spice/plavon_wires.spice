@@ -1,0 +1,20 @@
+* plavon_wires: estimated wire loads of the top, kit cparasitic elements
+* Until the core is drawn, each net between units gets the capacitance of a Metal2 run of the expected
+* length at about 0.1 fF/um, and VC1 gets its share of the core wiring.
+
+.subckt plavon_wires VSS VG PB PC RST SW VC1 CMP RUN CLK
+* bias to core and control, about 150 um
+xvg VG VSS cparasitic c=15f
+xpb PB VSS cparasitic c=15f
+xpc PC VSS cparasitic c=15f
+* core to control, about 100 um
+xrst RST VSS cparasitic c=10f
+xsw SW VSS cparasitic c=10f
+xcmp CMP VSS cparasitic c=10f
+* control to bias, about 150 um
+xrun RUN VSS cparasitic c=15f
+* control to the pin
+xclk CLK VSS cparasitic c=5f
+* inside the core
+xvc1 VC1 VSS cparasitic c=5f
+.ends plavon_wires
