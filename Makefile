@@ -1,19 +1,44 @@
 # Plavon build, main job and tests
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+SIGNOFF := signoff
+OSC_RUN := build/signoff/plavon.sim.osc/spec/osc/tt
 SCHEMATIC := build/schematic
 LEAVES := plavon_bias plavon_cmp plavon_timing plavon_lcbc plavon_ctrl
 LEAF_NETLISTS := $(LEAVES:%=build/leaf/%.spice)
 CELLS := $(SCHEMATIC)/plavon_bias.spice $(SCHEMATIC)/plavon_core.spice $(SCHEMATIC)/plavon_ctrl.spice
 
-.PHONY: build sim test cells clean
+.PHONY: build sim test cells clean venv
+
+# review targets, one file a group
+include $(wildcard mk/*.mk)
 
 build: $(CELLS)
 
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# main job: the whole circuit at typical
+sim: build venv
+	$(SIGNOFF) sim signoff/plavon.toml osc --corner tt --samples 0
+	$(PYTHON) -m plavon.plot $(OSC_RUN)/osc.txt doc/osc_tt.png
+
+test: build venv
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/plavon.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
 # schematics are typed out from the device tables
 cells: cells/devices.py cells/gen_cells.py
-	$(PYTHON) cells/gen_cells.py
+	python3 cells/gen_cells.py
 
 build/leaf/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -1,7 +1,8 @@
 * load: what CLK drives in the always-on domain, a kit cell input and 20 fF of wiring
 
-.subckt load CLK
-vload vddl 0 {vdd}
-xcell out CLK vddl 0 sg13g2_inv_1
+.subckt load CLK VDDL
+xcell out CLK VDDL 0 sg13g2_inv_1
 cwire CLK 0 20f
+* the cell's output drives the next gate; left bare, it stalls the time step
+cnext out 0 2f
 .ends load

@@ -13,13 +13,13 @@ vctrl vdd vdd_ctrl 0
 ren vdd en 10k
 
 xdut vdd_bias vdd_core vdd_ctrl 0 en clk plavon_units
-xload clk load
+xload clk vdd load
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 300u 0 200n
-wrdata osc.txt v(clk) v(xdut.vc1) i(vsup) i(vbias) i(vcore) i(vctrl)
+tran 10n 400u 0 200n
+wrdata osc.txt v(clk) v(xdut.vc1) i(vbias) i(vcore) i(vctrl)
 .endc
 .end

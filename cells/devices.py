@@ -63,7 +63,7 @@ def bias():
 
 
 # C1 and C2 unit
-CAP_W = CAP_L = 10.0
+CAP_W = CAP_L = 10.8
 
 
 def cmp():
@@ -84,7 +84,7 @@ def timing():
         d.append(mos(LV_P, f"MCH_{i}", "VC1", "PC", "MH", UNIT_W, UNIT_L, "cascode unit"))
     for i in range(6):
         d.append(cmim(f"C1_{i}", "VC1", "VSS", CAP_W, CAP_L, "C1 unit, six make C1"))
-    d.append(mos(HV_N, "MRS", "VC1", "RST", "VSS", 1.0, 0.45, "thick oxide for fA off-current, RON far below TRST/(9 C1)"))
+    d.append(mos(HV_N, "MRS", "VC1", "RST", "VSS", 2.0, 0.45, "thick oxide for low off-current, RON below TRST/(9 C1) at ss, 0 C"))
     return {"title": "plavon_timing: C1, its charging mirror and reset switch",
             "ports": ["VDD", "VSS", "PB", "PC", "RST", "VC1"], "devices": d}
 
@@ -185,14 +185,17 @@ def ctrl():
     # charge share pulse after reset
     d.append(mos(HV_N, "MDM", "M", "RST", "VSS", 0.3, 0.45, "empties M during reset"))
     d.append(source("MCM", "M", 1))
+    # M falls only once RST is fully up, so the re-arm cannot cut the reset short
+    d.append(mos(LV_P, "MCR", "CMP", "M", "VDD", 0.3, 2.0, "re-arms CMP during reset, past the IB-limited pull-up"))
     d += schmitt("S3", "M", "MLOW")
     d += inverter("GMH", "MLOW", "MHIGH")
     d += nor("GSW", ["RST", "MHIGH"], "SW", units=16)
 
-    # toggle flip-flop on the rising edge of RST
+    # toggle flip-flop, clocked by MLOW rather than RST because MLOW stays high for the whole
+    # share pulse, far longer than the shortest reset
     d += nand("F1", ["F4", "F2"], "F1")
-    d += nand("F2", ["F1", "RST"], "F2")
-    d += nand("F3", ["F2", "RST", "F4"], "F3")
+    d += nand("F2", ["F1", "MLOW"], "F2")
+    d += nand("F3", ["F2", "MLOW", "F4"], "F3")
     d += nand("F4", ["F3", "QB"], "F4")
     d += nand("F5", ["F2", "QB"], "Q")
     d += nand("F6", ["Q", "F3"], "QB")

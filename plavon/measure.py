@@ -1,10 +1,4 @@
-"""Measurements on ngspice wrdata files (written with wr_singlescale and wr_vecnames).
-
-Every function raises MeasureError on input it cannot measure; none returns
-zero, NaN or an empty result in place of a failure. The exceptions are edges(),
-which may return an empty array, and full_swing_cycles(), which may return 0:
-for those, no edge and no cycle are real answers.
-"""
+"""Period, frequency, drift and sensitivity measurements on ngspice wrdata files."""
 
 import math
 import os

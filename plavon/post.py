@@ -1,9 +1,4 @@
-"""Signoff post script: python3 -m plavon.post BENCH
-
-Reads the wrdata files a bench deck wrote in $SIGNOFF_DIR (default: the current
-directory) and prints figures as `name = number` lines. Exits non-zero with a
-message on stderr when a figure cannot be measured.
-"""
+"""Figures of the whole-circuit benches, from the files each deck writes in $SIGNOFF_DIR."""
 
 import os
 import sys
@@ -23,7 +18,8 @@ LOOP_FILE = "loop.txt"
 
 NOMINAL_VDD = 1.2      # supply of the drift bench and of supply_nom.txt
 MIN_VDD = 1.08         # startup: the supply is up, and the CLK thresholds are taken at it
-SETTLE_SKIP = 2        # periods always discarded at the start of a record
+SUPPLY_MARGIN = 0.002  # startup at a corner whose vdd is MIN_VDD
+SETTLE_SKIP = 1        # the first period always holds the power-up
 BIAS_BAND = 0.01       # bias current settled within 1 % of its final value
 BIAS_FINAL_SPAN = 0.05  # final value: mean over the last 5 % of the record
 
@@ -52,23 +48,25 @@ def _clk_khz(name, vdd):
 
 def osc():
     vdd = _env_volts("SIGNOFF_VDD")
-    d = load_wrdata(_path(OSC_FILE), ["time", "v(clk)", "i(vsup)", "i(vbias)", "i(vcore)", "i(vctrl)"])
+    d = load_wrdata(_path(OSC_FILE), ["time", "v(clk)", "i(vbias)", "i(vcore)", "i(vctrl)"])
     t, clk = d["time"], d["v(clk)"]
     cycles = full_swing_cycles(t, clk, vdd)
     rise = edges(t, clk, 0.1 * vdd, 0.9 * vdd)
     try:
         p = settle(periods(t, clk, vdd), skip=SETTLE_SKIP)
-    except NotSettled as e:
+    except MeasureError as e:
+        # a clock that never settles has no settled cycles, which is a figure, not a lost run
         print("full_swing_cycles = 0")
-        raise NotSettled(f"{OSC_FILE}: {cycles} full-swing cycles, {e}") from None
+        raise type(e)(f"{OSC_FILE}: {cycles} full-swing cycles, {e}") from None
     # settled periods p[k:] run from rising edge k to the last rising edge
     t0, t1 = rise[len(rise) - 1 - len(p)], rise[-1]
-    return [("full_swing_cycles", cycles),
+    return [("full_swing_cycles", len(p)),
+            ("all_cycles", cycles),
             ("freq_khz", frequency_khz(p)),
-            ("power_nw", vdd * average(t, -d["i(vsup)"], t0, t1) * 1e9),
-            ("bias_na", average(t, -d["i(vbias)"], t0, t1) * 1e9),
-            ("core_na", average(t, -d["i(vcore)"], t0, t1) * 1e9),
-            ("ctrl_na", average(t, -d["i(vctrl)"], t0, t1) * 1e9)]
+            ("power_nw", vdd * average(t, d["i(vbias)"] + d["i(vcore)"] + d["i(vctrl)"], t0, t1) * 1e9),
+            ("bias_na", average(t, d["i(vbias)"], t0, t1) * 1e9),
+            ("core_na", average(t, d["i(vcore)"], t0, t1) * 1e9),
+            ("ctrl_na", average(t, d["i(vctrl)"], t0, t1) * 1e9)]
 
 
 def drift():
@@ -84,15 +82,23 @@ def supply():
 
 
 def startup():
+    """first_edge_us: from the supply reaching MIN_VDD to the first full-swing rising CLK edge
+    that starts from low after that time. At a corner whose supply is MIN_VDD itself the supply
+    only approaches it, so the start is where it comes within SUPPLY_MARGIN of the corner's vdd."""
+    vdd = _env_volts("SIGNOFF_VDD")
     d = load_wrdata(_path(STARTUP_FILE), ["time", "v(vdd)", "v(clk)"])
     t = d["time"]
+    level = min(MIN_VDD, vdd - SUPPLY_MARGIN)
     try:
-        t_up = first_crossing(t, d["v(vdd)"], MIN_VDD)
+        t_up = first_crossing(t, d["v(vdd)"], level)
     except MeasureError as e:
         raise MeasureError(f"{STARTUP_FILE}: v(vdd) {e}") from None
-    rise = edges(t, d["v(clk)"], 0.1 * MIN_VDD, 0.9 * MIN_VDD)
+    after = t >= t_up
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"{STARTUP_FILE}: record ends at the supply crossing")
+    rise = edges(t[after], d["v(clk)"][after], 0.1 * MIN_VDD, 0.9 * MIN_VDD)
     if rise.size == 0:
-        raise MeasureError(f"{STARTUP_FILE}: no full-swing rising CLK edge")
+        raise MeasureError(f"{STARTUP_FILE}: no full-swing rising CLK edge after the supply reached {level:g} V")
     return [("first_edge_us", (rise[0] - t_up) * 1e6)]
 
 

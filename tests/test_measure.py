@@ -149,26 +149,28 @@ def test_post_osc(tmp_path, monkeypatch, capsys):
     t, clk = clock(RISES)
     write_wrdata(tmp_path / post.OSC_FILE, {
         "time": t, "v(clk)": clk, "v(vc1)": 0.5 * clk,
-        "i(vsup)": -(100e-9 + 50e-9 * clk / 1.2),
-        "i(vbias)": np.full_like(t, -20e-9), "i(vcore)": np.full_like(t, -60e-9),
-        "i(vctrl)": np.full_like(t, -35e-9)})
+        "i(vbias)": np.full_like(t, 20e-9), "i(vcore)": np.full_like(t, 60e-9),
+        "i(vctrl)": 35e-9 + 50e-9 * clk / 1.2})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["osc"]) == 0
     got = figures(capsys.readouterr().out)
-    assert got["full_swing_cycles"] == 11
+    # 12 rising edges give 11 periods; the first is skipped, the other 10 are settled
+    assert got["full_swing_cycles"] == 10
+    assert got["all_cycles"] == 11
     assert got["freq_khz"] == pytest.approx(1e-3 / T, rel=1e-7)
-    # settled window: rising edges 2 to 11 (skip=2), holding high pulses 2 to 10
-    assert got["power_nw"] == pytest.approx(1.2 * (100 + 50 * np.mean(HIGH[2:11]) / T), rel=1e-7)
-    assert (got["bias_na"], got["core_na"], got["ctrl_na"]) == pytest.approx((20, 60, 35), rel=1e-7)
+    # settled window: rising edges 1 to 11, holding high pulses 1 to 10
+    ctrl = 35 + 50 * np.mean(HIGH[1:11]) / T
+    assert got["power_nw"] == pytest.approx(1.2 * (20 + 60 + ctrl), rel=1e-7)
+    assert (got["bias_na"], got["core_na"], got["ctrl_na"]) == pytest.approx((20, 60, ctrl), rel=1e-7)
 
 
 def test_post_osc_not_settled(tmp_path, monkeypatch, capsys):
     rises = 2e-6 + np.cumsum(T * 1.01 ** np.arange(12))
     t, clk = clock(rises)
     i = np.full_like(t, -1e-7)
-    write_wrdata(tmp_path / post.OSC_FILE, {"time": t, "v(clk)": clk, "i(vsup)": i, "i(vbias)": i,
-                                            "i(vcore)": i, "i(vctrl)": i})
+    write_wrdata(tmp_path / post.OSC_FILE, {"time": t, "v(clk)": clk, "i(vbias)": i, "i(vcore)": i,
+                                            "i(vctrl)": i})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["osc"]) != 0

@@ -1,0 +1,32 @@
+* Plavon drift: whole circuit from power-up at 0, 27, 50 and 70 C, 1.2 V, settled clock at each
+
+.include $ROOT/spice/plavon.spice
+.include $ROOT/benches/load.spice
+
+* supply and enable through their source impedances
+vsup sup 0 pwl(0 0 5u {vdd})
+rsup sup vdd 10
+cdec vdd 0 100p
+ren vdd en 10k
+
+xdut vdd 0 en clk plavon
+xload clk vdd load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option temp=0
+tran 10n 250u 0 200n
+wrdata drift_0.txt v(clk)
+option temp=27
+tran 10n 250u 0 200n
+wrdata drift_27.txt v(clk)
+option temp=50
+tran 10n 250u 0 200n
+wrdata drift_50.txt v(clk)
+option temp=70
+tran 10n 250u 0 200n
+wrdata drift_70.txt v(clk)
+.endc
+.end
