@@ -3,8 +3,8 @@
 .include $ROOT/spice/plavon.spice
 .include $ROOT/benches/load.spice
 
-* a slow ramp from a 1 kohm source, with EN tied to the supply
-vsup sup 0 pwl(0 0 100u {vdd})
+* a fast ramp from a 1 kohm source, with EN tied to the supply; the bias then starts after the supply is up
+vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1k
 cdec vdd 0 100p
 ren vdd en 10k
@@ -16,7 +16,7 @@ xload clk vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 250u 0 200n
+tran 10n 150u 0 200n
 wrdata startup.txt v(vdd) v(clk)
 .endc
 .end

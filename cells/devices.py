@@ -70,11 +70,12 @@ def cmp():
     d = [mos(LV_P, "MPL", "ML", "PB", "VDD", UNIT_W, UNIT_L, "one unit, ICMP = IB/4"),
          mos(LV_P, "MCL", "X", "PC", "ML", UNIT_W, UNIT_L, "cascode unit"),
          mos(LV_N, "MCG", "X", "VG", "VC1", LVN_W, LVN_L, "one follower unit at IB/4, so it trips at VC1 = VB"),
-         mos(HV_N, "MNI", "CMP", "X", "VSS", 0.3, 0.45, "thick oxide trips 0.2 V or more above VB, small for little CX")]
+         mos(HV_N, "MNI", "CMP", "X", "VSS", 0.3, 0.45, "thick oxide trips 0.2 V or more above VB, small for little CX"),
+         mos(HV_N, "MXR", "X", "RST", "VSS", 0.3, 0.45, "X low during reset, so CMP re-arms at once and rests while disabled")]
     for i in range(4):
         d.append(mos(LV_P, f"MPI_{i}", "CMP", "PB", "VDD", UNIT_W, UNIT_L, "IB limits crowbar and the CMP rise"))
     return {"title": "plavon_cmp: common-gate comparator and current-limited inverter",
-            "ports": ["VDD", "VSS", "VG", "PB", "PC", "VC1", "CMP"], "devices": d}
+            "ports": ["VDD", "VSS", "VG", "PB", "PC", "VC1", "RST", "CMP"], "devices": d}
 
 
 def timing():
@@ -91,7 +92,7 @@ def timing():
 
 def lcbc():
     d = [mos(LV_N, "MCO", "VDD", "VSS", "NL", 1.0, 1.0, "cutoff cascode holds the leakage device's VDS off VDD"),
-         mos(LV_N, "MLK", "NL", "VSS", "VC2", 1.0, 8.0, "gate-grounded leakage source, sized for QLEAK at tt"),
+         mos(LV_N, "MLK", "NL", "VSS", "VC2", 1.5, 8.0, "gate-grounded leakage source, cancels about 0.6 of the rise to 70 C at tt"),
          mos(HV_N, "MPS", "VC2", "SW", "VC1", 0.5, 0.45, "thick oxide pass switch, fA off-current")]
     for i in range(2):
         d.append(cmim(f"C2_{i}", "VC2", "VSS", CAP_W, CAP_L, "C2 unit, C2 = C1/3"))
@@ -176,14 +177,18 @@ def ctrl():
     d += schmitt("S1", "CMP", "TRIP")
 
     # reset, stretched by its own delay
-    d.append(mos(HV_N, "MDN", "N", "TRIP", "VSS", 0.3, 0.45, "empties N during the trip"))
+    # the one-shots are held off while disabled, when every starving source is fully on
+    d.append(mos(HV_N, "MDN", "N", "TRIP", "NR", 0.3, 0.45, "empties N during the trip"))
+    d.append(mos(HV_N, "MDNR", "NR", "RUN", "VSS", 0.3, 0.45, "no trip while disabled"))
     d.append(source("MCN", "N", 4))
     d += schmitt("S2", "N", "STRETCH")
     d += nor("GRB", ["TRIP", "STRETCH", "RUNB"], "RSTB")
     d += inverter("GRS", "RSTB", "RST", units=16)
 
     # charge share pulse after reset
-    d.append(mos(HV_N, "MDM", "M", "RST", "VSS", 0.3, 0.45, "empties M during reset"))
+    d.append(mos(HV_N, "MDM", "M", "RST", "MR", 0.3, 0.45, "empties M during reset"))
+    d.append(mos(HV_N, "MDMR", "MR", "RUN", "VSS", 0.3, 0.45, "the held reset of a disabled block clocks nothing"))
+    d.append(mos(LV_P, "MCD", "CMP", "RUN", "VDD", 0.3, 2.0, "CMP to a rail while the comparator is off"))
     d.append(source("MCM", "M", 1))
     # M falls only once RST is fully up, so the re-arm cannot cut the reset short
     d.append(mos(LV_P, "MCR", "CMP", "M", "VDD", 0.3, 2.0, "re-arms CMP during reset, past the IB-limited pull-up"))

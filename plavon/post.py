@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from plavon.measure import (MeasureError, NotSettled, average, drift_pct, edges, first_crossing,
+from plavon.measure import (MeasureError, average, drift_pct, edges, first_crossing,
                             frequency_khz, full_swing_cycles, load_wrdata, periods, settle,
                             sens_pct_per_v)
 
@@ -13,15 +13,11 @@ OSC_FILE = "osc.txt"
 DRIFT_FILES = {0: "drift_0.txt", 27: "drift_27.txt", 50: "drift_50.txt", 70: "drift_70.txt"}
 SUPPLY_FILES = {"lo": "supply_lo.txt", "nom": "supply_nom.txt", "hi": "supply_hi.txt"}
 STARTUP_FILE = "startup.txt"
-BIAS_FILE = "bias.txt"
-LOOP_FILE = "loop.txt"
 
 NOMINAL_VDD = 1.2      # supply of the drift bench and of supply_nom.txt
 MIN_VDD = 1.08         # startup: the supply is up, and the CLK thresholds are taken at it
 SUPPLY_MARGIN = 0.002  # startup at a corner whose vdd is MIN_VDD
 SETTLE_SKIP = 1        # the first period always holds the power-up
-BIAS_BAND = 0.01       # bias current settled within 1 % of its final value
-BIAS_FINAL_SPAN = 0.05  # final value: mean over the last 5 % of the record
 
 
 def _path(name):
@@ -102,31 +98,7 @@ def startup():
     return [("first_edge_us", (rise[0] - t_up) * 1e6)]
 
 
-def bias():
-    """startup_us: from the supply reaching MIN_VDD to the bias current entering
-    and staying in its final band (negative if it settled before the supply got there)."""
-    d = load_wrdata(_path(BIAS_FILE), ["time", "v(vdd)", "i(vsense)"])
-    t, i = d["time"], d["i(vsense)"]
-    try:
-        t_up = first_crossing(t, d["v(vdd)"], MIN_VDD)
-    except MeasureError as e:
-        raise MeasureError(f"{BIAS_FILE}: v(vdd) {e}") from None
-    final = average(t, i, t[-1] - BIAS_FINAL_SPAN * (t[-1] - t[0]), t[-1])
-    if final == 0:
-        raise MeasureError(f"{BIAS_FILE}: final current is zero")
-    excess = np.abs(i - final) - BIAS_BAND * abs(final)
-    out = np.flatnonzero(excess > 0)
-    if out.size == 0:
-        raise MeasureError(f"{BIAS_FILE}: current within the band from the first sample; no startup recorded")
-    j = out[-1]
-    if j == len(t) - 1:
-        raise MeasureError(f"{BIAS_FILE}: current outside the band at the end of the record")
-    t_in = t[j] + excess[j] / (excess[j] - excess[j + 1]) * (t[j + 1] - t[j])
-    loop = load_wrdata(_path(LOOP_FILE), ["frequency", "mag"])
-    return [("startup_us", (t_in - t_up) * 1e6), ("loop_gain", float(np.max(loop["mag"])))]
-
-
-BENCHES = {"osc": osc, "drift": drift, "supply": supply, "startup": startup, "bias": bias}
+BENCHES = {"osc": osc, "drift": drift, "supply": supply, "startup": startup}
 
 
 def _fmt(x):

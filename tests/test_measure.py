@@ -184,3 +184,42 @@ def test_post_missing_env(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert post.main(["osc"]) != 0
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def startup_record(path, vdd_end, t_up, clk_rises):
+    """Supply ramp reaching vdd_end at t_up; CLK follows the supply up, falls at 1 us after the
+    ramp and then rises at clk_rises."""
+    t = np.linspace(0, 200e-6, 200001)
+    vdd = np.minimum(t / t_up, 1.0) * vdd_end
+    clk = vdd.copy()
+    clk[t > t_up + 1e-6] = 0.0
+    for rise in clk_rises:
+        clk[(t >= rise) & (t < rise + 10e-6)] = vdd_end
+    write_wrdata(path, {"time": t, "v(vdd)": vdd, "v(clk)": clk})
+
+
+def test_post_startup_ignores_power_up_level(tmp_path, monkeypatch, capsys):
+    # the supply crosses 1.08 V at 90 us of a 100 us ramp to 1.2 V
+    startup_record(tmp_path / post.STARTUP_FILE, 1.2, 100e-6, [150e-6])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["startup"]) == 0
+    assert figures(capsys.readouterr().out)["first_edge_us"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_post_startup_at_minimum_supply(tmp_path, monkeypatch, capsys):
+    # at a corner whose supply is 1.08 V, the start is where it comes within 2 mV of it
+    startup_record(tmp_path / post.STARTUP_FILE, 1.08, 100e-6, [150e-6])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert post.main(["startup"]) == 0
+    expected = 150 - 100 * (1.078 / 1.08)
+    assert figures(capsys.readouterr().out)["first_edge_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_post_startup_without_edge_fails(tmp_path, monkeypatch, capsys):
+    startup_record(tmp_path / post.STARTUP_FILE, 1.2, 100e-6, [])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["startup"]) != 0
+    assert "no full-swing rising CLK edge" in capsys.readouterr().err
