@@ -37,7 +37,10 @@ test: build venv
 	@cat signoff/pending
 
 # schematics are typed out from the device tables
-cells: cells/devices.py cells/gen_cells.py
+SCHEMATICS := $(LEAVES:%=cells/%.sch)
+cells: $(SCHEMATICS)
+
+$(SCHEMATICS) &: cells/devices.py cells/gen_cells.py
 	python3 cells/gen_cells.py
 
 build/leaf/%.spice: cells/%.sch

@@ -63,7 +63,7 @@ def bias():
 
 
 # C1 and C2 unit
-CAP_W = CAP_L = 10.8
+CAP_W = CAP_L = 10.9
 
 
 def cmp():
@@ -165,25 +165,25 @@ def schmitt(name, inp, out, units=4):
 
 def ctrl():
     d = []
-    # starving bias, forced on while disabled so that the logic holds its state at full strength
-    d.append(mos(LV_P, "MPSW", "PSD", "ENB", "VDD", 0.3, 0.5, "disconnects the PS diode while disabled"))
+    # starving bias, forced on once stopped so that the logic holds its state at full strength; it follows
+    # RUN, not EN, so that the last high phase after EN falls keeps its normal one-shot timing
+    d.append(mos(LV_P, "MPSW", "PSD", "RUNB", "VDD", 0.3, 0.5, "disconnects the PS diode while stopped"))
     d.append(mos(LV_P, "MPSD", "PS", "PS", "PSD", SRC_W, SRC_L, "diode that every starving source mirrors"))
     d.append(mos(HV_N, "MNSK", "PS", "VG", "VSS", 10.0, 0.5, "MHV over 4, IB/4"))
-    d.append(mos(HV_N, "MFRC", "PS", "ENB", "VSS", 0.3, 0.45, "PS to ground while disabled"))
-    d.append(mos(LV_P, "MENP", "ENB", "EN", "VDD", 0.3, 0.13, "EN has clean edges"))
-    d.append(mos(LV_N, "MENN", "ENB", "EN", "VSS", 0.3, 0.13, "EN has clean edges"))
+    d.append(mos(HV_N, "MFRC", "PS", "RUNB", "VSS", 0.3, 0.45, "PS to ground while stopped"))
 
     # comparator edge
-    d += schmitt("S1", "CMP", "TRIP")
+    # the reset path runs at 4 IB a gate, so its delay, and the move of that delay with VDD, stays small
+    d += schmitt("S1", "CMP", "TRIP", units=16)
 
     # reset, stretched by its own delay
     # the one-shots are held off while disabled, when every starving source is fully on
     d.append(mos(HV_N, "MDN", "N", "TRIP", "NR", 0.3, 0.45, "empties N during the trip"))
     d.append(mos(HV_N, "MDNR", "NR", "RUN", "VSS", 0.3, 0.45, "no trip while disabled"))
-    d.append(source("MCN", "N", 4))
-    d += schmitt("S2", "N", "STRETCH")
-    d += nor("GRB", ["TRIP", "STRETCH", "RUNB"], "RSTB")
-    d += inverter("GRS", "RSTB", "RST", units=16)
+    d.append(source("MCN", "N", 16))
+    d += schmitt("S2", "N", "STRETCH", units=16)
+    d += nor("GRB", ["TRIP", "STRETCH", "RUNB"], "RSTB", units=16)
+    d += inverter("GRS", "RSTB", "RST", units=64)
 
     # charge share pulse after reset
     d.append(mos(HV_N, "MDM", "M", "RST", "MR", 0.3, 0.45, "empties M during reset"))

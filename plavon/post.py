@@ -20,8 +20,8 @@ SUPPLY_MARGIN = 0.002  # startup at a corner whose vdd is MIN_VDD
 SETTLE_SKIP = 1        # the first period always holds the power-up
 
 
-def _path(name):
-    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+def _path(name, folder=None):
+    return os.path.join(folder or os.environ.get("SIGNOFF_DIR", "."), name)
 
 
 def _env_volts(var):
@@ -34,8 +34,8 @@ def _env_volts(var):
         raise MeasureError(f"{var}={s!r} is not a number") from None
 
 
-def _clk_khz(name, vdd):
-    d = load_wrdata(_path(name), ["time", "v(clk)"])
+def _clk_khz(name, vdd, folder=None):
+    d = load_wrdata(_path(name, folder), ["time", "v(clk)"])
     try:
         return frequency_khz(settle(periods(d["time"], d["v(clk)"], vdd), skip=SETTLE_SKIP))
     except MeasureError as e:
@@ -65,8 +65,8 @@ def osc():
             ("ctrl_na", average(t, d["i(vctrl)"], t0, t1) * 1e9)]
 
 
-def drift():
-    freqs = {T: _clk_khz(name, NOMINAL_VDD) for T, name in DRIFT_FILES.items()}
+def drift(folder=None):
+    freqs = {T: _clk_khz(name, NOMINAL_VDD, folder) for T, name in DRIFT_FILES.items()}
     return [(f"freq_{T}_khz", f) for T, f in freqs.items()] + [("drift_pct", drift_pct(freqs, 27))]
 
 

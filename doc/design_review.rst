@@ -1,0 +1,115 @@
+Design review
+=============
+
+Before any design work the plan was reviewed by working concrete cases through it: headroom, start-up and stability at the worst corner, the logic's sequences, and the CPU time of the longest run. A second reading of the plan and the specification added three cases on enable, READY and the rule checks. Each case that held is kept below with its severity, the fix or the reason for none, and what covers it now. Figures come from the schematic with the estimated wire loads, and each names the run that made it. The generated review documents hold the full tables (Core review figures, Enable and start-up runs, Drift with the leakage path held off).
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The comparator's load current also flows into C1 through the common-gate device, so a period counted from the charging mirror alone ran 40 % fast or more.
+     - serious
+     - The ramp current is ICH + ICMP = 3/4 IB, and C1 was sized against the whole of it.
+     - frequency row at every corner (27.4, 32.9 and 40.1 kHz at ss, tt and ff, signoff sim osc); the ramp slope of plavon_core with the comparator attached (``make review-core``)
+   * - 2
+     - TCMP cannot be held to 1 % of the ramp, because the common-gate drain slews into its own capacitance, and its move with temperature eats into the LCBC share.
+     - serious
+     - TCMP budget of 5 % of the ramp with a move of 0.5 % from 0 to 70 C, and VB raised to about 0.23 V at tt.
+     - TCMP at 0, 27 and 70 C (``make review-core``); drift row
+   * - 3
+     - A reset residue enters the start voltage in full, and the reset switch's on-resistance moves with the supply, so a slow reset alone could use up the supply-sensitivity limit.
+     - serious
+     - The reset switch MRS is 2/0.45 um, and the reset lasts until the one-shot has run even when CMP re-arms at once.
+     - VRES and the switch's off-current at ss, 0 C, 1.08 V (``make review-core``); supply row
+   * - 4
+     - Leakage at ff and 70 C is several times that at tt, so LCBC sized to cancel the whole rise at tt overcompensates at ff.
+     - serious
+     - The leakage device is 1.5/8 um and was sized at tt to take back about 0.6 of the rise to 70 C, after the drift with the leakage path held off was known.
+     - drift row at every corner (0.75, 1.25 and 1.35 % at tt, ss and ff before the final sizing, signoff sim drift); LCBC share at 27 and 70 C (``make review-core``)
+   * - 5
+     - A comparator trip while VG is still rising fires the only reset on an empty C1, and an edge-triggered reset then never comes again.
+     - serious
+     - RST is the comparator level stretched by a one-shot, so a trip that stays always discharges C1. RST is held while the block is disabled.
+     - startup row at every corner; VG loaded with 1 pF at tt, ss and ff and EN toggled during start-up (``make review-enable``)
+   * - 6
+     - A ready counter of 64 cycles puts READY past the start-up limit at the slow end.
+     - serious
+     - READY on the eighth cycle, and CLK is never gated.
+     - not built yet, listed in signoff/pending with plavon_ready
+   * - 7
+     - EN falling just after a rising CLK edge leaves a high phase of any width.
+     - moderate
+     - EN low takes effect only after CLK has fallen. plavon_ctrl drives RUN, high while EN or CLK is high, into the bias enable.
+     - EN falling in each CLK phase (``make review-enable``); the READY case comes with plavon_ready
+   * - 8
+     - A minimum-size gate on the slow CMP edge draws a crowbar current close to the whole control budget.
+     - moderate
+     - The first stage is a Schmitt trigger starved from IB, like every gate of the control.
+     - power row (126.6 nW at tt); unit currents in osc: bias 60.2, core 17.9 and control 27.3 nA at tt
+   * - 9
+     - The reference device's drain follows VDD while the comparator's sits at the inverter threshold, so drain-induced barrier lowering moves VB against the trip point.
+     - serious
+     - An NMOS cascode (MCAS) holds the reference device's drain near VG, as the comparator device's is held at its trip.
+     - DC trip point against VB at each corner and supply end (``make review-core``); supply row
+   * - 10
+     - While the common-gate device is in triode its drain follows VC1, and an lv inverter would trip at or below VB at ff.
+     - serious
+     - The inverter after the common-gate stage is a thick-oxide device, so it trips well above VB.
+     - the trip margin above VB + 0.2 V at each corner (``make review-core``)
+   * - 11
+     - The direction of the uncompensated drift was assumed, and LCBC can only shorten the period as temperature rises.
+     - serious
+     - The drift with the leakage path held off was run at ss, tt and ff before the leakage device was sized. The frequency falls as temperature rises at every corner, which LCBC can correct.
+     - ``make review-leakoff``
+   * - 12
+     - At loose tolerances successive periods agree closely on a wrong value, so a settling test passes.
+     - serious
+     - reltol 1e-5, abstol 1e-15 and chgtol 1e-15 under [spice], and a settling test that needs agreement to the end of the record.
+     - tests/test_measure.py rejects a recorded false plateau; bench CPU times in the README
+   * - 13
+     - The reference loop's return ratio rises towards 1 above the corner of the resistor's own capacitance, so a DC figure misses a peak.
+     - moderate
+     - bias.loop_gain is the largest magnitude of the return ratio from DC to 10 MHz.
+     - bias_loop_gain row
+   * - 14
+     - The reset switch's off-current works against the leakage charge, and three drift temperatures miss a peak near 50 C.
+     - moderate
+     - The switch's leakage is counted in the LCBC sizing, the drift bench adds 50 C and the supply bench adds 1.2 V.
+     - drift and supply rows; MRS off-current against the leakage current (``make review-core``)
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - EN low stopped the bias at once, so with CLK high the ramp never finished and CLK never fell.
+     - serious
+     - RUN from plavon_ctrl drives the bias enable. In the same runs the held reset of a disabled block clocked the flip-flop once more and the one-shots fought their full-strength sources (10 to 27 uA disabled), so the one-shot pull-downs now need RUN, and CMP and the comparator's drain rest at rails.
+     - ``make review-enable``, EN falling in each CLK phase and rising again
+   * - A2
+     - With EN tied high, plavon_ready has no reset at power-up and READY could be high long before the eighth cycle.
+     - serious
+     - plavon_ready gets a power-on clear held until VDD is valid, and its test powers up with EN tied high and the registers preset to ones.
+     - not built yet, listed in signoff/pending
+   * - A3
+     - No own script measures LU.b and the wide-metal spacing, so a rule the deck skips would pass unseen.
+     - moderate
+     - A short script of our own measures both rules on the core layout in the layout build, tested on one violating shape for each.
+     - not built yet, listed in signoff/pending with the core layout

@@ -1,0 +1,4 @@
+# drift with the leakage path held off
+.PHONY: review-leakoff
+review-leakoff: build
+	$(PYTHON) -m plavon.review_leakoff
