@@ -182,7 +182,7 @@ def ctrl():
     d.append(mos(HV_N, "MDNR", "NR", "RUN", "VSS", 0.3, 0.45, "no trip while disabled"))
     d.append(source("MCN", "N", 16))
     d += schmitt("S2", "N", "STRETCH", units=16)
-    d += nor("GRB", ["TRIP", "STRETCH", "RUNB"], "RSTB", units=16)
+    d += nor("GRB", ["TRIP", "STRETCH", "RUNL"], "RSTB", units=16)
     d += inverter("GRS", "RSTB", "RST", units=64)
 
     # charge share pulse after reset
@@ -210,6 +210,10 @@ def ctrl():
     # RUN must rise before the bias, and so PS, exists
     d.append(mos(LV_P, "GRU_P", "RUN", "RUNB", "VDD", 0.3, 2.0, "not starved, long for the slow RUNB edge"))
     d.append(mos(HV_N, "GRU_N", "RUN", "RUNB", "VSS", 0.3, 2.0, "not starved, long for the slow RUNB edge"))
+    # the held reset follows RUN rather than RUNB, so it rises only once RUN has shut the one-shot pull-downs
+    # and cannot clock the flip-flop on its way in
+    d.append(mos(LV_P, "GRL_P", "RUNL", "RUN", "VDD", 0.3, 2.0, "not starved, like the RUN driver"))
+    d.append(mos(HV_N, "GRL_N", "RUNL", "RUN", "VSS", 0.3, 2.0, "not starved, like the RUN driver"))
 
     # output buffer
     d.append(mos(LV_P, "MB1P", "CLKB", "Q", "VDD", 0.3, 2.0, "long, slow input edge"))
