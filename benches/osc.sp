@@ -19,7 +19,7 @@ xload clk vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 400u 0 200n
+tran 10n 440u 0 200n
 wrdata osc.txt v(clk) v(xdut.vc1) i(vbias) i(vcore) i(vctrl)
 .endc
 .end

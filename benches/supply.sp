@@ -19,17 +19,17 @@ xload clk vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 250u 0 200n
+tran 10n 320u 0 200n
 wrdata supply_lo.txt v(clk)
 alterparam pick_lo=0
 alterparam pick_nom=1
 reset
-tran 10n 250u 0 200n
+tran 10n 320u 0 200n
 wrdata supply_nom.txt v(clk)
 alterparam pick_nom=0
 alterparam pick_hi=1
 reset
-tran 10n 250u 0 200n
+tran 10n 320u 0 200n
 wrdata supply_hi.txt v(clk)
 .endc
 .end

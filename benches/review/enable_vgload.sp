@@ -1,0 +1,25 @@
+* Plavon enable review: power-up with EN high and 1 pF from VG to VSS
+
+* plavon.review_enable writes this top from spice/plavon.spice, with a kit cparasitic of 1 pF added on
+* VG inside plavon_units, so the probes keep their names (xdut.vg)
+.include $ROOT/build/review/enable/plavon_vgload.spice
+.include $ROOT/benches/load.spice
+
+* supply, and EN from a driver on the same supply
+vsup sup 0 pwl(0 0 5u {vdd})
+rsup sup vdd 10
+cdec vdd 0 100p
+ven drive 0 pwl(0 0 5u {vdd})
+ren drive en 10k
+
+xdut vdd vdd vdd 0 en clk plavon_units
+xload clk vdd load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10n 250u 0 50n
+wrdata enable.txt v(clk) v(en) v(xdut.vg) v(xdut.vc1) v(xdut.rst) v(xdut.run) i(vsup)
+.endc
+.end

@@ -37,7 +37,9 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole circuit at typical: prints frequency and power, writes doc/osc_tt.png
     .ci/run       # installs what is missing, builds every netlist and runs the tests
 
-`make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The review runs of the design review are `make review-core`, `make review-enable` and `make review-leakoff`.
+`make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable` and `make review-leakoff`, and their results are in doc/review/ (doc/design_review.rst has the summary).
+
+![CLK and VC1 at typical](doc/osc_tt.png)
 
 ## Tools
 
