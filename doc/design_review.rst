@@ -19,7 +19,7 @@ Findings of the plan's review
      - The comparator's load current also flows into C1 through the common-gate device, so a period counted from the charging mirror alone ran 40 % fast or more.
      - serious
      - The ramp current is ICH + ICMP = 3/4 IB, and C1 was sized against the whole of it.
-     - frequency row at every corner (27.4, 32.9 and 40.1 kHz at ss, tt and ff, signoff sim osc); the ramp slope of plavon_core with the comparator attached (``make review-core``)
+     - frequency row at every corner (27.26, 32.75 and 39.96 kHz at ss, tt and ff, signoff run); the ramp slope of plavon_core with the comparator attached, of which IB/4 is about a third (``make review-core``)
    * - 2
      - TCMP cannot be held to 1 % of the ramp, because the common-gate drain slews into its own capacitance, and its move with temperature eats into the LCBC share.
      - serious
@@ -34,7 +34,7 @@ Findings of the plan's review
      - Leakage at ff and 70 C is several times that at tt, so LCBC sized to cancel the whole rise at tt overcompensates at ff.
      - serious
      - The leakage device is 1.5/8 um and was sized at tt to take back about 0.6 of the rise to 70 C, after the drift with the leakage path held off was known.
-     - drift row at every corner (0.75, 1.25 and 1.35 % at tt, ss and ff before the final sizing, signoff sim drift); LCBC share at 27 and 70 C (``make review-core``)
+     - drift row at every corner (0.66, 1.03 and 0.90 % at tt, ss and ff, signoff run); LCBC share at 27 and 70 C (``make review-core``)
    * - 5
      - A comparator trip while VG is still rising fires the only reset on an empty C1, and an edge-triggered reset then never comes again.
      - serious
@@ -54,7 +54,7 @@ Findings of the plan's review
      - A minimum-size gate on the slow CMP edge draws a crowbar current close to the whole control budget.
      - moderate
      - The first stage is a Schmitt trigger starved from IB, like every gate of the control.
-     - power row (126.6 nW at tt); unit currents in osc: bias 60.2, core 17.9 and control 27.3 nA at tt
+     - power row (125.9 nW at tt, signoff run); unit currents in osc: bias 60.2, core 17.7 and control 26.9 nA at tt
    * - 9
      - The reference device's drain follows VDD while the comparator's sits at the inverter threshold, so drain-induced barrier lowering moves VB against the trip point.
      - serious
@@ -69,7 +69,7 @@ Findings of the plan's review
      - The direction of the uncompensated drift was assumed, and LCBC can only shorten the period as temperature rises.
      - serious
      - The drift with the leakage path held off was run at ss, tt and ff before the leakage device was sized. The frequency falls as temperature rises at every corner, which LCBC can correct.
-     - ``make review-leakoff``
+     - ``make review-leakoff``: 1.88, 1.67 and 3.65 % at tt, ss and ff, with the frequency falling as temperature rises
    * - 12
      - At loose tolerances successive periods agree closely on a wrong value, so a settling test passes.
      - serious

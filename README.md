@@ -15,20 +15,21 @@ Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 f
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and the estimated wire loads of spice/plavon_wires.spice, from the run named beside it. The core layout, the model and the READY logic are not built yet, and signoff/pending lists them with every row that is not met yet.
+The figures below come from the schematic with junction areas and the estimated wire loads of spice/plavon_wires.spice. The core layout, the model and the READY logic are not built yet, and signoff/pending lists them with every row and review case that is not met yet.
 
-| Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C | Run |
-|---|---|---|---|---|---|
-| Settled full-swing cycles | at least 8 | 9 | 11 | 14 | `signoff sim signoff/plavon.toml osc` |
-| Frequency | 21.30 to 44.24 kHz | 27.44 kHz | 32.91 kHz | 40.05 kHz | osc |
-| Power | at most 250 nW at tt | 100.1 nW | 126.6 nW | 178.4 nW | osc |
-| Drift, 0 to 70 C at 1.2 V | within ±2 % | 1.25 % | 0.75 % | 1.35 % | drift |
-| Supply sensitivity | at most 2 %/V | | 1.65 %/V | | supply |
-| First clock edge after 1.08 V | at most 1000 us | | | | startup |
-| Reference start-up | at most 500 us | | | | bias |
-| Reference return ratio | at most 0.8 | | | | bias |
+| Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
+|---|---|---|---|---|
+| Settled full-swing cycles in 440 us | at least 8 | 9 | 12 | 15 |
+| Frequency | 21.30 to 44.24 kHz | 27.26 kHz | 32.75 kHz | 39.96 kHz |
+| Power (the row holds at tt) | at most 250 nW | 99.8 nW | 125.9 nW | 177.9 nW |
+| Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.03 % | 0.66 % | 0.90 % |
+| Worst drift of 20 mismatch samples, tt | within ±2.5 % | | 0.87 % | |
+| Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 1.34 %/V | 0.37 %/V | 0.89 %/V |
+| First clock edge after 1.08 V | at most 1000 us | 3.4 us | 1.0 us | 16.0 us |
+| Reference start-up within 1 % | at most 500 us | 38.3 us | 32.2 us | 20.1 us |
+| Reference return ratio, DC to 10 MHz | at most 0.8 | 0.51 | 0.51 | 0.53 |
 
-At tt the bias unit draws 60.2 nA, the core 17.9 nA and the control 27.3 nA (osc).
+All figures come from one `signoff run signoff/plavon.toml` on a clean clone (benches osc, drift, supply, startup and bias), on the schematic. The drift row asks for the extracted core, and the core is not drawn yet, so its figures are schematic figures. The two stretch rows read 0.66 % drift (missed, at most 0.5 %) and 0.25 %/V at tt (met, at most 0.5 %/V). At tt the bias unit draws 60.2 nA, the core 17.7 nA and the control 26.9 nA (osc). The drift with the leakage path held off is 1.88 %, 1.67 % and 3.65 % at tt, ss and ff (`make review-leakoff`, schematic), so LCBC takes back about two thirds of it.
 
 ## Use
 
@@ -47,13 +48,17 @@ ngspice 45 with the kit's OSDI models, xschem, Python 3.11 with the packages of 
 
 ## Bench CPU times
 
-| Bench | Transients | CPU time of one run |
-|---|---|---|
-| osc | one of 400 us | |
-| drift | four of 250 us | |
-| supply | three of 250 us | |
-| startup | one of 150 us | |
-| bias | one transient and two AC runs | |
+CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/plavon.toml BENCH --corner tt --samples 0` under /usr/bin/time, with the five benches and a review target sharing the 8 cores. It includes the kit's model load of a few seconds for each deck.
+
+| Bench | Transients | CPU time | A transient |
+|---|---|---|---|
+| osc | one of 440 us | 96 s | 96 s |
+| drift | four of 320 us | 252 s | 63 s |
+| supply | three of 320 us at each of 0, 27 and 70 C | 580 s | 64 s |
+| startup | one of 150 us | 34 s | 34 s |
+| bias | one of 200 us and two AC runs in each of two core states | 62 s | |
+
+The whole-circuit transients take longer than the 60 s we aimed at, mostly because of the tight tolerances (reltol 1e-5, abstol 1e-15, chgtol 1e-15) that settling needs, and the osc record is long enough for eight settled cycles at the slow corner. signoff/pending lists this. The whole `signoff run` on a clean clone took 27 minutes (spec 24 minutes, faults 3 minutes).
 
 ## Files
 
