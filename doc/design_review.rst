@@ -24,12 +24,12 @@ Findings of the plan's review
      - TCMP cannot be held to 1 % of the ramp, because the common-gate drain slews into its own capacitance, and its move with temperature eats into the LCBC share.
      - serious
      - TCMP budget of 5 % of the ramp with a move of 0.5 % from 0 to 70 C, and VB raised to about 0.23 V at tt.
-     - TCMP at 0, 27 and 70 C (``make review-core``); drift row
+     - TCMP at 0, 27 and 70 C (``make review-core``): 3.4 to 4.5 % of the ramp at every corner, but a move of 1.08 % from 0 to 70 C at tt against 0.5 %, listed in signoff/pending; drift row
    * - 3
      - A reset residue enters the start voltage in full, and the reset switch's on-resistance moves with the supply, so a slow reset alone could use up the supply-sensitivity limit.
      - serious
      - The reset switch MRS is 2/0.45 um, and the reset lasts until the one-shot has run even when CMP re-arms at once.
-     - VRES and the switch's off-current at ss, 0 C, 1.08 V (``make review-core``); supply row
+     - VRES and the switch's off-current at ss, 0 C, 1.08 V (``make review-core``): 29.7 uV against 20 uV, listed in signoff/pending, and 1.2 fA off; supply row (1.34 %/V worst)
    * - 4
      - Leakage at ff and 70 C is several times that at tt, so LCBC sized to cancel the whole rise at tt overcompensates at ff.
      - serious
@@ -59,12 +59,12 @@ Findings of the plan's review
      - The reference device's drain follows VDD while the comparator's sits at the inverter threshold, so drain-induced barrier lowering moves VB against the trip point.
      - serious
      - An NMOS cascode (MCAS) holds the reference device's drain near VG, as the comparator device's is held at its trip.
-     - DC trip point against VB at each corner and supply end (``make review-core``); supply row
+     - DC trip point against VB at each corner and supply end (``make review-core``): 2.1 to 3.3 mV above VB, moving 1.01 mV over the supply at tt against 0.5 mV, listed in signoff/pending; supply row
    * - 10
      - While the common-gate device is in triode its drain follows VC1, and an lv inverter would trip at or below VB at ff.
      - serious
      - The inverter after the common-gate stage is a thick-oxide device, so it trips well above VB.
-     - the trip margin above VB + 0.2 V at each corner (``make review-core``)
+     - the common-gate drain at the trip lies 29 to 268 mV above VB + 0.2 V, least at ff, 70 C (``make review-core``)
    * - 11
      - The direction of the uncompensated drift was assumed, and LCBC can only shorten the period as temperature rises.
      - serious
@@ -84,7 +84,7 @@ Findings of the plan's review
      - The reset switch's off-current works against the leakage charge, and three drift temperatures miss a peak near 50 C.
      - moderate
      - The switch's leakage is counted in the LCBC sizing, the drift bench adds 50 C and the supply bench adds 1.2 V.
-     - drift and supply rows; MRS off-current against the leakage current (``make review-core``)
+     - drift and supply rows; MRS off-current is at most 0.9 % of the LCBC current (``make review-core``)
 
 Cases of the second reading
 ---------------------------
