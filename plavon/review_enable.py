@@ -247,6 +247,13 @@ def judge_rest(result, data, vdd, ref, clk_from, rest, en_rise):
                                f"of the running {ref['current'] * 1e9:.1f} nA")
 
 
+def judge_restart(result, data, vdd, ref, en_rise, label):
+    clock = clock_after(data["time"], data["v(clk)"], vdd, en_rise)
+    result.figure(label, (clock["first"] - en_rise) * 1e6, "us")
+    judge_clock(result, clock, ref["period"], "after EN rose")
+    judge_widths(result, data, vdd, ref, en_rise, "after EN rose")
+
+
 def check_high(result, data, vdd, ref):
     t, clk = data["time"], data["v(clk)"]
     en_fall = falling_crossing(t, data["v(en)"], 0.5 * vdd, SUPPLY_UP)
@@ -269,10 +276,7 @@ def check_high(result, data, vdd, ref):
         result.failures.append(f"the high phase when EN fell lasted {width * 1e6:.2f} us against "
                                f"{usual * 1e6:.2f} us, outside {pct(WIDTH_TOL)}")
     judge_rest(result, data, vdd, ref, rows[k, 1] + CLK_SETTLE, rows[k, 1], en_rise)
-    clock = clock_after(t, clk, vdd, en_rise)
-    result.figure("restart, EN rise to first CLK edge", (clock["first"] - en_rise) * 1e6, "us")
-    judge_clock(result, clock, ref["period"], "after EN rose")
-    judge_widths(result, data, vdd, ref, en_rise, "after EN rose")
+    judge_restart(result, data, vdd, ref, en_rise, "restart, EN rise to first CLK edge")
 
 
 def check_low(result, data, vdd, ref):
@@ -284,10 +288,7 @@ def check_low(result, data, vdd, ref):
         raise MeasureError(f"CLK was not low when EN fell at {en_fall * 1e6:.2f} us")
     high_phases_while_low(result, data, vdd, en_fall, en_rise)
     judge_rest(result, data, vdd, ref, en_fall, en_fall, en_rise)
-    clock = clock_after(t, clk, vdd, en_rise)
-    result.figure("restart, EN rise to first CLK edge", (clock["first"] - en_rise) * 1e6, "us")
-    judge_clock(result, clock, ref["period"], "after EN rose")
-    judge_widths(result, data, vdd, ref, en_rise, "after EN rose")
+    judge_restart(result, data, vdd, ref, en_rise, "restart, EN rise to first CLK edge")
 
 
 def check_late(result, data, vdd, ref):
@@ -307,10 +308,7 @@ def check_late(result, data, vdd, ref):
     if off > OFF_FRACTION * ref["current"]:
         result.failures.append(f"disabled supply current {off * 1e9:.1f} nA, more than {pct(OFF_FRACTION)} "
                                f"of the running {ref['current'] * 1e9:.1f} nA")
-    clock = clock_after(t, clk, vdd, en_rise)
-    result.figure("first full-swing CLK edge after EN rose", (clock["first"] - en_rise) * 1e6, "us")
-    judge_clock(result, clock, ref["period"], "after EN rose")
-    judge_widths(result, data, vdd, ref, en_rise, "after EN rose")
+    judge_restart(result, data, vdd, ref, en_rise, "first full-swing CLK edge after EN rose")
 
 
 # runs
