@@ -1,8 +1,8 @@
-* Plavon bias start-up: the bias unit's supply current from power-up, whole top with its loads
+* Plavon bias start-up: the bias unit's supply current from power-up, EN tied high, with every load
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/plavon.spice
+.include $ROOT/spice/plavon_wires.spice
 .include $ROOT/benches/load.spice
 
 * A 10 us ramp is the fast end of a power-on edge and leaves the reference the least time before
@@ -15,7 +15,12 @@ cdec vdd 0 100p
 vsense vdd vdd_bias 0
 ren vdd en 10k
 
-xdut vdd_bias vdd vdd 0 en clk plavon_units
+* The three units are wired as in plavon_units, except that the bias's EN is tied high from power-up
+* rather than taken from RUN, so the start-up cannot lean on RUN lagging the supply.
+xbias vdd_bias 0 vdd_bias vg pb pc biasok plavon_bias
+xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
+xctrl vdd 0 en vg cmp rst sw clk run biasok plavon_ctrl
+xwires 0 vg pb pc rst sw vc1 cmp run clk biasok plavon_wires
 xload clk vdd load
 
 * With the default trtol of 7 and steps of 200 ns or more, the time step collapses at node vdd at

@@ -36,29 +36,38 @@ def bias():
     d.append(rppd("R1", "VB", "VSS", 0.5, 96.0, 199, "10 Mohm sets IB = VB/R"))
     d.append(mos(HV_N, "MHV", "VG", "VG", "VSS", 40.0, 0.5, "wide thick oxide sets VB near 0.2 V"))
     # cascode gate: replica of MCAS stacked on a replica of MHV, at IB/4
-    d.append(mos(LV_P, "MP3", "VCG", "PB", "VDD", UNIT_W, UNIT_L, "one unit, IB/4"))
+    # cascoded like every other leg, so that VCG cannot run away while PB is low and PC is not yet up
+    d.append(mos(LV_P, "MP3", "M3", "PB", "VDD", UNIT_W, UNIT_L, "one unit, IB/4"))
+    d.append(mos(LV_P, "MC3", "VCG", "PC", "M3", UNIT_W, UNIT_L, "cascode unit"))
     d.append(mos(LV_N, "MLC", "VCG", "VCG", "VH3", 1.0, 1.0, "MCAS over 4 at IB/4"))
     d.append(mos(HV_N, "MHC", "VH3", "VH3", "VSS", 10.0, 0.5, "MHV over 4 at IB/4"))
     # PMOS cascode gate: a unit diode stacked under a wide diode, at IB/4
     d.append(mos(LV_P, "MPD0", "PD0", "PD0", "VDD", 4.0, 1.0, "its VSG is the drop across each MP, 0.1 to 0.3 V"))
     d.append(mos(LV_P, "MPD", "PC", "PC", "PD0", UNIT_W, UNIT_L, "unit density, so PC + VSG(MC) = VDD - VSG(MPD0)"))
     d.append(mos(HV_N, "MNP", "PC", "VG", "VSS", 10.0, 0.5, "MHV over 4, IB/4"))
-    # start-up
+    # start-up: SG is pulled up by a cascoded copy of IB and down by a weak device on PC, which sits near
+    # VDD until the cascode bias is up, so SG is low exactly while the loop carries too little current,
+    # whatever EN or the supply did before
+    for i in range(2):
+        d.append(mos(LV_P, f"MUP_{i}", "MU", "PB", "VDD", UNIT_W, UNIT_L, "two mirror units, IB/2"))
+        d.append(mos(LV_P, f"MUC_{i}", "SG", "PC", "MU", UNIT_W, UNIT_L, "cascode unit, no current until PC is up"))
+    d.append(mos(HV_N, "MWK", "SG", "PC", "VSS", 0.3, 200.0, "a few nA with PC near VDD, far less once PC is up"))
     d.append(mos(LV_P, "MSW", "NST", "ENB", "VDD", 0.3, 0.13, "no start-up current while disabled"))
     d.append(mos(LV_P, "MST_0", "NST1", "SG", "NST", 0.15, 2.0, "injects into VG while SG is low"))
     d.append(mos(LV_P, "MST_1", "VG", "SG", "NST1", 0.15, 2.0, "stacked, so its off-current into VG stays in pA"))
     d.append(mos(LV_P, "MSC_0", "NST2", "SG", "NST", 0.15, 2.0, "also lifts VCG, so that MCAS can conduct"))
     d.append(mos(LV_P, "MSC_1", "VCG", "SG", "NST2", 0.15, 2.0, "stacked like MST"))
-    d.append(mos(LV_P, "MP4", "M4", "PB", "VDD", UNIT_W, UNIT_L, "IB/4 lifts SG once the loop runs"))
-    d.append(mos(LV_P, "MC4", "SG", "PC", "M4", UNIT_W, UNIT_L, "cascoded, so SG waits for PC as well as PB"))
-    d.append(mos(LV_N, "MLK", "SG", "VSS", "VSS", 0.15, 2.0, "gate-off leakage re-arms SG, far below IB/4"))
-    d.append(mos(LV_N, "MARM", "SG", "ENB", "VSS", 0.3, 0.13, "arms the start-up while disabled"))
+    # BIASOK buffer
+    d.append(mos(LV_P, "MOKP1", "OKB", "SG", "VDD", 0.3, 0.13, "BIASOK buffer"))
+    d.append(mos(LV_N, "MOKN1", "OKB", "SG", "VSS", 0.3, 0.13, "BIASOK buffer"))
+    d.append(mos(LV_P, "MOKP2", "BIASOK", "OKB", "VDD", 0.3, 0.13, "BIASOK buffer"))
+    d.append(mos(LV_N, "MOKN2", "BIASOK", "OKB", "VSS", 0.3, 0.13, "BIASOK buffer"))
     # enable
     d.append(mos(LV_P, "MEN_PB", "PB", "EN", "VDD", 0.3, 0.13, "holds the mirror off"))
     d.append(mos(HV_N, "MEN_VG", "VG", "ENB", "VSS", 0.3, 0.45, "discharges VG"))
     d.append(mos(LV_P, "MIP", "ENB", "EN", "VDD", 0.3, 0.13, "enable inverter"))
     d.append(mos(LV_N, "MIN", "ENB", "EN", "VSS", 0.3, 0.13, "enable inverter"))
-    return {"title": "plavon_bias: thin/thick-oxide reference, IB = VB/R", "ports": ["VDD", "VSS", "EN", "VG", "PB", "PC"],
+    return {"title": "plavon_bias: thin/thick-oxide reference, IB = VB/R", "ports": ["VDD", "VSS", "EN", "VG", "PB", "PC", "BIASOK"],
             "devices": d}
 
 
@@ -198,12 +207,13 @@ def ctrl():
 
     # toggle flip-flop, clocked by MLOW rather than RST because MLOW stays high for the whole
     # share pulse, far longer than the shortest reset
+    # BIASOK low clears it, so the first CLK edge comes after a full ramp
     d += nand("F1", ["F4", "F2"], "F1")
-    d += nand("F2", ["F1", "MLOW"], "F2")
+    d += nand("F2", ["F1", "MLOW", "BIASOK"], "F2")
     d += nand("F3", ["F2", "MLOW", "F4"], "F3")
-    d += nand("F4", ["F3", "QB"], "F4")
+    d += nand("F4", ["F3", "QB", "BIASOK"], "F4")
     d += nand("F5", ["F2", "QB"], "Q")
-    d += nand("F6", ["Q", "F3"], "QB")
+    d += nand("F6", ["Q", "F3", "BIASOK"], "QB")
 
     # run request, held until CLK has fallen
     d += nor("GRN", ["EN", "Q"], "RUNB")
@@ -211,9 +221,11 @@ def ctrl():
     d.append(mos(LV_P, "GRU_P", "RUN", "RUNB", "VDD", 0.3, 2.0, "not starved, long for the slow RUNB edge"))
     d.append(mos(HV_N, "GRU_N", "RUN", "RUNB", "VSS", 0.3, 2.0, "not starved, long for the slow RUNB edge"))
     # the held reset follows RUN rather than RUNB, so it rises only once RUN has shut the one-shot pull-downs
-    # and cannot clock the flip-flop on its way in
-    d.append(mos(LV_P, "GRL_P", "RUNL", "RUN", "VDD", 0.3, 2.0, "not starved, like the RUN driver"))
-    d.append(mos(HV_N, "GRL_N", "RUNL", "RUN", "VSS", 0.3, 2.0, "not starved, like the RUN driver"))
+    # and cannot clock the flip-flop on its way in; it is also held until the bias is up
+    d.append(mos(LV_P, "GRL_P0", "RUNL", "RUN", "VDD", 0.3, 2.0, "not starved, like the RUN driver"))
+    d.append(mos(LV_P, "GRL_P1", "RUNL", "BIASOK", "VDD", 0.3, 2.0, "not starved, like the RUN driver"))
+    d.append(mos(HV_N, "GRL_N0", "RUNL", "RUN", "GRL_X", 0.3, 2.0, "not starved, like the RUN driver"))
+    d.append(mos(HV_N, "GRL_N1", "GRL_X", "BIASOK", "VSS", 0.3, 2.0, "not starved, like the RUN driver"))
 
     # output buffer
     d.append(mos(LV_P, "MB1P", "CLKB", "Q", "VDD", 0.3, 2.0, "long, slow input edge"))
@@ -221,7 +233,7 @@ def ctrl():
     d.append(mos(LV_P, "MB2P", "CLK", "CLKB", "VDD", 1.0, 0.13, "drives a cell input and 20 fF"))
     d.append(mos(LV_N, "MB2N", "CLK", "CLKB", "VSS", 0.5, 0.13, "drives a cell input and 20 fF"))
     return {"title": "plavon_ctrl: reset and share one-shots, toggle flip-flop, enable",
-            "ports": ["VDD", "VSS", "EN", "VG", "CMP", "RST", "SW", "CLK", "RUN"], "devices": d}
+            "ports": ["VDD", "VSS", "EN", "VG", "CMP", "RST", "SW", "CLK", "RUN", "BIASOK"], "devices": d}
 
 
 CELLS["plavon_ctrl"] = ctrl()

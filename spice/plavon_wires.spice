@@ -2,7 +2,7 @@
 * Until the core is drawn, each net between units gets the capacitance of a Metal2 run of the expected
 * length at about 0.1 fF/um, and VC1 gets its share of the core wiring.
 
-.subckt plavon_wires VSS VG PB PC RST SW VC1 CMP RUN CLK
+.subckt plavon_wires VSS VG PB PC RST SW VC1 CMP RUN CLK BIASOK
 * bias to core and control, about 150 um
 xvg VG VSS cparasitic c=15f
 xpb PB VSS cparasitic c=15f
@@ -13,6 +13,7 @@ xsw SW VSS cparasitic c=10f
 xcmp CMP VSS cparasitic c=10f
 * control to bias, about 150 um
 xrun RUN VSS cparasitic c=15f
+xbiasok BIASOK VSS cparasitic c=15f
 * control to the pin
 xclk CLK VSS cparasitic c=5f
 * inside the core
