@@ -76,8 +76,9 @@ CAP_W = CAP_L = 10.9
 
 
 def cmp():
-    d = [mos(LV_P, "MPL", "ML", "PB", "VDD", UNIT_W, UNIT_L, "one unit, ICMP = IB/4"),
-         mos(LV_P, "MCL", "X", "PC", "ML", UNIT_W, UNIT_L, "cascode unit"),
+    # no cascode on the load: a cascode leaves X too little room to reach the inverter's trip at 1.08 V
+    # where IB is largest, and the long unit alone moves ICMP by little over the supply
+    d = [mos(LV_P, "MPL", "X", "PB", "VDD", UNIT_W, UNIT_L, "one unit, ICMP = IB/4"),
          mos(LV_N, "MCG", "X", "VG", "VC1", LVN_W, LVN_L, "one follower unit at IB/4, so it trips at VC1 = VB"),
          mos(HV_N, "MNI", "CMP", "X", "VSS", 0.3, 0.45, "thick oxide trips 0.2 V or more above VB, small for little CX"),
          mos(HV_N, "MXR", "X", "RST", "VSS", 0.3, 0.45, "X low during reset, so CMP re-arms at once and rests while disabled")]
