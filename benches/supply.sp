@@ -15,6 +15,10 @@ ren vdd en 10k
 xdut vdd 0 en clk plavon
 xload clk vdd load
 
+* C2 starts near its steady charge rather than empty, so fewer ramps go by before the periods agree;
+* the settling test still decides where the settled cycles begin
+.ic v(xdut.xunits.xcore.xlcbc.vc2)=8m
+
 .control
 set num_threads=1
 set wr_singlescale
