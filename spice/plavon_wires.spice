@@ -1,6 +1,7 @@
 * plavon_wires: estimated wire loads of the top, kit cparasitic elements
-* Until the core is drawn, each net between units gets the capacitance of a Metal2 run of the expected
-* length at about 0.1 fF/um, and VC1 gets its share of the core wiring.
+* Each net between units gets the capacitance of a Metal2 run of the expected length at about 0.1 fF/um.
+* The core is drawn, so VC1 takes its wiring from the extracted core. VC1 stays a port, since the
+* review benches and the bias loop circuit connect it.
 
 .subckt plavon_wires VSS VG PB PC RST SW VC1 CMP RUN CLK
 * bias to core and control, about 150 um
@@ -15,6 +16,4 @@ xcmp CMP VSS cparasitic c=10f
 xrun RUN VSS cparasitic c=15f
 * control to the pin
 xclk CLK VSS cparasitic c=5f
-* inside the core
-xvc1 VC1 VSS cparasitic c=5f
 .ends plavon_wires
