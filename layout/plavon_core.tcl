@@ -14,15 +14,15 @@ set c1_units 6
 set c2_units 2
 
 # PMOS row, left to right, with a shorted dummy at each end
-set pmos_row {DUMA MPI_0 MPI_1 MPH_0 MCH_0 MPL MCL MCH_1 MPH_1 MPI_2 MPI_3 DUMB}
+set pmos_row {DUMA MPI_0 MPI_1 MPH_0 MCH_0 MCH_1 MPH_1 MPI_2 MPI_3 MPL MCL DUMB}
 set pmos_gate {MPI_0 PB MPI_1 PB MPH_0 PB MCH_0 PC MPL PB MCL PC MCH_1 PC MPH_1 PB MPI_2 PB MPI_3 PB}
 set pmos_source {MPI_0 VDD MPI_1 VDD MPH_0 VDD MCH_0 MH MPL VDD MCL ML MCH_1 MH MPH_1 VDD MPI_2 VDD MPI_3 VDD}
 set pmos_drain {MPI_0 CMP MPI_1 CMP MPH_0 MH MCH_0 VC1 MPL ML MCL X MCH_1 VC1 MPH_1 MH MPI_2 CMP MPI_3 CMP}
 
 # NMOS row: name, generator, w, l, gate, drain, source
 set nmos_row [list \
-    MNI sg13_hv_nmos $inv_w $inv_l X CMP VSS \
     MXR sg13_hv_nmos $xr_w $xr_l RST X VSS \
+    MNI sg13_hv_nmos $inv_w $inv_l X CMP VSS \
     MCG sg13_lv_nmos $cg_w $cg_l VG X VC1 \
     MLK sg13_lv_nmos $leak_w $leak_l VSS NL VC2 \
     MCO sg13_lv_nmos $coff_w $coff_l VSS VDD NL \
@@ -40,8 +40,10 @@ set nmos_gap 2.5
 set port_x 1.0
 
 # Metal3 tracks: below the devices, above the NMOS row, above the PMOS row
-set low_nets {VC1 X CMP ML MH VC2 NL VDD VSS}
-set up_nets {VG RST SW X}
+# X is the comparator's high-impedance node, so it takes the track nearest its devices, away from
+# CMP and with an empty track below it.
+set low_nets {VC1 ML CMP MH VC2 NL VDD VSS - X}
+set up_nets {VG RST SW}
 set top_nets {VDD ML MH}
 set low_y [expr {$cap_y + 3 * $cap_pitch + 8}]
 set pmos_y [expr {$low_y + [llength $low_nets] + 7}]
@@ -300,7 +302,10 @@ foreach {name type w l gate drain source} $nmos_row {
             rect metal1 [expr {$px + $side * 0.05}] [expr {$py - 0.22}] [expr {$px + $side * 0.25}] [expr {$py + 0.22}]
         }
     }
-    if {$l < 1} {rect metal2 [expr {$gx - 0.115}] [expr {$lower_gate_y - 0.6}] [expr {$gx + 0.115}] $lower_gate_y}
+    if {$l < 1} {
+        rect metal2 [expr {$gx - 0.115}] [expr {$lower_gate_y - 0.6}] [expr {$gx + 0.115}] $lower_gate_y
+        rect metal2 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] [expr {$gy + 0.6}]
+    }
 
     # drains and sources step out from the lower gate strip before they turn down
     foreach terminal {D S} net [list $drain $source] side {-1 1} {
@@ -315,7 +320,9 @@ foreach {name type w l gate drain source} $nmos_row {
             drop low $net $jog [expr {$py + 0.1}]
         }
     }
-    if {$gate eq "VSS"} {
+    if {$gate eq "X"} {
+        drop low X $gx $lower_gate_y
+    } elseif {$gate eq "VSS"} {
         # gate tied to its own ring, just above it
         set ring_top [expr {2 * $origin_y - $ring_y}]
         vline metal2 $gx $gy [expr {$ring_top + 0.85}]
@@ -332,16 +339,8 @@ set x [expr {$rail_right - 0.6}]
 via via1 $x $rail_y 0.3
 drop low VSS $x [expr {$rail_y + 0.15}]
 
-# X from the comparator drains up to the inverter gate
-set x [expr {$nmos_x - 1.2}]
-drop up X $x $track(low,X)
-drop low X $x $track(up,X)
-set right_x [expr {$rail_right + 1.5}]
-
-# tracks, with the ports at the core's edges
-foreach net {VC1 CMP VDD VSS} {lappend span(low,$net) $port_x}
+# tracks, PB and PC carried out to the core's edge
 foreach net {PB PC} {lappend span(gate,$net) $port_x}
-foreach net {VG RST SW} {lappend span(up,$net) $right_x}
 foreach key [array names span] {
     lassign [split $key ,] group net
     set x1 [expr {[tcl::mathfunc::min {*}$span($key)] - 0.3}]
@@ -354,21 +353,27 @@ foreach key [array names span] {
     }
 }
 
-proc port_label {name x y} {
+proc port_label {name group {at min}} {
+    global span track pmos_y
+    set x [expr {[tcl::mathfunc::$at {*}$span($group,$name)]}]
+    if {$group eq "gate"} {
+        set y [expr {$pmos_y + ($name eq "PB" ? 2 : -2)}]
+    } else {
+        set y $track($group,$name)
+    }
     box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c metal3
     port make
 }
-set edge [expr {$port_x}]
-port_label VDD $edge $track(low,VDD)
-port_label VSS $edge $track(low,VSS)
-port_label VG $right_x $track(up,VG)
-port_label PB $edge [expr {$pmos_y + 2}]
-port_label PC $edge [expr {$pmos_y - 2}]
-port_label RST $right_x $track(up,RST)
-port_label SW $right_x $track(up,SW)
-port_label VC1 $edge $track(low,VC1)
-port_label CMP $edge $track(low,CMP)
+port_label VDD low
+port_label VSS low
+port_label VG up max
+port_label PB gate
+port_label PC gate
+port_label RST up max
+port_label SW up max
+port_label VC1 low
+port_label CMP low
 
 select top cell
 puts "plavon_core bounding box: [box values]"
