@@ -1,7 +1,8 @@
 # plavon_core drawn with the kit's device generators, placed and wired by coordinates (um)
 
 # device sizes
-set pmos_w 1;    set pmos_l 10
+set mirror_w 1;  set mirror_l 10
+set cascode_w 1; set cascode_l 10
 set cg_w 0.3;    set cg_l 5
 set leak_w 1.5;  set leak_l 8
 set coff_w 1;    set coff_l 1
@@ -15,6 +16,7 @@ set c2_units 2
 
 # PMOS row, left to right, with a shorted dummy at each end
 set pmos_row {DUMA MPI_0 MPI_1 MPH_0 MCH_0 MCH_1 MPH_1 MPI_2 MPI_3 MPL MCL DUMB}
+set cascodes {MCL MCH_0 MCH_1}
 set pmos_gate {MPI_0 PB MPI_1 PB MPH_0 PB MCH_0 PC MPL PB MCL PC MCH_1 PC MPH_1 PB MPI_2 PB MPI_3 PB}
 set pmos_source {MPI_0 VDD MPI_1 VDD MPH_0 VDD MCH_0 MH MPL VDD MCL ML MCH_1 MH MPH_1 VDD MPI_2 VDD MPI_3 VDD}
 set pmos_drain {MPI_0 CMP MPI_1 CMP MPH_0 MH MCH_0 VC1 MPL ML MCL X MCH_1 VC1 MPH_1 MH MPI_2 CMP MPI_3 CMP}
@@ -30,12 +32,12 @@ set nmos_row [list \
     MRS sg13_hv_nmos $reset_w $reset_l RST VC1 VSS]
 
 # floorplan
-set cap_pitch 13.0
+set cap_pitch [expr {$cap_unit + 2.1}]
 set cap_x 16.0
 set cap_y 8.0
 set pmos_x 12.0
-set pmos_pitch 3.6
-set nmos_x 56.0
+set pmos_pitch [expr {max($mirror_w, $cascode_w) + 2.6}]
+set pmos_half [expr {max($mirror_l, $cascode_l) / 2.0 + 1.16}]
 set nmos_gap 2.5
 set port_x 1.0
 
@@ -46,10 +48,10 @@ set low_nets {VC1 ML CMP MH VC2 NL VDD VSS - X}
 set up_nets {VG RST SW}
 set top_nets {VDD ML MH}
 set low_y [expr {$cap_y + 3 * $cap_pitch + 8}]
-set pmos_y [expr {$low_y + [llength $low_nets] + 7}]
+set pmos_y [expr {$low_y + [llength $low_nets] + 0.84 + $pmos_half}]
 set ring_y [expr {$low_y + [llength $low_nets] + 1.5}]
 set up_y [expr {$ring_y + 5}]
-set top_y [expr {$pmos_y + 7.5}]
+set top_y [expr {$pmos_y + $pmos_half + 1.34}]
 foreach net $low_nets {set track(low,$net) [expr {$low_y + [lsearch $low_nets $net]}]}
 foreach net $up_nets {set track(up,$net) [expr {$up_y + [lsearch $up_nets $net]}]}
 foreach net $top_nets {set track(top,$net) [expr {$top_y + [lsearch $top_nets $net]}]}
@@ -231,22 +233,28 @@ lappend span(low,VC2) $vc2_x
 # PMOS row, all in one orientation: source up, drain down
 set x $pmos_x
 foreach name $pmos_row {
-    device sg13_lv_pmos $name [list w $pmos_w l $pmos_l guard 1] $x $pmos_y 270
+    if {$name in $cascodes} {
+        set params [list w $cascode_w l $cascode_l guard 1]
+    } else {
+        set params [list w $mirror_w l $mirror_l guard 1]
+    }
+    device sg13_lv_pmos $name $params $x $pmos_y 270
     set pmos_at($name) $x
     set x [expr {$x + $pmos_pitch}]
 }
 set row_left [expr {$pmos_x - 1.55}]
 set row_right [expr {$x - $pmos_pitch + 1.55}]
-rect nwell $row_left [expr {$pmos_y - 6.16}] $row_right [expr {$pmos_y + 6.16}]
+rect nwell $row_left [expr {$pmos_y - $pmos_half}] $row_right [expr {$pmos_y + $pmos_half}]
 
 foreach name $pmos_row {
     set x $pmos_at($name)
     lassign $pin($name,S) - source_y
     lassign $pin($name,D) - drain_y
+    lassign $pin($name,G) gate_x
     if {[string match DUM* $name]} {
         # shorted dummy: gate strip joined to source and drain
-        rect metal2 [expr {$x + 0.3}] [expr {$source_y - 0.4}] [expr {$x + 0.865}] [expr {$source_y + 0.1}]
-        rect metal2 [expr {$x + 0.3}] [expr {$drain_y - 0.1}] [expr {$x + 0.865}] [expr {$drain_y + 0.4}]
+        rect metal2 [expr {$gate_x - 0.145}] [expr {$source_y - 0.4}] [expr {$x - 0.3}] [expr {$source_y + 0.1}]
+        rect metal2 [expr {$gate_x - 0.145}] [expr {$drain_y - 0.1}] [expr {$x - 0.3}] [expr {$drain_y + 0.4}]
         drop top VDD $x $source_y
         continue
     }
@@ -254,12 +262,12 @@ foreach name $pmos_row {
     drop low [dict get $pmos_drain $name] $x $drain_y
     set gate [dict get $pmos_gate $name]
     set gate_y [expr {$pmos_y + ($gate eq "PB" ? 2 : -2)}]
-    via via2 [expr {$x + 0.72}] $gate_y 0.2
-    lappend span(gate,$gate) [expr {$x + 0.72}]
+    via via2 $gate_x $gate_y 0.2
+    lappend span(gate,$gate) $gate_x
 }
 
 # wells tied along the ring tops
-set ring_top [expr {$pmos_y + 5.7}]
+set ring_top [expr {$pmos_y + $pmos_half - 0.46}]
 set tie_x [expr {$pmos_x - 1.8}]
 hline metal1 $ring_top [expr {$tie_x - 0.2}] [expr {$row_right - 0.54}] 0.16
 rect metal1 [expr {$tie_x - 0.2}] [expr {$ring_top - 0.2}] [expr {$tie_x + 0.2}] [expr {$ring_top + 0.2}]
@@ -279,6 +287,7 @@ drop top VDD $x $track(low,VDD)
 drop low VDD $x $track(top,VDD)
 
 # NMOS row: gates up, drains and sources down, rings bridged to a VSS rail below them
+set nmos_x [expr {$row_right + 2.9}]
 set rail_y [expr {$ring_y - 1.1}]
 set x $nmos_x
 foreach {name type w l gate drain source} $nmos_row {

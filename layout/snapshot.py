@@ -8,6 +8,8 @@ width = int(globals().get("width", 600))
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.load_layer_props(layer_props)
+# the device cells' own terminal labels would read as net names
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 box = view.box()
