@@ -15,11 +15,11 @@ set c1_units 6
 set c2_units 2
 
 # PMOS row, left to right, with a shorted dummy at each end
-set pmos_row {DUMA MPI_0 MPI_1 MPH_0 MCH_0 MCH_1 MPH_1 MPI_2 MPI_3 MPL MCL DUMB}
-set cascodes {MCL MCH_0 MCH_1}
-set pmos_gate {MPI_0 PB MPI_1 PB MPH_0 PB MCH_0 PC MPL PB MCL PC MCH_1 PC MPH_1 PB MPI_2 PB MPI_3 PB}
-set pmos_source {MPI_0 VDD MPI_1 VDD MPH_0 VDD MCH_0 MH MPL VDD MCL ML MCH_1 MH MPH_1 VDD MPI_2 VDD MPI_3 VDD}
-set pmos_drain {MPI_0 CMP MPI_1 CMP MPH_0 MH MCH_0 VC1 MPL ML MCL X MCH_1 VC1 MPH_1 MH MPI_2 CMP MPI_3 CMP}
+set pmos_row {DUMA MPI_0 MPI_1 MPH_0 MCH_0 MCH_1 MPH_1 MPI_2 MPI_3 MPL DUMB}
+set cascodes {MCH_0 MCH_1}
+set pmos_gate {MPI_0 PB MPI_1 PB MPH_0 PB MCH_0 PC MPL PB MCH_1 PC MPH_1 PB MPI_2 PB MPI_3 PB}
+set pmos_source {MPI_0 VDD MPI_1 VDD MPH_0 VDD MCH_0 MH MPL VDD MCH_1 MH MPH_1 VDD MPI_2 VDD MPI_3 VDD}
+set pmos_drain {MPI_0 CMP MPI_1 CMP MPH_0 MH MCH_0 VC1 MPL X MCH_1 VC1 MPH_1 MH MPI_2 CMP MPI_3 CMP}
 
 # NMOS row: name, generator, w, l, gate, drain, source
 set nmos_row [list \
@@ -44,9 +44,9 @@ set port_x 1.0
 # Metal3 tracks: below the devices, above the NMOS row, above the PMOS row
 # X is the comparator's high-impedance node, so it takes the track nearest its devices, away from
 # CMP and with an empty track below it.
-set low_nets {VC1 ML CMP MH VC2 NL VDD VSS - X}
+set low_nets {VC1 - CMP MH VC2 NL VDD VSS - X}
 set up_nets {VG RST SW}
-set top_nets {VDD ML MH}
+set top_nets {VDD - MH}
 set low_y [expr {$cap_y + 3 * $cap_pitch + 8}]
 set pmos_y [expr {$low_y + [llength $low_nets] + 0.84 + $pmos_half}]
 set ring_y [expr {$low_y + [llength $low_nets] + 1.5}]
@@ -275,7 +275,7 @@ via via1 $tie_x $ring_top 0.3
 drop top VDD $tie_x $ring_top
 
 # cascode nodes cross the row between their devices
-foreach {net left right} {ML MPL MCL MH MPH_0 MCH_0} {
+foreach {net left right} {MH MPH_0 MCH_0} {
     set x [expr {($pmos_at($left) + $pmos_at($right)) / 2.0}]
     drop top $net $x $track(low,$net)
     drop low $net $x $track(top,$net)
