@@ -52,6 +52,7 @@ def bias():
         d.append(mos(LV_P, f"MUP_{i}", "MU", "PB", "VDD", UNIT_W, UNIT_L, "two mirror units, IB/2"))
         d.append(mos(LV_P, f"MUC_{i}", "SG", "PC", "MU", UNIT_W, UNIT_L, "cascode unit, no current until PC is up"))
     d.append(mos(HV_N, "MWK", "SG", "PC", "VSS", 0.3, 200.0, "a few nA with PC near VDD, far less once PC is up"))
+    d.append(mos(HV_N, "MSGC", "VSS", "SG", "VSS", 4.0, 4.0, "MOS capacitor, holds SG low through a fast supply ramp"))
     d.append(mos(LV_P, "MSW", "NST", "ENB", "VDD", 0.3, 0.13, "no start-up current while disabled"))
     d.append(mos(LV_P, "MST_0", "NST1", "SG", "NST", 0.15, 2.0, "injects into VG while SG is low"))
     d.append(mos(LV_P, "MST_1", "VG", "SG", "NST1", 0.15, 2.0, "stacked, so its off-current into VG stays in pA"))
@@ -198,6 +199,11 @@ def ctrl():
     # charge share pulse after reset
     d.append(mos(HV_N, "MDM", "M", "RST", "MR", 0.3, 0.45, "empties M during reset"))
     d.append(mos(HV_N, "MDMR", "MR", "RUN", "VSS", 0.3, 0.45, "the held reset of a disabled block clocks nothing"))
+    # M is also emptied while the bias is not up, so MLOW is already high when the flip-flop's clear lets go
+    # and the first clock edge waits for a full ramp
+    d.append(mos(HV_N, "MDMB", "M", "OKN", "VSS", 0.3, 0.45, "empties M while BIASOK is low"))
+    d.append(mos(LV_P, "GOK_P", "OKN", "BIASOK", "VDD", 0.3, 2.0, "not starved, like the RUN driver"))
+    d.append(mos(HV_N, "GOK_N", "OKN", "BIASOK", "VSS", 0.3, 2.0, "not starved, like the RUN driver"))
     d.append(mos(LV_P, "MCD", "CMP", "RUN", "VDD", 0.3, 2.0, "CMP to a rail while the comparator is off"))
     d.append(source("MCM", "M", 1))
     # M falls only once RST is fully up, so the re-arm cannot cut the reset short
