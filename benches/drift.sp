@@ -12,10 +12,6 @@ ren vdd en 10k
 xdut vdd 0 en clk plavon
 xload clk vdd load
 
-* C2 starts near its steady charge rather than empty, so fewer ramps go by before the periods agree;
-* the settling test still decides where the settled cycles begin. The core is extracted, so C2 goes by
-* its flattened name.
-.ic v(xdut.xunits.xcore.xlcbc_vc2)=8m
 
 .control
 set num_threads=1

@@ -73,7 +73,7 @@ def bias():
 
 
 # C1 and C2 unit
-CAP_W = CAP_L = 10.9
+CAP_W = CAP_L = 10.5
 
 
 def cmp():

@@ -10,7 +10,7 @@ set inv_w 0.3;   set inv_l 0.45
 set xr_w 0.3;    set xr_l 0.45
 set reset_w 2;   set reset_l 0.45
 set pass_w 0.5;  set pass_l 0.45
-set cap_unit 10.9
+set cap_unit 10.5
 set c1_units 6
 set c2_units 2
 
