@@ -11,7 +11,7 @@ LEAVES := plavon_bias plavon_cmp plavon_timing plavon_lcbc plavon_ctrl
 LEAF_NETLISTS := $(LEAVES:%=build/leaf/%.spice)
 CELLS := $(SCHEMATIC)/plavon_bias.spice $(SCHEMATIC)/plavon_core.spice $(SCHEMATIC)/plavon_ctrl.spice
 
-.PHONY: build sim test cells clean venv
+.PHONY: build sim test clean venv
 
 # review targets, one file a group
 include $(wildcard mk/*.mk)
@@ -36,17 +36,14 @@ test: build venv
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# schematics are typed out from the device tables
-SCHEMATICS := $(LEAVES:%=cells/%.sch)
-cells: $(SCHEMATICS)
+# plavon_ctrl takes its gates from the symbols in cells/, so every leaf depends on all of them
+DRAWN := $(wildcard cells/*.sch cells/*.sym)
 
-$(SCHEMATICS) &: cells/devices.py cells/gen_cells.py
-	python3 cells/gen_cells.py
-
-build/leaf/%.spice: cells/%.sch
+build/leaf/%.spice: cells/%.sch $(DRAWN)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $@.log 2>&1
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(@D) $< > $@.log 2>&1
 	@grep -q '^.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*, see $@.log"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "a symbol of $* was not found"; exit 1; }
 
 $(SCHEMATIC)/plavon_bias.spice $(SCHEMATIC)/plavon_ctrl.spice: $(SCHEMATIC)/%.spice: build/leaf/%.spice
 	@mkdir -p $(@D)
