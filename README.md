@@ -40,6 +40,8 @@ Two commands do all the set-up on a fresh machine:
 
 `make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable` and `make review-leakoff`, and their results are in doc/review/ (doc/design_review.rst has the summary).
 
+The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 0f2352b, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the run.
+
 ![CLK and VC1 at typical](doc/osc_tt.png)
 
 ## Tools
@@ -64,9 +66,10 @@ The whole-circuit transients take longer than the 60 s we aimed at, mostly becau
 
 | Path | Contents |
 |---|---|
-| cells/ | device tables (devices.py), the generator that types them out as xschem schematics, and the schematics |
+| cells/ | the leaf cells drawn in xschem, and the gate leaves and starved sources of plavon_ctrl with their symbols |
 | spice/ | plavon_core, the top and the estimated wire loads, hand-written |
 | benches/ | ngspice testbenches, and benches/review/ for the review runs |
 | plavon/ | measurement, post scripts, plots and the review runners |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review, generated review figures and notes on design failures |
+| mk/ | the review targets and the netgen comparison of the leaf netlists |
