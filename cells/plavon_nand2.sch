@@ -6,7 +6,7 @@ S {}
 E {}
 T {plavon_nand2: starved two-input NAND, A next to VSS} -140 -230 0 0 0.4 0.4 {}
 T {pull-ups take their current from the starved source on TOP} 260 -50 0 0 0.2 0.2 {}
-T {thick oxide for fA off-current} 80 80 0 0 0.2 0.2 {}
+T {thick oxide for fA off-current} 120 105 0 0 0.2 0.2 {}
 N 20 -60 20 -100 {lab=TOP}
 N 180 -60 180 -100 {lab=TOP}
 N 20 -100 100 -100 {lab=TOP}

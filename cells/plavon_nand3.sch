@@ -6,7 +6,7 @@ S {}
 E {}
 T {plavon_nand3: starved three-input NAND, A next to VSS} -140 -230 0 0 0.4 0.4 {}
 T {pull-ups take their current from the starved source on TOP} 420 -50 0 0 0.2 0.2 {}
-T {thick oxide for fA off-current} 80 170 0 0 0.2 0.2 {}
+T {thick oxide for fA off-current} 120 195 0 0 0.2 0.2 {}
 N 20 -60 20 -100 {lab=TOP}
 N 180 -60 180 -100 {lab=TOP}
 N 340 -60 340 -100 {lab=TOP}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {plavon_nor2: starved two-input NOR, A next to TOP} -140 -320 0 0 0.4 0.4 {}
 T {pull-ups take their current from the starved source on TOP} 100 -130 0 0 0.2 0.2 {}
-T {thick oxide for fA off-current} 220 60 0 0 0.2 0.2 {}
+T {thick oxide for fA off-current} 220 140 0 0 0.2 0.2 {}
 N 20 -200 20 -150 {lab=TOP}
 N 20 -90 20 -60 {}
 N 20 0 20 30 {lab=Y}

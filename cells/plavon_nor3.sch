@@ -6,7 +6,7 @@ S {}
 E {}
 T {plavon_nor3: starved three-input NOR, A next to TOP} -140 -410 0 0 0.4 0.4 {}
 T {pull-ups take their current from the starved source on TOP} 100 -220 0 0 0.2 0.2 {}
-T {thick oxide for fA off-current} 380 60 0 0 0.2 0.2 {}
+T {thick oxide for fA off-current} 380 140 0 0 0.2 0.2 {}
 N 20 -290 20 -240 {lab=TOP}
 N 20 -180 20 -150 {}
 N 20 -90 20 -60 {}

@@ -8,7 +8,7 @@ T {plavon_schmitt: starved Schmitt stage} -140 -230 0 0 0.4 0.4 {}
 T {pull-up current comes from the starved source on TOP} 120 -60 0 0 0.2 0.2 {}
 T {thick oxide for fA off-current} -240 180 0 0 0.2 0.2 {}
 T {feedback device fed by its own starved source on FEEDBACK,
-so the crowbar stays at IB/4 a unit} 280 60 0 0 0.2 0.2 {}
+so the crowbar stays at IB/4 a unit} 160 130 0 0 0.2 0.2 {}
 N 20 -140 20 -60 {lab=TOP}
 N 20 0 20 30 {lab=Y}
 N 20 0 140 0 {lab=Y}
