@@ -53,3 +53,19 @@ The whole circuit built from the drawings gave the same figures as before in
 ``signoff sim signoff/plavon.toml osc --corner tt --samples 0`` (schematic): 12 full-swing cycles,
 32.752 kHz and 125.91 nW, with the bias at 60.23 nA, the core at 17.75 nA and the control at
 26.95 nA.
+
+Planted faults
+--------------
+
+The two circuit faults are now patches of the drawn schematics. c1_half_units takes three of the
+six C1 units out of plavon_timing, and startup_drain_sg moves the drain of the start-up switch MSW
+from NST to SG in plavon_bias. Each applies with ``patch -p1 --dry-run``, and ``make build`` on a
+patched copy writes the faulty netlist. In ``signoff run signoff/plavon.toml --only faults -j 3``
+(schematic) the fault runs gave:
+
+================  ============  =================================================================
+Fault             Row           Figures with the fault
+================  ============  =================================================================
+c1_half_units     frequency     62.27, 51.94 and 75.41 kHz at tt, ss and ff, all outside the limits
+startup_drain_sg  bias_startup  no start-up time measured at tt and ss, 105.32 us at ff
+================  ============  =================================================================
