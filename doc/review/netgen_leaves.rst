@@ -63,9 +63,9 @@ from NST to SG in plavon_bias. Each applies with ``patch -p1 --dry-run``, and ``
 patched copy writes the faulty netlist. In ``signoff run signoff/plavon.toml --only faults -j 3``
 (schematic) the fault runs gave:
 
-================  ============  =================================================================
+================  ============  ======================================================================
 Fault             Row           Figures with the fault
-================  ============  =================================================================
+================  ============  ======================================================================
 c1_half_units     frequency     62.27, 51.94 and 75.41 kHz at tt, ss and ff, all outside the limits
 startup_drain_sg  bias_startup  no start-up time measured at tt and ss, 105.32 us at ff
-================  ============  =================================================================
+================  ============  ======================================================================
