@@ -69,3 +69,8 @@ Fault             Row           Figures with the fault
 c1_half_units     frequency     62.27, 51.94 and 75.41 kHz at tt, ss and ff, all outside the limits
 startup_drain_sg  bias_startup  no start-up time measured at tt and ss, 105.32 us at ff
 ================  ============  ======================================================================
+
+That run also simulates the clean design as the faults check's baseline, at one core with the
+mismatch samples. It was stopped unfinished after 41 minutes, so the faults check itself gave no
+verdict here. The clean design's frequency and bias_startup rows were not rerun on the drawn
+schematics, whose netlists match the tabled ones above.
