@@ -72,5 +72,5 @@ startup_drain_sg  bias_startup  no start-up time measured at tt and ss, 105.32 u
 
 That run also simulates the clean design as the faults check's baseline, at one core with the
 mismatch samples. It was stopped unfinished after 41 minutes, so the faults check itself gave no
-verdict here. The clean design's frequency and bias_startup rows were not rerun on the drawn
-schematics, whose netlists match the tabled ones above.
+verdict here. Of the clean design's rows, only those of the osc bench at tt above were rerun on
+the drawn schematics, whose netlists match the tabled ones.
