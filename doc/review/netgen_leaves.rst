@@ -11,8 +11,8 @@ each with its own symbol, and from the starved PMOS sources on PS that feed thei
 source of N units of 0.3 um is the leaf plavon_sourceN, with one leaf per width (1, 4, 8, 16, 32
 and 64 units). One source leaf with its width as a subcircuit parameter would not serve, because
 netgen 1.5.321 gives such a parameter its default value when it flattens the cell, whatever the
-instance passes (seen on a small test netlist), so the widths would go unchecked. The gate leaves have no sizes of their
-own, because every pull-up is 0.3/0.5 um and every pull-down 0.3/0.45 um.
+instance passes (seen on a small test netlist), so the widths would go unchecked. The gate leaves
+have no sizes of their own, because every pull-up is 0.3/0.5 um and every pull-down 0.3/0.45 um.
 
 Comparison
 ----------
