@@ -4,30 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {plavon_bias: thin/thick-oxide reference, IB = VB/R} -2000 -560 0 0 0.4 0.4 {}
-T {enable inverter} -2000 -330 0 0 0.25 0.25 {}
-T {start-up} -1560 -500 0 0 0.3 0.3 {}
+T {plavon_bias: thin/thick-oxide reference, IB = VB/R} -2480 -560 0 0 0.4 0.4 {}
+T {enable inverter} -2480 -330 0 0 0.25 0.25 {}
+T {start-up} -2040 -500 0 0 0.3 0.3 {}
 T {reference loop} -300 -500 0 0 0.3 0.3 {}
 T {cascode gate: a replica of MCAS
 on a replica of MHV, at IB/4} 1000 -500 0 0 0.25 0.25 {}
 T {PMOS cascode gate: a unit diode
 on a wide diode, at IB/4} 1340 -500 0 0 0.25 0.25 {}
 T {no start-up current
-while disabled} -1420 -350 0 0 0.2 0.2 {}
+while disabled} -1900 -350 0 0 0.2 0.2 {}
 T {injects into VG
-while SG is low} -1680 -260 0 0 0.2 0.2 {}
+while SG is low} -2160 -260 0 0 0.2 0.2 {}
 T {stacked, so its off-current
-into VG stays in pA} -1720 -170 0 0 0.2 0.2 {}
+into VG stays in pA} -2200 -170 0 0 0.2 0.2 {}
 T {also lifts VCG, so
-that MCAS can conduct} -1120 -260 0 0 0.2 0.2 {}
-T {stacked like MST} -1120 -170 0 0 0.2 0.2 {}
-T {IB/4 lifts SG once the loop runs} -820 -360 0 0 0.2 0.2 {}
-T {cascoded, so SG waits for
-PC as well as PB} -820 -270 0 0 0.2 0.2 {}
-T {gate-off leakage re-arms SG,
-far below IB/4} -1100 -20 0 0 0.2 0.2 {}
-T {arms the start-up
-while disabled} -620 -60 0 0 0.2 0.2 {}
+that MCAS can conduct} -1600 -260 0 0 0.2 0.2 {}
+T {stacked like MST} -1600 -170 0 0 0.2 0.2 {}
 T {holds the mirror off} -560 -190 0 0 0.2 0.2 {}
 T {MP1: mirror units, long for output resistance
 MC1: cascode units, same density as MP1} -300 -460 0 0 0.2 0.2 {}
@@ -40,6 +33,7 @@ T {wide thick oxide sets
 VB near 0.2 V} 480 -20 0 0 0.2 0.2 {}
 T {discharges VG} 860 0 0 0 0.2 0.2 {}
 T {one unit, IB/4} 1160 -360 0 0 0.2 0.2 {}
+T {cascode unit} 1160 -270 0 0 0.2 0.2 {}
 T {MCAS over 4 at IB/4} 1160 -170 0 0 0.2 0.2 {}
 T {MHV over 4 at IB/4} 1180 -40 0 0 0.2 0.2 {}
 T {its VSG is the drop across
@@ -47,10 +41,16 @@ each MP, 0.1 to 0.3 V} 1480 -360 0 0 0.2 0.2 {}
 T {unit density, so
 PC + VSG(MC) = VDD - VSG(MPD0)} 1480 -270 0 0 0.2 0.2 {}
 T {MHV over 4, IB/4} 1500 -40 0 0 0.2 0.2 {}
-N -2000 -400 -1880 -400 {lab=VDD}
-N -1880 -400 -1480 -400 {lab=VDD}
-N -1480 -400 -880 -400 {lab=VDD}
-N -880 -400 -480 -400 {lab=VDD}
+T {SG is pulled up by IB/2 through cascodes on PC and down by MWK,
+so it stays low, and the injectors on, until the loop carries its current} -2040 -480 0 0 0.2 0.2 {}
+T {two mirror units, IB/2} -1060 -360 0 0 0.2 0.2 {}
+T {cascode units, no current
+until PC is up} -1060 -270 0 0 0.2 0.2 {}
+T {a few nA with PC near VDD,
+far less once PC is up} -1270 0 0 0 0.2 0.2 {}
+T {MOS capacitor, holds SG low
+through a fast supply ramp} -1050 -90 0 0 0.2 0.2 {}
+T {BIASOK buffer} -830 -330 0 0 0.2 0.2 {}
 N -480 -400 -280 -400 {lab=VDD}
 N -280 -400 -120 -400 {lab=VDD}
 N -120 -400 40 -400 {lab=VDD}
@@ -61,9 +61,8 @@ N 580 -400 740 -400 {lab=VDD}
 N 740 -400 900 -400 {lab=VDD}
 N 900 -400 1100 -400 {lab=VDD}
 N 1100 -400 1420 -400 {lab=VDD}
-N -1880 -400 -1880 -280 {lab=VDD}
-N -1480 -400 -1480 -370 {lab=VDD}
-N -880 -400 -880 -370 {lab=VDD}
+N -2360 -400 -2360 -280 {lab=VDD}
+N -1960 -400 -1960 -370 {lab=VDD}
 N -480 -400 -480 -280 {lab=VDD}
 N -280 -400 -280 -370 {lab=VDD}
 N -120 -400 -120 -370 {lab=VDD}
@@ -75,50 +74,36 @@ N 740 -400 740 -370 {lab=VDD}
 N 900 -400 900 -370 {lab=VDD}
 N 1100 -400 1100 -370 {lab=VDD}
 N 1420 -400 1420 -370 {lab=VDD}
-N -2000 100 -1880 100 {lab=VSS}
-N -1880 100 -940 100 {lab=VSS}
-N -940 100 -880 100 {lab=VSS}
-N -880 100 -680 100 {lab=VSS}
-N -680 100 -40 100 {lab=VSS}
 N -40 100 660 100 {lab=VSS}
 N 660 100 840 100 {lab=VSS}
 N 840 100 1100 100 {lab=VSS}
 N 1100 100 1420 100 {lab=VSS}
-N -1880 -130 -1880 100 {lab=VSS}
-N -880 -40 -880 100 {lab=VSS}
-N -680 -40 -680 100 {lab=VSS}
+N -2360 -130 -2360 100 {lab=VSS}
 N -40 50 -40 100 {lab=VSS}
 N 660 -40 660 100 {lab=VSS}
 N 840 -40 840 100 {lab=VSS}
 N 1100 -40 1100 100 {lab=VSS}
 N 1420 -40 1420 100 {lab=VSS}
-N -2000 -205 -1940 -205 {lab=EN}
-N -1940 -250 -1940 -205 {lab=EN}
-N -1940 -205 -1940 -160 {lab=EN}
-N -1940 -250 -1920 -250 {lab=EN}
-N -1940 -160 -1920 -160 {lab=EN}
-N -1880 -220 -1880 -205 {lab=ENB}
-N -1880 -205 -1880 -190 {lab=ENB}
-N -1880 -205 -1780 -205 {lab=ENB}
-N -1480 -310 -1480 -295 {lab=NST}
-N -1480 -295 -1480 -280 {lab=NST}
-N -1480 -295 -1180 -295 {lab=NST}
-N -1180 -295 -1180 -280 {lab=NST}
-N -1480 -220 -1480 -190 {lab=NST1}
-N -1180 -220 -1180 -190 {lab=NST2}
-N -1540 -250 -1520 -250 {lab=SG}
-N -1540 -160 -1520 -160 {lab=SG}
-N -1540 -250 -1540 -160 {lab=SG}
-N -1240 -250 -1220 -250 {lab=SG}
-N -1240 -160 -1220 -160 {lab=SG}
-N -1240 -250 -1240 -160 {lab=SG}
-N -880 -310 -880 -280 {lab=M4}
-N -880 -220 -880 -115 {lab=SG}
-N -880 -115 -880 -100 {lab=SG}
-N -880 -115 -680 -115 {lab=SG}
-N -680 -115 -680 -100 {lab=SG}
-N -920 -70 -940 -70 {lab=VSS}
-N -940 -70 -940 100 {lab=VSS}
+N -2480 -205 -2420 -205 {lab=EN}
+N -2420 -250 -2420 -205 {lab=EN}
+N -2420 -205 -2420 -160 {lab=EN}
+N -2420 -250 -2400 -250 {lab=EN}
+N -2420 -160 -2400 -160 {lab=EN}
+N -2360 -220 -2360 -205 {lab=ENB}
+N -2360 -205 -2360 -190 {lab=ENB}
+N -2360 -205 -2260 -205 {lab=ENB}
+N -1960 -310 -1960 -295 {lab=NST}
+N -1960 -295 -1960 -280 {lab=NST}
+N -1960 -295 -1660 -295 {lab=NST}
+N -1660 -295 -1660 -280 {lab=NST}
+N -1960 -220 -1960 -190 {lab=NST1}
+N -1660 -220 -1660 -190 {lab=NST2}
+N -2020 -250 -2000 -250 {lab=SG}
+N -2020 -160 -2000 -160 {lab=SG}
+N -2020 -250 -2020 -160 {lab=SG}
+N -1720 -250 -1700 -250 {lab=SG}
+N -1720 -160 -1700 -160 {lab=SG}
+N -1720 -250 -1720 -160 {lab=SG}
 N -480 -220 -480 -205 {lab=PB}
 N -480 -205 -280 -205 {lab=PB}
 N -280 -310 -280 -295 {lab=M1}
@@ -185,7 +170,9 @@ N 600 -70 600 -120 {lab=VG}
 N 600 -120 660 -120 {lab=VG}
 N 660 -120 840 -120 {lab=VG}
 N 840 -120 840 -100 {lab=VG}
-N 1100 -310 1100 -200 {lab=VCG}
+N 1100 -310 1100 -295 {lab=M3}
+N 1100 -295 1100 -280 {lab=M3}
+N 1100 -220 1100 -200 {lab=VCG}
 N 1100 -200 1100 -190 {lab=VCG}
 N 1060 -160 1040 -160 {lab=VCG}
 N 1040 -160 1040 -200 {lab=VCG}
@@ -207,60 +194,102 @@ N 1380 -250 1360 -250 {lab=PC}
 N 1360 -250 1360 -210 {lab=PC}
 N 1360 -210 1420 -210 {lab=PC}
 N 1420 -160 1800 -160 {lab=PC}
-C {iopin.sym} -2000 -400 2 0 {name=p1 lab=VDD}
-C {iopin.sym} -2000 100 2 0 {name=p2 lab=VSS}
-C {ipin.sym} -2000 -205 0 0 {name=p3 lab=EN}
+N -2480 -400 -2360 -400 {lab=VDD}
+N -2360 -400 -1960 -400 {lab=VDD}
+N -1960 -400 -1280 -400 {lab=VDD}
+N -1280 -400 -1120 -400 {lab=VDD}
+N -1120 -400 -840 -400 {lab=VDD}
+N -840 -400 -720 -400 {lab=VDD}
+N -720 -400 -480 -400 {lab=VDD}
+N -2480 100 -2360 100 {lab=VSS}
+N -2360 100 -1280 100 {lab=VSS}
+N -1280 100 -1120 100 {lab=VSS}
+N -1120 100 -1060 100 {lab=VSS}
+N -1060 100 -840 100 {lab=VSS}
+N -840 100 -720 100 {lab=VSS}
+N -720 100 -40 100 {lab=VSS}
+N -1280 -400 -1280 -370 {lab=VDD}
+N -1120 -400 -1120 -370 {lab=VDD}
+N -1280 -310 -1280 -295 {lab=MU}
+N -1280 -295 -1280 -280 {lab=MU}
+N -1120 -310 -1120 -295 {lab=MU}
+N -1120 -295 -1120 -280 {lab=MU}
+N -1280 -295 -1120 -295 {lab=MU}
+N -1280 -220 -1280 -205 {lab=SG}
+N -1120 -220 -1120 -205 {lab=SG}
+N -1280 -205 -1120 -205 {lab=SG}
+N -1280 -205 -1280 -115 {lab=SG}
+N -1280 -115 -1280 -100 {lab=SG}
+N -1280 -115 -1180 -115 {lab=SG}
+N -1180 -115 -1180 -70 {lab=SG}
+N -1180 -70 -1160 -70 {lab=SG}
+N -1280 -40 -1280 100 {lab=VSS}
+N -1120 -40 -1120 100 {lab=VSS}
+N -1120 -115 -1120 -100 {lab=VSS}
+N -1120 -115 -1060 -115 {lab=VSS}
+N -1060 -115 -1060 100 {lab=VSS}
+N -1120 -205 -880 -205 {lab=SG}
+N -880 -250 -880 -205 {lab=SG}
+N -880 -205 -880 -160 {lab=SG}
+N -880 -250 -860 -250 {lab=SG}
+N -880 -160 -860 -160 {lab=SG}
+N -840 -400 -840 -280 {lab=VDD}
+N -840 -130 -840 100 {lab=VSS}
+N -840 -220 -840 -205 {lab=OKB}
+N -840 -205 -840 -190 {lab=OKB}
+N -840 -205 -760 -205 {lab=OKB}
+N -760 -250 -760 -205 {lab=OKB}
+N -760 -205 -760 -160 {lab=OKB}
+N -760 -250 -740 -250 {lab=OKB}
+N -760 -160 -740 -160 {lab=OKB}
+N -720 -400 -720 -280 {lab=VDD}
+N -720 -130 -720 100 {lab=VSS}
+N -720 -220 -720 -205 {lab=BIASOK}
+N -720 -205 -720 -190 {lab=BIASOK}
+N -720 -205 -660 -205 {lab=BIASOK}
+C {iopin.sym} -2480 -400 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -2480 100 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -2480 -205 0 0 {name=p3 lab=EN}
 C {opin.sym} 1800 -250 0 0 {name=p4 lab=VG}
 C {opin.sym} 1800 -205 0 0 {name=p5 lab=PB}
 C {opin.sym} 1800 -160 0 0 {name=p6 lab=PC}
-C {lab_pin.sym} -1780 -205 0 1 {name=l1 lab=ENB}
-C {lab_wire.sym} -1330 -295 0 0 {name=l2 lab=NST}
-C {lab_wire.sym} -1480 -205 0 0 {name=l3 lab=NST1}
-C {lab_wire.sym} -1180 -205 0 0 {name=l4 lab=NST2}
-C {lab_pin.sym} -1540 -205 0 0 {name=l5 lab=SG}
-C {lab_pin.sym} -1240 -205 0 0 {name=l6 lab=SG}
-C {lab_wire.sym} -780 -115 0 0 {name=l7 lab=SG}
-C {lab_wire.sym} -880 -295 0 0 {name=l8 lab=M4}
+C {opin.sym} 1800 -115 0 0 {name=p7 lab=BIASOK}
+C {lab_pin.sym} -2260 -205 0 1 {name=l1 lab=ENB}
+C {lab_wire.sym} -1810 -295 0 0 {name=l2 lab=NST}
+C {lab_wire.sym} -1960 -205 0 0 {name=l3 lab=NST1}
+C {lab_wire.sym} -1660 -205 0 0 {name=l4 lab=NST2}
+C {lab_pin.sym} -2020 -205 0 0 {name=l5 lab=SG}
+C {lab_pin.sym} -1720 -205 0 0 {name=l6 lab=SG}
 C {lab_wire.sym} 120 -295 0 0 {name=l9 lab=M1}
 C {lab_wire.sym} 120 -205 0 0 {name=l10 lab=PB}
 C {lab_wire.sym} 120 -115 0 0 {name=l11 lab=DL}
 C {lab_wire.sym} 120 -25 0 0 {name=l12 lab=VB}
 C {lab_wire.sym} 820 -295 0 0 {name=l13 lab=M2}
 C {lab_wire.sym} 820 -205 0 0 {name=l14 lab=VG}
-C {lab_wire.sym} 1100 -250 0 0 {name=l15 lab=VCG}
+C {lab_wire.sym} 1100 -210 0 0 {name=l15 lab=VCG}
+C {lab_wire.sym} 1100 -295 0 0 {name=l18 lab=M3}
 C {lab_wire.sym} 1100 -115 0 0 {name=l16 lab=VH3}
 C {lab_wire.sym} 1420 -300 0 0 {name=l17 lab=PD0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1900 -250 0 0 {name=MIP model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -1880 -250 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1900 -160 0 0 {name=MIN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -1880 -160 0 1 {name=l21 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2380 -250 0 0 {name=MIP model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2360 -250 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2380 -160 0 0 {name=MIN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2360 -160 0 1 {name=l21 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -250 0 0 {name=MEN_PB model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -480 -250 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} -520 -250 0 0 {name=l23 lab=EN}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -340 0 0 {name=MSW model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -1480 -340 0 1 {name=l24 lab=VDD}
-C {lab_pin.sym} -1520 -340 0 0 {name=l25 lab=ENB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -250 0 0 {name=MST_0 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -1480 -250 0 1 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -160 0 0 {name=MST_1 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -1480 -160 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} -1480 -130 0 1 {name=l28 lab=VG}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -250 0 0 {name=MSC_0 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -1180 -250 0 1 {name=l29 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -160 0 0 {name=MSC_1 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -1180 -160 0 1 {name=l30 lab=VDD}
-C {lab_pin.sym} -1180 -130 0 1 {name=l31 lab=VCG}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 -340 0 0 {name=MP4 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -880 -340 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} -920 -340 0 0 {name=l33 lab=PB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 -250 0 0 {name=MC4 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -880 -250 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} -920 -250 0 0 {name=l35 lab=PC}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -70 0 0 {name=MLK model=sg13_lv_nmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -880 -70 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -70 0 0 {name=MARM model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -70 0 1 {name=l37 lab=VSS}
-C {lab_pin.sym} -720 -70 0 0 {name=l38 lab=ENB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1980 -340 0 0 {name=MSW model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1960 -340 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} -2000 -340 0 0 {name=l25 lab=ENB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1980 -250 0 0 {name=MST_0 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1960 -250 0 1 {name=l26 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1980 -160 0 0 {name=MST_1 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1960 -160 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} -1960 -130 0 1 {name=l28 lab=VG}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1680 -250 0 0 {name=MSC_0 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1660 -250 0 1 {name=l29 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1680 -160 0 0 {name=MSC_1 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1660 -160 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} -1660 -130 0 1 {name=l31 lab=VCG}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -340 0 0 {name=MP1_0 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -340 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} -320 -340 0 0 {name=l40 lab=PB}
@@ -344,3 +373,35 @@ C {lab_pin.sym} 1420 -250 0 1 {name=l89 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -70 0 0 {name=MNP model=sg13_hv_nmos w=10u l=0.5u ng=1 m=1 spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -70 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1380 -70 0 0 {name=l91 lab=VG}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -340 0 0 {name=MUP_0 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1280 -340 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} -1320 -340 0 0 {name=l101 lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -250 0 0 {name=MUC_0 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1280 -250 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} -1320 -250 0 0 {name=l103 lab=PC}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -340 0 0 {name=MUP_1 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1120 -340 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} -1160 -340 0 0 {name=l105 lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -250 0 0 {name=MUC_1 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1120 -250 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} -1160 -250 0 0 {name=l107 lab=PC}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -70 0 0 {name=MWK model=sg13_hv_nmos w=0.3u l=200u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1280 -70 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} -1320 -70 0 0 {name=l109 lab=PC}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1140 -70 0 0 {name=MSGC model=sg13_hv_nmos w=4u l=4u ng=1 m=1 spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -1120 -70 0 1 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -250 0 0 {name=MOKP1 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -840 -250 0 1 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -160 0 0 {name=MOKN1 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -840 -160 0 1 {name=l113 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -250 0 0 {name=MOKP2 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -720 -250 0 1 {name=l114 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 -160 0 0 {name=MOKN2 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -720 -160 0 1 {name=l115 lab=VSS}
+C {lab_wire.sym} -1200 -295 0 0 {name=l116 lab=MU}
+C {lab_wire.sym} -1000 -205 0 0 {name=l117 lab=SG}
+C {lab_wire.sym} -800 -205 0 0 {name=l118 lab=OKB}
+C {lab_pin.sym} -660 -205 0 1 {name=l119 lab=BIASOK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -250 0 0 {name=MC3 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1100 -250 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 1060 -250 0 0 {name=l121 lab=PC}

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {plavon_cmp: common-gate comparator and current-limited inverter} -100 -360 0 0 0.4 0.4 {}
-T {one unit, ICMP = IB/4} 110 -195 0 0 0.25 0.25 {}
-T {cascode unit} 110 -105 0 0 0.25 0.25 {}
+T {one unit, ICMP = IB/4,
+no cascode, so X can reach
+the inverter's trip at 1.08 V} 110 -195 0 0 0.25 0.25 {}
+T {not connected} -100 -120 0 0 0.25 0.25 {}
 T {one follower unit at IB/4,
 so it trips at VC1 = VB} -280 -20 0 0 0.25 0.25 {}
 T {X low during reset, so CMP re-arms
@@ -25,10 +27,8 @@ N 500 -240 500 -180 {lab=VDD}
 N 620 -240 620 -180 {lab=VDD}
 N 740 -240 740 -180 {lab=VDD}
 N -100 -180 -20 -180 {lab=PB}
-N -100 -90 -20 -90 {lab=PC}
 N -100 0 -20 0 {lab=VG}
-N 20 -150 20 -120 {lab=ML}
-N 20 -60 20 -45 {lab=X}
+N 20 -150 20 -45 {lab=X}
 N 20 -45 20 -30 {lab=X}
 N 20 -45 220 -45 {lab=X}
 N 220 -45 220 -30 {lab=X}
@@ -59,12 +59,9 @@ C {ipin.sym} -100 -90 0 0 {name=p5 lab=PC}
 C {iopin.sym} -100 60 2 0 {name=p6 lab=VC1}
 C {ipin.sym} 140 0 0 0 {name=p7 lab=RST}
 C {opin.sym} 860 -90 0 0 {name=p8 lab=CMP}
-C {lab_wire.sym} 20 -135 0 0 {name=l1 lab=ML}
 C {lab_wire.sym} 120 -45 0 0 {name=l2 lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MPL model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -180 0 1 {name=l3 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=MCL model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -90 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCG model=sg13_lv_nmos w=0.3u l=5u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 0 0 1 {name=l5 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=MNI model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -17,9 +17,10 @@ T {PS to ground while stopped} -1330 -700 0 0 0.2 0.2 {}
 T {run request, held until CLK has fallen} -1200 -980 0 0 0.3 0.3 {}
 T {RUN must rise before the bias, and so PS, exists:
 not starved, long for the slow RUNB edge} -860 -930 0 0 0.2 0.2 {}
-T {held reset follows RUN rather than RUNB, so it rises only once RUN has
-shut the one-shot pull-downs and cannot clock the flip-flop on its way in:
-not starved, like the RUN driver} -470 -730 0 0 0.2 0.2 {}
+T {held reset, a NAND of RUN and BIASOK: it follows RUN rather than RUNB,
+so it rises only once RUN has shut the one-shot pull-downs and cannot clock
+the flip-flop on its way in, and it is held while the bias is not up.
+Not starved, like the RUN driver.} -320 -730 0 0 0.2 0.2 {}
 T {comparator edge and reset, stretched by its own delay} -1700 -600 0 0 0.3 0.3 {}
 T {The reset path runs at 4 IB a gate (16 units), so its delay, and the move of that delay with VDD, stays small.
 The one-shots are held off while disabled, when every starving source is fully on.} -1200 -170 0 0 0.2 0.2 {}
@@ -39,6 +40,13 @@ T {toggle flip-flop, clocked by MLOW rather than RST because MLOW stays high
 for the whole share pulse, far longer than the shortest reset} -1500 80 0 0 0.3 0.3 {}
 T {long, slow input edge} -460 420 0 0 0.2 0.2 {}
 T {drives a cell input and 20 fF} -280 420 0 0 0.2 0.2 {}
+T {M is emptied while the bias is not up, so MLOW is already high when the
+flip-flop's clear lets go and the first CLK edge follows a full ramp} 260 230 0 0 0.2 0.2 {}
+T {not starved, like
+the RUN driver} 470 20 0 0 0.2 0.2 {}
+T {empties M while
+BIASOK is low} 600 130 0 0 0.2 0.2 {}
+T {BIASOK low clears the flip-flop, so the first CLK edge comes after a full ramp} -1440 700 0 0 0.2 0.2 {}
 N -1580 -870 -1580 -840 {lab=PSD}
 N -1580 -780 -1580 -770 {lab=PS}
 N -1580 -770 -1580 -755 {lab=PS}
@@ -65,7 +73,11 @@ N -660 -810 -620 -810 {lab=RUN}
 N -660 -710 -620 -710 {lab=RUN}
 N -580 -780 -580 -760 {lab=RUNL}
 N -580 -760 -580 -740 {lab=RUNL}
-N -580 -760 -480 -760 {lab=RUNL}
+N -580 -760 -400 -760 {lab=RUNL}
+N -400 -780 -400 -760 {lab=RUNL}
+N -400 -760 -340 -760 {lab=RUNL}
+N -580 -680 -580 -665 {lab=GRL_X}
+N -580 -665 -580 -650 {lab=GRL_X}
 N -1700 -400 -1540 -400 {lab=CMP}
 N -1540 -400 -1380 -400 {lab=CMP}
 N -1380 -400 -1260 -400 {lab=CMP}
@@ -118,21 +130,21 @@ N -700 520 -700 540 {}
 N -1240 300 -1220 300 {lab=F1}
 N -1220 300 -1220 400 {lab=F1}
 N -1220 400 -1440 400 {lab=F1}
-N -1440 400 -1440 620 {lab=F1}
-N -1440 620 -1360 620 {lab=F1}
+N -1440 400 -1440 640 {lab=F1}
+N -1440 640 -1360 640 {lab=F1}
 N -1240 600 -1120 600 {lab=F2}
 N -1120 600 -1120 340 {lab=F2}
 N -1120 340 -1060 340 {lab=F2}
 N -940 300 -920 300 {lab=F3}
 N -920 300 -920 400 {lab=F3}
 N -920 400 -1100 400 {lab=F3}
-N -1100 400 -1100 620 {lab=F3}
-N -1100 620 -1060 620 {lab=F3}
+N -1100 400 -1100 640 {lab=F3}
+N -1100 640 -1060 640 {lab=F3}
 N -640 300 -620 300 {lab=Q}
 N -620 300 -620 400 {lab=Q}
 N -620 400 -820 400 {lab=Q}
-N -820 400 -820 620 {lab=Q}
-N -820 620 -760 620 {lab=Q}
+N -820 400 -820 640 {lab=Q}
+N -820 640 -760 640 {lab=Q}
 N -620 300 -460 300 {lab=Q}
 N -460 250 -460 300 {lab=Q}
 N -460 300 -460 350 {lab=Q}
@@ -148,6 +160,17 @@ N -300 350 -280 350 {lab=CLKB}
 N -240 280 -240 300 {lab=CLK}
 N -240 300 -240 320 {lab=CLK}
 N -240 300 -100 300 {lab=CLK}
+N 260 105 320 105 {lab=BIASOK}
+N 320 60 320 105 {lab=BIASOK}
+N 320 105 320 150 {lab=BIASOK}
+N 320 60 340 60 {lab=BIASOK}
+N 320 150 340 150 {lab=BIASOK}
+N 380 90 380 105 {lab=OKN}
+N 380 105 380 120 {lab=OKN}
+N 380 105 480 105 {lab=OKN}
+N 480 105 480 150 {lab=OKN}
+N 480 150 500 150 {lab=OKN}
+N 540 80 540 120 {lab=M}
 C {iopin.sym} -1700 -1020 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1500 -1020 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1200 -780 0 0 {name=p3 lab=EN}
@@ -156,12 +179,13 @@ C {iopin.sym} -1700 -400 2 0 {name=p5 lab=CMP}
 C {opin.sym} -100 -400 0 0 {name=p6 lab=RST}
 C {opin.sym} 720 -100 0 0 {name=p7 lab=SW}
 C {opin.sym} -100 300 0 0 {name=p8 lab=CLK}
-C {opin.sym} -700 -640 0 0 {name=p9 lab=RUN}
+C {opin.sym} -780 -640 0 0 {name=p9 lab=RUN}
+C {ipin.sym} 260 105 0 0 {name=p10 lab=BIASOK}
 C {lab_pin.sym} -1340 -755 0 1 {name=l1 lab=PS}
 C {lab_wire.sym} -1580 -855 0 0 {name=l2 lab=PSD}
 C {lab_wire.sym} -900 -760 0 0 {name=l3 lab=RUNB}
 C {lab_wire.sym} -720 -760 0 0 {name=l19 lab=RUN}
-C {lab_pin.sym} -480 -760 0 1 {name=l4 lab=RUNL}
+C {lab_pin.sym} -340 -760 0 1 {name=l4 lab=RUNL}
 C {lab_wire.sym} -1060 -400 0 0 {name=l5 lab=TRIP}
 C {lab_wire.sym} -890 -400 0 0 {name=l6 lab=N}
 C {lab_wire.sym} -660 -400 0 0 {name=l7 lab=STRETCH}
@@ -196,12 +220,11 @@ C {lab_pin.sym} -780 -840 0 1 {name=l30 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -800 -710 0 0 {name=GRU_N model=sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -780 -710 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -780 -680 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -810 0 0 {name=GRL_P model=sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -810 0 0 {name=GRL_P0 model=sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 -810 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} -580 -840 0 1 {name=l34 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 -710 0 0 {name=GRL_N model=sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -710 0 0 {name=GRL_N0 model=sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 -710 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} -580 -680 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -470 0 0 {name=MCD model=sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1540 -470 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -1540 -500 0 1 {name=l38 lab=VDD}
@@ -309,13 +332,14 @@ C {lab_pin.sym} -1300 140 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} -1340 180 0 0 {name=l108 lab=PS}
 C {lab_pin.sym} -1360 320 0 0 {name=l109 lab=F4}
 C {lab_pin.sym} -1360 280 0 0 {name=l110 lab=F2}
-C {plavon_nand2.sym} -1300 600 0 0 {name=xF2}
+C {plavon_nand3.sym} -1300 600 0 0 {name=xF2}
 C {lab_pin.sym} -1320 540 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} -1300 660 0 1 {name=l112 lab=VSS}
 C {plavon_source4.sym} -1300 480 0 0 {name=xF2_S}
 C {lab_pin.sym} -1300 440 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} -1340 480 0 0 {name=l114 lab=PS}
-C {lab_pin.sym} -1360 580 0 0 {name=l115 lab=MLOW}
+C {lab_pin.sym} -1360 600 0 0 {name=l115 lab=MLOW}
+C {lab_pin.sym} -1360 560 0 0 {name=l200 lab=BIASOK}
 C {plavon_nand3.sym} -1000 300 0 0 {name=xF3}
 C {lab_pin.sym} -1020 240 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} -1000 360 0 1 {name=l117 lab=VSS}
@@ -324,13 +348,14 @@ C {lab_pin.sym} -1000 140 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} -1040 180 0 0 {name=l119 lab=PS}
 C {lab_pin.sym} -1060 300 0 0 {name=l120 lab=MLOW}
 C {lab_pin.sym} -1060 260 0 0 {name=l121 lab=F4}
-C {plavon_nand2.sym} -1000 600 0 0 {name=xF4}
+C {plavon_nand3.sym} -1000 600 0 0 {name=xF4}
 C {lab_pin.sym} -1020 540 0 0 {name=l122 lab=VDD}
 C {lab_pin.sym} -1000 660 0 1 {name=l123 lab=VSS}
 C {plavon_source4.sym} -1000 480 0 0 {name=xF4_S}
 C {lab_pin.sym} -1000 440 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} -1040 480 0 0 {name=l125 lab=PS}
-C {lab_pin.sym} -1060 580 0 0 {name=l126 lab=QB}
+C {lab_pin.sym} -1060 600 0 0 {name=l126 lab=QB}
+C {lab_pin.sym} -1060 560 0 0 {name=l201 lab=BIASOK}
 C {lab_pin.sym} -940 600 0 1 {name=l127 lab=F4}
 C {plavon_nand2.sym} -700 300 0 0 {name=xF5}
 C {lab_pin.sym} -720 240 0 0 {name=l128 lab=VDD}
@@ -340,11 +365,32 @@ C {lab_pin.sym} -700 140 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} -740 180 0 0 {name=l131 lab=PS}
 C {lab_pin.sym} -760 320 0 0 {name=l132 lab=F2}
 C {lab_pin.sym} -760 280 0 0 {name=l133 lab=QB}
-C {plavon_nand2.sym} -700 600 0 0 {name=xF6}
+C {plavon_nand3.sym} -700 600 0 0 {name=xF6}
 C {lab_pin.sym} -720 540 0 0 {name=l134 lab=VDD}
 C {lab_pin.sym} -700 660 0 1 {name=l135 lab=VSS}
 C {plavon_source4.sym} -700 480 0 0 {name=xF6_S}
 C {lab_pin.sym} -700 440 0 1 {name=l136 lab=VDD}
 C {lab_pin.sym} -740 480 0 0 {name=l137 lab=PS}
-C {lab_pin.sym} -760 580 0 0 {name=l138 lab=F3}
+C {lab_pin.sym} -760 600 0 0 {name=l138 lab=F3}
+C {lab_pin.sym} -760 560 0 0 {name=l202 lab=BIASOK}
 C {lab_pin.sym} -640 600 0 1 {name=l139 lab=QB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -810 0 0 {name=GRL_P1 model=sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -400 -810 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} -400 -840 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} -440 -810 0 0 {name=l205 lab=BIASOK}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -620 0 0 {name=GRL_N1 model=sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -580 -620 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} -580 -590 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} -620 -620 0 0 {name=l208 lab=BIASOK}
+C {lab_wire.sym} -580 -665 0 0 {name=l209 lab=GRL_X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 60 0 0 {name=GOK_P model=sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 380 60 0 1 {name=l210 lab=VDD}
+C {lab_pin.sym} 380 30 0 1 {name=l211 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 150 0 0 {name=GOK_N model=sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 380 150 0 1 {name=l212 lab=VSS}
+C {lab_pin.sym} 380 180 0 1 {name=l213 lab=VSS}
+C {lab_wire.sym} 440 105 0 0 {name=l214 lab=OKN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 150 0 0 {name=MDMB model=sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 150 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 540 180 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 540 80 0 1 {name=l217 lab=M}

@@ -41,7 +41,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MCO model=sg13_lv_nmos w=1u l=1u 
 C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MLK model=sg13_lv_nmos w=1.5u l=8u ng=1 m=1 spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 160 160 0 0 {name=C2_0 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 160 0 0 {name=C2_1 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 160 0 0 {name=C2_0 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 160 0 0 {name=C2_1 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 130 0 0 {name=MPS model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 130 0 1 {name=l5 lab=VSS}

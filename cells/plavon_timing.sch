@@ -70,12 +70,12 @@ C {lab_pin.sym} 140 -140 0 0 {name=l4 lab=PB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -50 0 0 {name=MCH_1 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 -50 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 140 -50 0 0 {name=l6 lab=PC}
-C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=C1_0 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=C1_1 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 540 60 0 0 {name=C1_2 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 660 60 0 0 {name=C1_3 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 780 60 0 0 {name=C1_4 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 900 60 0 0 {name=C1_5 model=cap_cmim w=10.9u l=10.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=C1_0 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=C1_1 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 60 0 0 {name=C1_2 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 60 0 0 {name=C1_3 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 60 0 0 {name=C1_4 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 60 0 0 {name=C1_5 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 60 0 0 {name=MRS model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 60 0 1 {name=l7 lab=VSS}
 C {lab_wire.sym} 100 -95 0 0 {name=l8 lab=MH}
