@@ -55,7 +55,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable` and `make review-leakoff`, and their results are in doc/review/ (doc/design_review.rst has the summary).
 
-The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 0f2352b, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the run.
+The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 82f406e, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the runs.
 
 ![CLK and VC1 at typical](doc/osc_tt.png)
 
