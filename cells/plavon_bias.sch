@@ -390,6 +390,13 @@ C {lab_pin.sym} -1280 -70 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} -1320 -70 0 0 {name=l109 lab=PC}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1140 -70 0 0 {name=MSGC model=sg13_hv_nmos w=4u l=4u ng=1 m=1 spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1120 -70 0 1 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -70 0 0 {name=MARM model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -980 -100 0 1 {name=l300 lab=SG}
+C {lab_pin.sym} -1020 -70 0 0 {name=l301 lab=ENB}
+C {lab_pin.sym} -980 -40 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} -980 -70 0 1 {name=l303 lab=VSS}
+T {SG low at once
+while disabled} -960 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -860 -250 0 0 {name=MOKP1 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -840 -250 0 1 {name=l112 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -860 -160 0 0 {name=MOKN1 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

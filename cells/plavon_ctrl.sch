@@ -392,5 +392,5 @@ C {lab_pin.sym} 380 180 0 1 {name=l213 lab=VSS}
 C {lab_wire.sym} 440 105 0 0 {name=l214 lab=OKN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 150 0 0 {name=MDMB model=sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 150 0 1 {name=l215 lab=VSS}
-C {lab_pin.sym} 540 180 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 540 180 0 1 {name=l216 lab=MR}
 C {lab_pin.sym} 540 80 0 1 {name=l217 lab=M}

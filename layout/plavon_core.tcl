@@ -4,7 +4,7 @@
 set mirror_w 1;  set mirror_l 10
 set cascode_w 1; set cascode_l 10
 set cg_w 0.3;    set cg_l 5
-set leak_w 1.5;  set leak_l 8
+set leak_w 1.95; set leak_l 8
 set coff_w 1;    set coff_l 1
 set inv_w 0.3;   set inv_l 0.45
 set xr_w 0.3;    set xr_l 0.45
