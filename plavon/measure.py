@@ -240,3 +240,54 @@ def sens_pct_per_v(freqs, nominal_vdd=1.2):
     _freq_table(freqs, "supplies")
     f = list(freqs.values())
     return 100 * (max(f) - min(f)) / freqs[nominal[0]] / (max(freqs) - min(freqs))
+
+
+def half_periods(t, v, low, high):
+    """Full-swing edge times, rising and falling merged in order, and whether each one rises.
+
+    Hysteresis makes full-swing rising and falling edges alternate, so successive differences
+    of the merged times are the half-periods."""
+    rises = edges(t, v, low, high)
+    falls = edges(t, v, low, high, rising=False)
+    times = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(times, kind="stable")
+    times, rising = times[order], rising[order]
+    if np.any(rising[1:] == rising[:-1]):
+        raise MeasureError("full-swing rising and falling edges do not alternate")
+    return times, rising
+
+
+def first_settled_edge(t, v, low, high, start, band=0.1, last=4, agree=0.02, stop=2.0):
+    """The first full-swing rising edge after start from which every half-period to the end of
+    the record lies within band of the settled half-period, with that half-period.
+
+    The settled half-period is the mean of the last `last` half-periods, which must agree within
+    agree of their mean. The clock counts as stopped where the record runs on for more than stop
+    settled periods after its last edge. Raises MeasureError where no edge qualifies."""
+    times, rising = half_periods(t, v, low, high)
+    halves = np.diff(times)
+    if halves.size < last:
+        raise MeasureError(f"{times.size} full-swing edges, need {last + 1} to know the settled half-period")
+
+    settled = float(np.mean(halves[-last:]))
+    spread = float(np.max(np.abs(halves[-last:] / settled - 1)))
+    if spread > agree:
+        raise MeasureError(f"the last {last} half-periods spread by {100 * spread:.2f} % about "
+                           f"{settled * 1e6:.3f} us, more than {100 * agree:g} %, so the clock has not settled")
+
+    tail = float(t[-1] - times[-1])
+    if tail > stop * 2 * settled:
+        raise MeasureError(f"no full-swing edge in the last {tail * 1e6:.1f} us of the record, "
+                           f"more than {stop:g} settled periods, so the clock stopped")
+
+    # outside[k] marks half-period k, from edge k to edge k+1
+    outside = np.flatnonzero(np.abs(halves / settled - 1) > band)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    candidates = np.flatnonzero(rising & (times > start) & (np.arange(times.size) >= first))
+    # the last few edges make the settled value itself, so an edge among them proves nothing
+    candidates = candidates[candidates < times.size - last]
+    if candidates.size == 0:
+        raise MeasureError(f"no full-swing rising edge after {start * 1e6:.2f} us is followed by half-periods "
+                           f"within {100 * band:g} % of the settled {settled * 1e6:.3f} us")
+    return float(times[candidates[0]]), settled

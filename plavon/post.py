@@ -3,16 +3,14 @@
 import os
 import sys
 
-import numpy as np
-
 from plavon.measure import (MeasureError, average, drift_pct, edges, first_crossing,
-                            frequency_khz, full_swing_cycles, load_wrdata, periods, settle,
-                            sens_pct_per_v)
+                            first_settled_edge, frequency_khz, full_swing_cycles, load_wrdata,
+                            periods, settle, sens_pct_per_v)
 
 OSC_FILE = "osc.txt"
 DRIFT_FILES = {0: "drift_0.txt", 27: "drift_27.txt", 50: "drift_50.txt", 70: "drift_70.txt"}
 SUPPLY_FILES = {"lo": "supply_lo.txt", "nom": "supply_nom.txt", "hi": "supply_hi.txt"}
-STARTUP_FILE = "startup.txt"
+STARTUP_FILES = {"ramp_10us": "startup_10us.txt", "ramp_1ms": "startup_1ms.txt"}
 
 NOMINAL_VDD = 1.2      # supply of the drift bench and of supply_nom.txt
 MIN_VDD = 1.08         # startup: the supply is up, and the CLK thresholds are taken at it
@@ -77,25 +75,33 @@ def supply():
     return [(f"freq_{key}_khz", f) for key, f in freqs.items()] + [("sens_pct_per_v", sens)]
 
 
-def startup():
-    """first_edge_us: from the supply reaching MIN_VDD to the first full-swing rising CLK edge
-    that starts from low after that time. At a corner whose supply is MIN_VDD itself the supply
-    only approaches it, so the start is where it comes within SUPPLY_MARGIN of the corner's vdd."""
-    vdd = _env_volts("SIGNOFF_VDD")
-    d = load_wrdata(_path(STARTUP_FILE), ["time", "v(vdd)", "v(clk)"])
-    t = d["time"]
+def supply_up(t, vdd_wave, vdd):
+    """Time the supply first reaches MIN_VDD, or comes within SUPPLY_MARGIN of a corner's vdd
+    that is MIN_VDD itself, which it only approaches."""
     level = min(MIN_VDD, vdd - SUPPLY_MARGIN)
+    return first_crossing(t, vdd_wave, level), level
+
+
+def first_edge(name, vdd, folder=None):
+    """Microseconds from the supply coming up to the first settled full-swing rising CLK edge."""
+    d = load_wrdata(_path(name, folder), ["time", "v(vdd)", "v(clk)"])
+    t = d["time"]
     try:
-        t_up = first_crossing(t, d["v(vdd)"], level)
+        t_up, level = supply_up(t, d["v(vdd)"], vdd)
     except MeasureError as e:
-        raise MeasureError(f"{STARTUP_FILE}: v(vdd) {e}") from None
-    after = t >= t_up
-    if np.count_nonzero(after) < 2:
-        raise MeasureError(f"{STARTUP_FILE}: record ends at the supply crossing")
-    rise = edges(t[after], d["v(clk)"][after], 0.1 * MIN_VDD, 0.9 * MIN_VDD)
-    if rise.size == 0:
-        raise MeasureError(f"{STARTUP_FILE}: no full-swing rising CLK edge after the supply reached {level:g} V")
-    return [("first_edge_us", (rise[0] - t_up) * 1e6)]
+        raise MeasureError(f"{name}: v(vdd) {e}") from None
+    try:
+        edge, _ = first_settled_edge(t, d["v(clk)"], 0.1 * MIN_VDD, 0.9 * MIN_VDD, t_up)
+    except MeasureError as e:
+        raise MeasureError(f"{name}: after the supply reached {level:g} V at {t_up * 1e6:.2f} us, {e}") from None
+    return (edge - t_up) * 1e6
+
+
+def startup(folder=None):
+    vdd = _env_volts("SIGNOFF_VDD")
+    times = {ramp: first_edge(name, vdd, folder) for ramp, name in STARTUP_FILES.items()}
+    return [(f"first_edge_{ramp}_us", value) for ramp, value in times.items()] + \
+        [("first_edge_us", max(times.values()))]
 
 
 BENCHES = {"osc": osc, "drift": drift, "supply": supply, "startup": startup}

@@ -1,0 +1,55 @@
+"""Writes the synthetic start-up records of tests/test_startup.py. They are typed, not simulated."""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+US = 1e-6
+VDD = 1.2
+RAMP = 10 * US            # the supply crosses 1.08 V at 9 us
+HIGH, LOW = 15.2 * US, 14.8 * US
+EDGE = 2e-9
+FIRST_RISE = 12 * US
+END = 200 * US
+
+
+def phases(count, short=None):
+    """Alternating high and low phase lengths, one of them cut 25 % short."""
+    lengths = [HIGH if k % 2 == 0 else LOW for k in range(count)]
+    if short is not None:
+        lengths[short] *= 0.75
+    return lengths
+
+
+def clock_points(lengths, end=END):
+    """Breakpoints of a trapezoid CLK whose edges cross mid-swing at the phase boundaries."""
+    points = [(0.0, 0.0)]
+    t, level = FIRST_RISE, VDD
+    for length in [0.0] + list(lengths):
+        t += length
+        if t + EDGE / 2 >= end:
+            break
+        if length:
+            level = VDD - level
+        points += [(t - EDGE / 2, VDD - level), (t + EDGE / 2, level)]
+    points.append((end, points[-1][1]))
+    return points
+
+
+def write(name, lengths, about, end=END):
+    clk = np.array(clock_points(lengths, end))
+    supply = np.array([(0.0, 0.0), (RAMP, VDD), (end, VDD)])
+    t = np.union1d(clk[:, 0], supply[:, 0])
+    rows = np.column_stack((t, np.interp(t, *supply.T), np.interp(t, *clk.T)))
+    lines = [f"# synthetic, written by make_cases.py: {about}", "time v(vdd) v(clk)"]
+    lines += [" ".join(f"{x:.9e}" for x in row) for row in rows]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    write("clean.txt", phases(20), "first rise at 12 us, high 15.2 us and low 14.8 us from the start")
+    write("runt_high.txt", phases(20, short=0), "the first high phase 25 % short")
+    write("runt_low.txt", phases(20, short=1), "the first low phase 25 % short")
+    write("stopped.txt", [HIGH], "one high phase, then CLK stays low")
+    write("died.txt", phases(6), "six phases, then CLK stays high")
