@@ -1,0 +1,26 @@
+* Plavon restart review: supply ramp and dip through the source resistance with EN tied high
+
+.include $ROOT/spice/plavon.spice
+.include $ROOT/benches/load.spice
+
+* plavon.review_restart sets the ramp, the dip and the stop time of each case
+.param ramp=10u dip_start=200u dip_level=0.5 dip_length=200u dip_edge=3u
+vsup sup 0 pwl(0 0 {ramp} {vdd} {dip_start} {vdd} {dip_start+dip_edge} {dip_level}
++ {dip_start+dip_edge+dip_length} {dip_level} {dip_start+2*dip_edge+dip_length} {vdd})
+rsup sup vdd 1k
+cdec vdd 0 100p
+vbias vdd vdd_bias 0
+ren vdd en 10k
+
+xdut vdd_bias vdd vdd 0 en clk plavon_units
+xload clk vdd load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(clk) i(vbias) v(xdut.vg)
+tran 10n 700u 0 200n
+wrdata restart.txt v(vdd) v(clk) i(vbias) v(xdut.vg)
+.endc
+.end

@@ -1,0 +1,4 @@
+# supply dips and ramps with EN tied high
+.PHONY: review-restart
+review-restart: build
+	$(PYTHON) -m plavon.review_restart

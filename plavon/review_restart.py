@@ -1,0 +1,295 @@
+"""Supply dips and ramps of the whole circuit with EN tied high, written to doc/review/restart_runs.rst."""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from plavon import post
+from plavon import run as runner
+from plavon.measure import MeasureError, average, first_crossing, first_settled_edge, load_wrdata
+
+ROOT = runner.ROOT
+DECK = ROOT / "benches" / "review" / "restart.sp"
+TOP = ROOT / "spice" / "plavon.spice"
+OUT = ROOT / "build" / "review" / "restart"
+DOC = ROOT / "doc" / "review" / "restart_runs.rst"
+RECORD = "restart.txt"
+TARGET = "make review-restart"
+CORNERS = ["ss_1p08V_0C", "ff_1p32V_70C"]
+US = 1e-6
+
+# the deck's instance of plavon_units, port by port; a port not listed gets a net of its own name
+PORT_NETS = {"VDD_BIAS": "vdd_bias", "VDD_CORE": "vdd", "VDD_CTRL": "vdd", "VSS": "0", "EN": "en", "CLK": "clk"}
+PROBES = ["v(vdd)", "v(clk)", "i(vbias)", "v(xdut.vg)"]
+# nets recorded once the top has them
+OPTIONAL_NETS = ["BIASOK"]
+
+# case timing
+DIP_START = 200 * US
+DIP_LENGTH = 200 * US
+DIP_EDGE = 3 * US
+AFTER = 300 * US
+BOTTOM_WINDOW = 20 * US
+LIMIT_US = 1000
+
+
+@dataclass
+class Case:
+    name: str
+    about: str
+    ramp: float
+    dip_level: float = None
+
+    def params(self, vdd):
+        level = vdd if self.dip_level is None else self.dip_level
+        start = DIP_START if self.dip_level is not None else self.ramp + 2 * AFTER
+        return {"ramp": self.ramp, "dip_start": start, "dip_level": level,
+                "dip_length": DIP_LENGTH, "dip_edge": DIP_EDGE}
+
+    @property
+    def back(self):
+        """When the supply is back at its level, by the source."""
+        if self.dip_level is None:
+            return self.ramp
+        return DIP_START + 2 * DIP_EDGE + DIP_LENGTH
+
+    @property
+    def stop(self):
+        return self.back + AFTER
+
+
+CASES = [Case("ramp_10us", "power-up with a 10 us supply ramp", 10 * US),
+         Case("ramp_1ms", "power-up with a 1 ms supply ramp", 1000 * US),
+         Case("dip_0p5V", "supply dip to 0.5 V for 200 us", 10 * US, 0.5),
+         Case("dip_0p3V", "supply dip to 0.3 V for 200 us", 10 * US, 0.3)]
+
+
+@dataclass
+class Result:
+    case: Case
+    corner: str
+    figures: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
+# top netlist
+
+def units_ports(text):
+    """Port names of plavon_units in the top netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+plavon_units\s+(.*)$", joined, re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        raise MeasureError(f"{TOP}: no .subckt plavon_units line")
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def units_body(text):
+    match = re.search(r"^\.subckt\s+plavon_units\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise MeasureError(f"{TOP}: no plavon_units body")
+    return match.group(1)
+
+
+def instance_and_probes(text):
+    """The deck's xdut line for the top's plavon_units, and the vectors to record."""
+    ports = units_ports(text)
+    nets = [PORT_NETS.get(port.upper(), port.lower()) for port in ports]
+    line = "xdut " + " ".join(nets) + " plavon_units"
+    probes = list(PROBES)
+    body_nets = {field.upper() for field in units_body(text).split()}
+    for name in OPTIONAL_NETS:
+        if name in (port.upper() for port in ports):
+            probes.append(f"v({name.lower()})")
+        elif name in body_nets:
+            probes.append(f"v(xdut.{name.lower()})")
+    return line, probes
+
+
+def deck_patch(case, vdd, probes, instance):
+    """Replacements for the deck's .param line, instance, save, tran and wrdata lines."""
+    body = DECK.read_text()
+
+    def line_of(start):
+        found = [line for line in body.splitlines() if line.startswith(start)]
+        if len(found) != 1:
+            raise MeasureError(f"{DECK}: expected one line starting {start!r}, found {len(found)}")
+        return found[0]
+
+    params = case.params(vdd)
+    tran = line_of("tran ").split()
+    tran[2] = f"{case.stop * 1e6:.0f}u"
+    vectors = " ".join(probes[1:] if probes[0] == "time" else probes)
+    return {line_of(".param ramp"): ".param " + " ".join(f"{k}={v:.6g}" for k, v in params.items()),
+            line_of("xdut "): instance,
+            line_of("save "): f"save {vectors}",
+            line_of("tran "): " ".join(tran),
+            line_of("wrdata "): f"wrdata {RECORD} {vectors}"}
+
+
+# measurement
+
+def measure(data, case, vdd, result):
+    """Restart time and bias levels of one record; failures go into result."""
+    t, supply, clk = data["time"], data["v(vdd)"], data["v(clk)"]
+    bias, vg = -data["i(vbias)"], data["v(xdut.vg)"]
+    level = min(post.MIN_VDD, vdd - post.SUPPLY_MARGIN)
+    low, high = 0.1 * post.MIN_VDD, 0.9 * post.MIN_VDD
+
+    if case.dip_level is not None:
+        bottom_end = DIP_START + DIP_EDGE + DIP_LENGTH
+        window = (bottom_end - BOTTOM_WINDOW, bottom_end)
+        result.figures["bias_bottom_na"] = average(t, bias, *window) * 1e9
+        result.figures["vg_bottom_mv"] = average(t, vg, *window) * 1e3
+        result.figures["supply_bottom_v"] = average(t, supply, *window)
+        before = t < DIP_START
+        try:
+            _, half = first_settled_edge(t[before], clk[before], low, high, 0.0)
+            result.figures["period_before_us"] = 2 * half / US
+        except MeasureError as error:
+            result.failures.append(f"the clock had not settled before the dip: {error}")
+        rising = t > bottom_end
+        t_back = first_crossing(t[rising], supply[rising], level)
+    else:
+        t_back = first_crossing(t, supply, level)
+    result.figures["supply_back_us"] = t_back / US
+
+    for name in OPTIONAL_NETS:
+        key = f"v(xdut.{name.lower()})" if f"v(xdut.{name.lower()})" in data else f"v({name.lower()})"
+        if key in data:
+            after = t >= t_back
+            try:
+                up = first_crossing(t[after], data[key][after], 0.5 * vdd)
+                result.figures[f"{name.lower()}_us"] = (up - t_back) / US
+            except MeasureError as error:
+                result.failures.append(f"{name} after the supply was back: {error}")
+
+    try:
+        edge, half = first_settled_edge(t, clk, low, high, t_back)
+    except MeasureError as error:
+        result.failures.append(f"no restart: {error}")
+        return
+    result.figures["restart_us"] = (edge - t_back) / US
+    result.figures["period_us"] = 2 * half / US
+    window = (t[-1] - 2 * half, t[-1])
+    result.figures["bias_na"] = average(t, bias, *window) * 1e9
+    result.figures["vg_mv"] = average(t, vg, *window) * 1e3
+    if result.figures["restart_us"] > LIMIT_US:
+        result.failures.append(f"restart after {result.figures['restart_us']:.1f} us, limit {LIMIT_US} us")
+
+
+def folder(case, corner):
+    return OUT / f"{case.name}_{corner}"
+
+
+def one(job):
+    case, corner = job
+    vdd = runner.corners()[corner]["vdd"]
+    result = Result(case, corner)
+    try:
+        instance, probes = instance_and_probes(TOP.read_text())
+        runner.run(DECK, folder(case, corner), corner, patch=deck_patch(case, vdd, probes, instance))
+        data = load_wrdata(folder(case, corner) / RECORD, ["time"] + probes)
+        measure(data, case, vdd, result)
+    except (MeasureError, runner.RunError) as error:
+        result.failures.append(str(error))
+    return result
+
+
+# report
+
+def number(figures, key, digits):
+    return f"{figures[key]:.{digits}f}" if key in figures else "-"
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    lines = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+DESIGN = f"""\
+With EN tied high the bias takes its enable from RUN, so nothing but the supply starts the clock.
+The bias unit's start-up must bring the reference up after a power-up ramp of any speed and after
+a brown-out that leaves the loop collapsed while RUN stays high. These runs check that on the whole
+circuit (schematic, with the estimated wire loads) at the slow and fast corners.
+
+The supply comes from a source of 1 kohm with 100 pF of decoupling, EN is tied to VDD through 10 kohm
+and CLK drives a kit inverter input and 20 fF. The dips start at {DIP_START / US:.0f} us, after a 10 us
+power-up ramp, fall from the corner's supply in {DIP_EDGE / US:.0f} us, stay at 0.5 V or 0.3 V for
+{DIP_LENGTH / US:.0f} us and rise again in {DIP_EDGE / US:.0f} us. Each record runs {AFTER / US:.0f} us past the
+point where the supply is back at its level."""
+
+RULES = f"""\
+The supply is back where VDD reaches 1.08 V on its way up (within 2 mV of the corner's supply where
+that is 1.08 V itself). The restart is timed from there to the first full-swing rising CLK edge after
+which every half-period lies within 10 % of the settled one to the end of the record, as the startup
+row measures it. A case passes when that edge exists and comes within {LIMIT_US} us. Note that the record
+ends {AFTER / US:.0f} us after the supply is back, so a clock that settles later than that is a miss
+here although the limit would allow it. Bias current and VG are averaged over the bottom's last
+{BOTTOM_WINDOW / US:.0f} us and over the last settled period of the record."""
+
+
+def write_doc(results):
+    rows = []
+    for r in results:
+        f = r.figures
+        rows.append((r.case.name, r.corner, number(f, "supply_back_us", 1), number(f, "restart_us", 1),
+                     number(f, "period_us", 2), number(f, "bias_bottom_na", 1), number(f, "vg_bottom_mv", 0),
+                     number(f, "bias_na", 1), number(f, "vg_mv", 0), "pass" if r.passed else "MISS"))
+    header = ("Case", "Corner", "Back (us)", "Restart (us)", "Period (us)", "Bias at bottom (nA)",
+              "VG at bottom (mV)", "Bias (nA)", "VG (mV)", "Result")
+    lines = [f".. Generated by {TARGET} from plavon/review_restart.py. Do not edit.", "",
+             "Restart after supply ramps and dips", "===================================", "",
+             DESIGN, "", "Results", "-------", "",
+             f"Every figure comes from the schematic, made by ``{TARGET}``. The restart is counted from the",
+             "time in the column Back, and the bottom columns apply to the dips alone.", ""]
+    lines += rst_table(header, rows)
+    lines.append("")
+    extra = [r for r in results if any(k.endswith("_us") and k.split("_")[0].upper() in OPTIONAL_NETS
+                                       for k in r.figures)]
+    for r in extra:
+        for name in OPTIONAL_NETS:
+            key = f"{name.lower()}_us"
+            if key in r.figures:
+                lines += [f"In {r.case.name} at {r.corner}, {name} rose {r.figures[key]:.1f} us after the supply "
+                          "was back.", ""]
+    for r in results:
+        if "period_before_us" in r.figures and "period_us" in r.figures:
+            change = 100 * (r.figures["period_us"] / r.figures["period_before_us"] - 1)
+            lines += [f"In {r.case.name} at {r.corner} the settled period was {r.figures['period_before_us']:.2f} us "
+                      f"before the dip and {r.figures['period_us']:.2f} us after it ({change:+.2f} %).", ""]
+    for r in results:
+        for failure in r.failures:
+            lines += [f"Missed, {r.case.name} at {r.corner}: {failure}.", ""]
+    lines += ["Pass rule", "---------", "", RULES, ""]
+    DOC.parent.mkdir(parents=True, exist_ok=True)
+    DOC.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=3, choices=[1, 2, 3])
+    parser.add_argument("--cases", nargs="+", default=[c.name for c in CASES],
+                        choices=[c.name for c in CASES])
+    args = parser.parse_args(argv)
+
+    jobs = [(case, corner) for corner in CORNERS for case in CASES if case.name in args.cases]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(one, jobs))
+    write_doc(results)
+    print(DOC.read_text())
+    return 0 if all(r.passed for r in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

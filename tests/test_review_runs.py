@@ -1,0 +1,167 @@
+import numpy as np
+import pytest
+
+from plavon import crossings
+from plavon import review_leak as leak
+from plavon import review_restart as restart
+from plavon.measure import MeasureError
+
+US = 1e-6
+CORE = """.subckt plavon_lcbc VDD VSS VC1 SW
+XMLK NL VSS VC2 VSS sg13_lv_nmos w=1.5u l=8u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPS VC2 SW VC1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends
+"""
+
+
+# leakage review
+
+def test_leak_multiplier_known_answer():
+    line = leak.leakage_line(CORE)
+    assert line.startswith("XMLK NL VSS VC2 VSS")
+    assert leak.with_multiplier(line, 0.5).split()[9] == "m=0.5"
+    assert leak.with_multiplier(line, 2).split()[9] == "m=2"
+    # the rest of the line is kept
+    assert leak.with_multiplier(line, 2).replace("m=2", "m=1") == " ".join(line.split())
+
+
+@pytest.mark.parametrize("text", ["", CORE.replace("XMLK", "XMLX"), CORE + CORE.splitlines()[1] + "\n"])
+def test_leak_device_missing_or_twice_fails(text):
+    with pytest.raises(leak.ReviewError):
+        leak.leakage_line(text)
+
+
+@pytest.mark.parametrize("line", ["XMLK a b c d sg13_lv_nmos w=1u l=8u",
+                                  "XMLK a b c d sg13_lv_nmos w=1u l=8u m=2",
+                                  "XMLK a b c d sg13_lv_nmos w=1u m=1 l=8u m=1"])
+def test_leak_multiplier_must_be_one(line):
+    with pytest.raises(leak.ReviewError):
+        leak.with_multiplier(line, 2)
+
+
+# restart review
+
+TOP = """.subckt plavon_units VDD_BIAS VDD_CORE VDD_CTRL VSS EN CLK
+xbias VDD_BIAS VSS RUN VG PB PC plavon_bias
+.ends plavon_units
+"""
+
+
+def test_restart_instance_follows_the_top():
+    line, probes = restart.instance_and_probes(TOP)
+    assert line == "xdut vdd_bias vdd vdd 0 en clk plavon_units"
+    assert probes == restart.PROBES
+    # BIASOK inside the units, then as a port of its own
+    inside = TOP.replace("PB PC plavon_bias", "PB PC BIASOK plavon_bias")
+    assert restart.instance_and_probes(inside)[1][-1] == "v(xdut.biasok)"
+    port = inside.replace("EN CLK\n", "EN CLK BIASOK\n")
+    line, probes = restart.instance_and_probes(port)
+    assert line == "xdut vdd_bias vdd vdd 0 en clk biasok plavon_units"
+    assert probes[-1] == "v(biasok)"
+    with pytest.raises(MeasureError):
+        restart.instance_and_probes(TOP.replace("plavon_units", "plavon_other"))
+
+
+def dip_record(restart_at, vdd=1.2, stop_after=None, high=15 * US, low=15 * US):
+    """Supply dip of the review's timing, CLK running before it and from restart_at on."""
+    case = restart.CASES[2]
+    back = case.back
+    t = np.arange(0, case.stop, 0.05 * US)
+    supply = np.interp(t, [0, case.ramp, restart.DIP_START, restart.DIP_START + restart.DIP_EDGE,
+                           restart.DIP_START + restart.DIP_EDGE + restart.DIP_LENGTH, back],
+                       [0, vdd, vdd, 0.5, 0.5, vdd])
+    phase = np.zeros_like(t)
+    for start, end in ((12 * US, restart.DIP_START + 1 * US), (restart_at, stop_after or t[-1] + 1)):
+        running = (t >= start) & (t < end)
+        phase[running] = ((t[running] - start) % (high + low)) < high
+    clk = np.where(phase > 0, vdd, 0.0)
+    return {"time": t, "v(vdd)": supply, "v(clk)": clk, "i(vbias)": -np.where(supply > 0.9, 60e-9, 1e-9),
+            "v(xdut.vg)": np.where(supply > 0.9, 0.6, 0.1)}
+
+
+def test_restart_known_answer():
+    case = restart.CASES[2]
+    result = restart.Result(case, "tt")
+    data = dip_record(case.back + 20 * US)
+    restart.measure(data, case, 1.2, result)
+    f = result.figures
+    assert result.passed, result.failures
+    # the supply passes 1.08 V on its 3 us rise from 0.5 V to 1.2 V
+    early = 3 * (1.2 - 1.08) / 0.7
+    assert f["supply_back_us"] == pytest.approx(case.back / US - early, abs=0.06)
+    assert f["restart_us"] == pytest.approx(20 + early, abs=0.06)
+    assert f["period_us"] == pytest.approx(30, abs=0.1)
+    assert f["period_before_us"] == pytest.approx(30, abs=0.1)
+    assert f["bias_bottom_na"] == pytest.approx(1, rel=1e-6)
+    assert f["bias_na"] == pytest.approx(60, rel=1e-6)
+    assert f["vg_bottom_mv"] == pytest.approx(100, rel=1e-6)
+
+
+def test_restart_stopped_clock_is_a_miss():
+    case = restart.CASES[2]
+    result = restart.Result(case, "tt")
+    restart.measure(dip_record(case.back + 20 * US, stop_after=case.back + 80 * US), case, 1.2, result)
+    assert not result.passed
+    assert "no restart" in result.failures[0]
+    assert "restart_us" not in result.figures
+
+
+def test_restart_missing_record_is_a_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(restart, "OUT", tmp_path)
+    monkeypatch.setattr(restart.runner, "run", lambda *args, **kwargs: "")
+    result = restart.one((restart.CASES[0], "tt"))
+    assert not result.passed
+    assert "no such file" in result.failures[0]
+
+
+# crossings
+
+def write_values(folder, bench, rows):
+    path = folder / bench / "spec"
+    path.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{r},{w},{v},{u},schematic" for r, w, v, u in rows]
+    (path / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_crossings_judges_against_the_limits(tmp_path, monkeypatch):
+    rows, corners, _ = crossings.rows_and_corners()
+    names = [row["name"] for row in rows]
+    assert {"function", "frequency", "drift", "supply", "startup", "bias_startup", "bias_loop_gain"} <= set(names)
+    values = []
+    for corner in corners:
+        values += [("function", corner, 12, "cycles"), ("frequency", corner, 32.0, "kHz"),
+                   ("drift", corner, 1.0, "%"), ("supply", corner, 1.0, "%/V"), ("startup", corner, 40.0, "us"),
+                   ("bias_startup", corner, 30.0, "us"), ("bias_loop_gain", corner, 0.5, "")]
+    # one miss below the frequency range, one above the drift limit
+    values[1] = ("frequency", corners[0], 21.0, "kHz")
+    values[9] = ("drift", corners[1], 2.1, "%")
+    write_values(tmp_path, "all", values)
+    table, misses, _ = crossings.gather(tmp_path)
+    assert len(misses) == 2
+    assert misses[0].startswith(f"frequency at {corners[0]} reads 21")
+    assert misses[1].startswith(f"drift at {corners[1]} reads 2.1")
+    assert sum(1 for row in table if row[-1] == "met") == len(values) - 2
+
+
+def test_crossings_missing_figure_is_a_miss(tmp_path):
+    _, corners, _ = crossings.rows_and_corners()
+    write_values(tmp_path, "osc", [("frequency", corners[0], 32.0, "kHz")])
+    table, misses, _ = crossings.gather(tmp_path)
+    assert any(f"frequency at {corners[1]} has no figure" in miss for miss in misses)
+    assert not any(f"frequency at {corners[0]}" in miss for miss in misses)
+
+
+def test_crossings_garbled_value_is_a_miss(tmp_path):
+    _, corners, _ = crossings.rows_and_corners()
+    write_values(tmp_path, "osc", [("frequency", corners[0], "x", "kHz")])
+    _, misses, _ = crossings.gather(tmp_path)
+    assert any(f"frequency at {corners[0]} has no figure" in miss for miss in misses)
+
+
+def test_crossings_limits_must_match(tmp_path, monkeypatch):
+    config = tmp_path / "crossings.toml"
+    config.write_text(crossings.CONFIG.read_text().replace("max = 2.0\nunit = \"%\"\nat = { vdd = 1.2 }",
+                                                           "max = 2.5\nunit = \"%\"\nat = { vdd = 1.2 }"))
+    monkeypatch.setattr(crossings, "CONFIG", config)
+    with pytest.raises(crossings.GatherError, match="drift"):
+        crossings.rows_and_corners()
