@@ -1,4 +1,4 @@
 # supply dips and ramps with EN tied high
 .PHONY: review-restart
-review-restart: build
+review-restart: build venv
 	$(PYTHON) -m plavon.review_restart

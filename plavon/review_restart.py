@@ -139,7 +139,7 @@ def deck_patch(case, vdd, probes, instance):
 def measure(data, case, vdd, result):
     """Restart time and bias levels of one record; failures go into result."""
     t, supply, clk = data["time"], data["v(vdd)"], data["v(clk)"]
-    bias, vg = -data["i(vbias)"], data["v(xdut.vg)"]
+    bias, vg = data["i(vbias)"], data["v(xdut.vg)"]
     level = min(post.MIN_VDD, vdd - post.SUPPLY_MARGIN)
     low, high = 0.1 * post.MIN_VDD, 0.9 * post.MIN_VDD
 

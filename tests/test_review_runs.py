@@ -75,7 +75,7 @@ def dip_record(restart_at, vdd=1.2, stop_after=None, high=15 * US, low=15 * US):
         running = (t >= start) & (t < end)
         phase[running] = ((t[running] - start) % (high + low)) < high
     clk = np.where(phase > 0, vdd, 0.0)
-    return {"time": t, "v(vdd)": supply, "v(clk)": clk, "i(vbias)": -np.where(supply > 0.9, 60e-9, 1e-9),
+    return {"time": t, "v(vdd)": supply, "v(clk)": clk, "i(vbias)": np.where(supply > 0.9, 60e-9, 1e-9),
             "v(xdut.vg)": np.where(supply > 0.9, 0.6, 0.1)}
 
 

@@ -1,0 +1,15 @@
+# crossings of process, passives, supply and temperature, outside CI
+CROSSING_CORNERS := sf_1p2V_27C,fs_1p2V_27C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs,ff_1p08V_70C,ss_1p08V_70C
+CROSSING_BENCHES := osc drift supply startup bias
+CROSSING_OUT := build/crossings
+
+# A bench that misses a row exits non-zero but still leaves its figures, so every bench runs
+# and the gatherer judges them, a missing figure included.
+.PHONY: crossings
+crossings: build venv
+	@mkdir -p $(CROSSING_OUT)
+	for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+			--out $(CROSSING_OUT)/$$bench > $(CROSSING_OUT)/$$bench.log 2>&1 || true; \
+	done
+	$(PYTHON) -m plavon.crossings $(CROSSING_OUT)
