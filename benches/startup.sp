@@ -1,10 +1,11 @@
-* Plavon startup: supply ramp through a source resistance, first full-swing clock edge
+* Plavon startup: supply ramps of 10 us and 1 ms through a source resistance, first settled clock edge
 
 .include $ROOT/spice/plavon.spice
 .include $ROOT/benches/load.spice
 
-* a fast ramp from a 1 kohm source, with EN tied to the supply; the bias then starts after the supply is up
-vsup sup 0 pwl(0 0 10u {vdd})
+* EN is tied to the supply, so the bias and the clock start with the supply alone
+.param ramp=10u
+vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 1k
 cdec vdd 0 100p
 ren vdd en 10k
@@ -16,7 +17,12 @@ xload clk vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 150u 0 200n
-wrdata startup.txt v(vdd) v(clk)
+save v(vdd) v(clk)
+tran 10n 180u 0 200n
+wrdata startup_10us.txt v(vdd) v(clk)
+alterparam ramp=1m
+reset
+tran 10n 1.16m 0 200n
+wrdata startup_1ms.txt v(vdd) v(clk)
 .endc
 .end
