@@ -17,6 +17,8 @@ xload clk vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* ngspice takes steps of a few ps at a CLK edge, which the 9 digits of wrdata cannot tell apart at 1 ms
+set numdgt=12
 save v(vdd) v(clk)
 tran 10n 180u 0 200n
 wrdata startup_10us.txt v(vdd) v(clk)

@@ -50,6 +50,12 @@ def read_values(out):
     return values
 
 
+def corner_of(where, corners):
+    """The corner that a figure's place names, as the longest corner name that begins it."""
+    named = [c for c in corners if where == c or (where.startswith(c) and not where[len(c)].isalnum())]
+    return max(named, key=len) if named else None
+
+
 def judge(value, low, high):
     if low is not None and value < low:
         return False
@@ -75,7 +81,7 @@ def gather(out):
         unit = row.get("unit", "")
         for corner in corners:
             found = [(where, v) for (name, where), v in values.items()
-                     if name == row["name"] and where.split()[0].split("@")[0].rstrip(",") == corner]
+                     if name == row["name"] and corner_of(where, corners) == corner]
             if not found:
                 table.append((row["name"], corner, "no figure", limit_text(low, high, unit), "MISS"))
                 misses.append(f"{row['name']} at {corner} has no figure, so its run failed")

@@ -165,3 +165,12 @@ def test_crossings_limits_must_match(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "CONFIG", config)
     with pytest.raises(crossings.GatherError, match="drift"):
         crossings.rows_and_corners()
+
+
+def test_crossings_corner_of_a_place():
+    corners = ["ss_1p08V_0C", "ss_1p08V_0C_bcs", "ff_1p08V_70C"]
+    assert crossings.corner_of("ss_1p08V_0C_bcs", corners) == "ss_1p08V_0C_bcs"
+    assert crossings.corner_of("ss_1p08V_0C_vdd_1.2", corners) == "ss_1p08V_0C"
+    assert crossings.corner_of("ss_1p08V_0C_bcs_temp_70", corners) == "ss_1p08V_0C_bcs"
+    assert crossings.corner_of("ff_1p08V_70Cx", corners) is None
+    assert crossings.corner_of("tt", corners) is None

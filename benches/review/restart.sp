@@ -19,6 +19,8 @@ xload clk vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* ngspice takes steps of a few ps at a CLK edge, which the 9 digits of wrdata cannot tell apart at 1 ms
+set numdgt=12
 save v(vdd) v(clk) i(vbias) v(xdut.vg)
 tran 10n 700u 0 200n
 wrdata restart.txt v(vdd) v(clk) i(vbias) v(xdut.vg)
