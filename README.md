@@ -38,7 +38,7 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole circuit at typical: prints frequency and power, writes doc/osc_tt.png
     .ci/run       # installs what is missing, builds every netlist and runs the tests
 
-`make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable` and `make review-leakoff`, and their results are in doc/review/ (doc/design_review.rst has the summary).
+`make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable`, `make review-leakoff`, `make review-leak` (drift with the leakage device's current scaled by 0.5 and 2) and `make review-restart` (supply dips and ramps with EN tied high), and their results are in doc/review/ (doc/design_review.rst has the summary). `make crossings` runs the osc, drift, supply, startup and bias benches at the crossings of signoff/crossings.toml, which CI does not run, and writes doc/review/crossings.rst.
 
 ![CLK and VC1 at typical](doc/osc_tt.png)
 
@@ -68,5 +68,5 @@ The whole-circuit transients take longer than the 60 s we aimed at, mostly becau
 | spice/ | plavon_core, the top and the estimated wire loads, hand-written |
 | benches/ | ngspice testbenches, and benches/review/ for the review runs |
 | plavon/ | measurement, post scripts, plots and the review runners |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configuration, the locked limits, the pending list and the crossings configuration |
 | doc/ | the design review, generated review figures and notes on design failures |
