@@ -262,19 +262,22 @@ def first_settled_edge(t, v, low, high, start, band=0.1, last=4, agree=0.02, sto
     """The first full-swing rising edge after start from which every half-period to the end of
     the record lies within band of the settled half-period, with that half-period.
 
-    The settled half-period is the mean of the last `last` half-periods, which must agree within
-    agree of their mean. The clock counts as stopped where the record runs on for more than stop
+    The settled half-period is the mean of the last `last` half-periods, each of which must agree
+    within agree with the one a period earlier. The clock counts as stopped where the record runs on for more than stop
     settled periods after its last edge. Raises MeasureError where no edge qualifies."""
     times, rising = half_periods(t, v, low, high)
     halves = np.diff(times)
     if halves.size < last:
         raise MeasureError(f"{times.size} full-swing edges, need {last + 1} to know the settled half-period")
 
-    settled = float(np.mean(halves[-last:]))
-    spread = float(np.max(np.abs(halves[-last:] / settled - 1)))
+    # High and low phases may differ by a duty-cycle error, so only like phases are compared.
+    tail_halves = halves[-last:]
+    settled = float(np.mean(tail_halves))
+    spread = float(np.max(np.abs(tail_halves[2:] / tail_halves[:-2] - 1)))
     if spread > agree:
-        raise MeasureError(f"the last {last} half-periods spread by {100 * spread:.2f} % about "
-                           f"{settled * 1e6:.3f} us, more than {100 * agree:g} %, so the clock has not settled")
+        raise MeasureError(f"the last {last} half-periods ({', '.join(f'{h * 1e6:.3f}' for h in tail_halves)} us) "
+                           f"differ from the phase before the last by up to {100 * spread:.2f} %, "
+                           f"more than {100 * agree:g} %, so the clock has not settled")
 
     tail = float(t[-1] - times[-1])
     if tail > stop * 2 * settled:

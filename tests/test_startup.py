@@ -88,6 +88,14 @@ def test_factor_two_period_is_not_settled():
     assert edge == pytest.approx(12 * US + 4 * 15 * US, abs=1e-8)
 
 
+def test_duty_cycle_error_is_settled():
+    # high and low phases 3 % apart, as at ff, still make a settled clock
+    t, v = square([15.45 * US, 14.55 * US] * 6)
+    edge, settled = first_settled_edge(t, v, LOW, HIGH, T_UP)
+    assert edge == pytest.approx(12 * US, abs=1e-8)
+    assert settled == pytest.approx(15 * US, rel=1e-6)
+
+
 def test_unsettled_end_fails():
     t, v = square([15 * US * 1.03 ** k for k in range(12)])
     with pytest.raises(MeasureError, match="not settled"):
