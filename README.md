@@ -25,11 +25,11 @@ The figures below come from the schematic with junction areas and the estimated 
 | Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.03 % | 0.66 % | 0.90 % |
 | Worst drift of 20 mismatch samples, tt | within ±2.5 % | | 0.87 % | |
 | Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 1.34 %/V | 0.37 %/V | 0.89 %/V |
-| First clock edge after 1.08 V | at most 1000 us | 3.4 us | 1.0 us | 16.0 us |
+| First settled clock edge after 1.08 V, later of two ramps | at most 1000 us | 31.2 us | 24.0 us | 23.7 us |
 | Reference start-up within 1 % | at most 500 us | 38.3 us | 32.2 us | 20.1 us |
 | Reference return ratio, DC to 10 MHz | at most 0.8 | 0.51 | 0.51 | 0.53 |
 
-All figures come from one `signoff run signoff/plavon.toml` on a clean clone (benches osc, drift, supply, startup and bias), on the schematic. The drift row asks for the extracted core, and the core is not drawn yet, so its figures are schematic figures. The two stretch rows read 0.66 % drift (missed, at most 0.5 %) and 0.25 %/V at tt (met, at most 0.5 %/V). At tt the bias unit draws 60.2 nA, the core 17.7 nA and the control 26.9 nA (osc). The drift with the leakage path held off is 1.88 %, 1.67 % and 3.65 % at tt, ss and ff (`make review-leakoff`, schematic), so LCBC takes back about two thirds of it.
+The figures come from one `signoff run signoff/plavon.toml` on a clean clone (benches osc, drift, supply and bias), on the schematic. The startup row now times the first rising CLK edge after which every half-period stays within 10 % of the settled one, for a 10 us and a 1 ms supply ramp, and its figures come from `signoff sim signoff/plavon.toml startup --corner C --samples 0` at each corner on the schematic (10 us ramp 31.2, 24.0 and 16.0 us, 1 ms ramp 25.1, 13.5 and 23.7 us at ss, tt and ff). The drift row asks for the extracted core, and the core is not drawn yet, so its figures are schematic figures. The two stretch rows read 0.66 % drift (missed, at most 0.5 %) and 0.25 %/V at tt (met, at most 0.5 %/V). At tt the bias unit draws 60.2 nA, the core 17.7 nA and the control 26.9 nA (osc). The drift with the leakage path held off is 1.88 %, 1.67 % and 3.65 % at tt, ss and ff (`make review-leakoff`, schematic), so LCBC takes back about two thirds of it.
 
 ## Use
 
@@ -55,7 +55,7 @@ CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/pl
 | osc | one of 440 us | 96 s | 96 s |
 | drift | four of 320 us | 252 s | 63 s |
 | supply | three of 320 us at each of 0, 27 and 70 C | 580 s | 64 s |
-| startup | one of 150 us | 34 s | 34 s |
+| startup | one of 180 us after a 10 us ramp, one of 1.16 ms with a 1 ms ramp | 177 s | |
 | bias | one of 200 us and two AC runs in each of two core states | 62 s | |
 
 The whole-circuit transients take longer than the 60 s we aimed at, mostly because of the tight tolerances (reltol 1e-5, abstol 1e-15, chgtol 1e-15) that settling needs, and the osc record is long enough for eight settled cycles at the slow corner. signoff/pending lists this. The whole `signoff run` on a clean clone took 27 minutes (spec 24 minutes, faults 3 minutes).
