@@ -1,7 +1,6 @@
 """Drift with the LCBC leakage current scaled by 0.5 and 2, written to doc/review/leak_sensitivity.rst."""
 
 import argparse
-import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -146,9 +145,9 @@ def write(results, checks):
             "Before the drift runs, a DC check compares the off-current of the device at m of 0.5 and 2",
             "with that at m of 1, at drain voltages of 0.2 to 1.2 V, at the corner's temperature and at",
             f"70 C. The largest relative error was {check} ({TARGET}), so m scales the off-current",
-            "as intended and the drift runs below see exactly 0.5 and 2 times the modelled leakage.", "",
+            "as intended and the drift runs below see 0.5 and 2 times the modelled leakage.", "",
             "Results", "-------", "",
-            f"Frequencies are in kHz and the drift is the largest deviation from 27 C in percent. The limit",
+            "Frequencies are in kHz and the drift is the largest deviation from 27 C in percent. The limit",
             f"of the drift row is 2 %. Made by ``{TARGET}``, schematic.", ""]
     text += rst_table(header, rows)
     text.append("")
