@@ -80,10 +80,11 @@ def scale_deck():
     return deck
 
 
-def check_scale(corner):
+def check_scale(corner, simulate=True):
     """Worst relative error of the scaled off-currents against 0.5 and 2 times the unit one."""
     folder = OUT / f"scale_{corner}"
-    runner.run(scale_deck(), folder, corner)
+    if simulate:
+        runner.run(scale_deck(), folder, corner)
     worst = 0.0
     for name in ("leak_scale_corner.txt", "leak_scale_70.txt"):
         d = load_wrdata(folder / name, ["v-sweep", "i(vsense_unit)", "i(vsense_half)", "i(vsense_double)"])
@@ -100,12 +101,13 @@ def check_scale(corner):
 
 # drift runs
 
-def one(job):
+def one(job, simulate=True):
     corner, scale = job
     folder = OUT / f"{corner}_{scale_name(scale)}"
     netlists = OUT / "netlists" / scale_name(scale)
     try:
-        runner.run(DRIFT_DECK, folder, corner, vdd=post.NOMINAL_VDD, netlists=netlists.relative_to(ROOT))
+        if simulate:
+            runner.run(DRIFT_DECK, folder, corner, vdd=post.NOMINAL_VDD, netlists=netlists.relative_to(ROOT))
         return dict(post.drift(str(folder))), ""
     except (MeasureError, runner.RunError) as error:
         return {}, str(error)
@@ -164,10 +166,12 @@ def write(results, checks):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=3, choices=[1, 2, 3])
+    parser.add_argument("--no-run", action="store_true", help="measure the records of the last run again")
     args = parser.parse_args(argv)
+    simulate = not args.no_run
 
     try:
-        checks = {corner: check_scale(corner) for corner in CORNERS}
+        checks = {corner: check_scale(corner, simulate) for corner in CORNERS}
         for scale in SCALES:
             scaled_netlists(scale)
     except (ReviewError, MeasureError, runner.RunError) as error:
@@ -176,7 +180,7 @@ def main(argv):
 
     jobs = [(corner, scale) for corner in CORNERS for scale in SCALES]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(zip(jobs, pool.map(one, jobs)))
+        results = dict(zip(jobs, pool.map(lambda job: one(job, simulate), jobs)))
     write(results, checks)
     print(DOC.read_text())
     return 1 if any(error for _, error in results.values()) else 0

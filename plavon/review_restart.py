@@ -188,13 +188,14 @@ def folder(case, corner):
     return OUT / f"{case.name}_{corner}"
 
 
-def one(job):
+def one(job, simulate=True):
     case, corner = job
     vdd = runner.corners()[corner]["vdd"]
     result = Result(case, corner)
     try:
         instance, probes = instance_and_probes(TOP.read_text())
-        runner.run(DECK, folder(case, corner), corner, patch=deck_patch(case, vdd, probes, instance))
+        if simulate:
+            runner.run(DECK, folder(case, corner), corner, patch=deck_patch(case, vdd, probes, instance))
         data = load_wrdata(folder(case, corner) / RECORD, ["time"] + probes)
         measure(data, case, vdd, result)
     except (MeasureError, runner.RunError) as error:
@@ -280,11 +281,12 @@ def main(argv):
     parser.add_argument("-j", "--jobs", type=int, default=3, choices=[1, 2, 3])
     parser.add_argument("--cases", nargs="+", default=[c.name for c in CASES],
                         choices=[c.name for c in CASES])
+    parser.add_argument("--no-run", action="store_true", help="measure the records of the last run again")
     args = parser.parse_args(argv)
 
     jobs = [(case, corner) for corner in CORNERS for case in CASES if case.name in args.cases]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(one, jobs))
+        results = list(pool.map(lambda job: one(job, not args.no_run), jobs))
     write_doc(results)
     print(DOC.read_text())
     return 0 if all(r.passed for r in results) else 1
