@@ -122,7 +122,8 @@ def write(table, misses, corner_table):
              "off its intended size. We run the osc, drift, supply, startup and bias testbenches there",
              "through signoff/crossings.toml, which holds the same rows and limits as the specification.", "",
              "Corners", "-------", "",
-             "Passives are the res, cap and hbt sections of the kit, all three alike.", ""]
+             "Passives are the res, cap and hbt sections of the kit, all three alike. Where a crossing",
+             "names no passives they follow the transistors, as at the locked corners.", ""]
     lines += rst_table(("Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"), corner_rows(corner_table))
     lines += ["", "Results", "-------", "",
               f"Every figure comes from the schematic with the estimated wire loads, made by ``{TARGET}``.",
