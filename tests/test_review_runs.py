@@ -174,3 +174,36 @@ def test_crossings_corner_of_a_place():
     assert crossings.corner_of("ss_1p08V_0C_bcs_temp_70", corners) == "ss_1p08V_0C_bcs"
     assert crossings.corner_of("ff_1p08V_70Cx", corners) is None
     assert crossings.corner_of("tt", corners) is None
+
+
+def write_scale(folder, unit, half, double):
+    folder.mkdir(parents=True)
+    v = np.array([0.2, 0.6, 1.0])
+    for name in ("leak_scale_corner.txt", "leak_scale_70.txt"):
+        rows = np.column_stack((v, unit * v, half * v, double * v))
+        np.savetxt(folder / name, rows, header="v-sweep i(vsense_unit) i(vsense_half) i(vsense_double)",
+                   comments="")
+
+
+def test_leak_scale_check_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(leak, "OUT", tmp_path)
+    # own current 1e-10 at m=1 and a shunt of 1e-15, which m does not scale
+    own, shunt = 1e-10, 1e-15
+    write_scale(tmp_path / "scale_tt", own + shunt, 0.5 * own + shunt, 2 * own + shunt)
+    error, share = leak.check_scale("tt", simulate=False)
+    assert error < 1e-12
+    assert share == pytest.approx(shunt / (own + shunt), rel=1e-6)
+
+
+@pytest.mark.parametrize("half, double", [(0.55, 2.0), (0.5, 2.0 - 1e-3), (0.5, 2.2)])
+def test_leak_scale_check_fails_on_a_wrong_scale(tmp_path, monkeypatch, half, double):
+    monkeypatch.setattr(leak, "OUT", tmp_path)
+    write_scale(tmp_path / "scale_tt", 1e-10, half * 1e-10, double * 1e-10)
+    with pytest.raises(leak.ReviewError):
+        leak.check_scale("tt", simulate=False)
+
+
+def test_leak_scale_check_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(leak, "OUT", tmp_path)
+    with pytest.raises(MeasureError):
+        leak.check_scale("tt", simulate=False)
