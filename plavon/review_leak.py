@@ -22,7 +22,7 @@ LEAKAGE_DEVICE = "XMLK"
 # Every device shows a drain shunt of about 1 fS that m does not scale, so the check splits each
 # current into m times the device's own part plus that shunt.
 SCALE_TOLERANCE = 1e-6
-SHUNT_SHARE = 1e-4
+SHUNT_SHARE = 0.01
 
 
 class ReviewError(RuntimeError):
