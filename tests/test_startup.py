@@ -59,7 +59,8 @@ def test_runt_low_phase_moves_the_edge(tmp_path):
     assert edge == pytest.approx(38.3 * US, abs=1e-9)
 
 
-@pytest.mark.parametrize("case, message", [("stopped.txt", "need 5"), ("died.txt", "stopped")])
+@pytest.mark.parametrize("case, message", [("stuck.txt", "need 5"), ("stopped.txt", "need 5"),
+                                           ("died.txt", "stopped")])
 def test_clock_that_stops_fails(tmp_path, case, message):
     with pytest.raises(MeasureError, match=message):
         measured(case, tmp_path)

@@ -51,5 +51,6 @@ if __name__ == "__main__":
     write("clean.txt", phases(20), "first rise at 12 us, high 15.2 us and low 14.8 us from the start")
     write("runt_high.txt", phases(20, short=0), "the first high phase 25 % short")
     write("runt_low.txt", phases(20, short=1), "the first low phase 25 % short")
+    write("stuck.txt", [], "one rising edge, then CLK stays high")
     write("stopped.txt", [HIGH], "one high phase, then CLK stays low")
     write("died.txt", phases(6), "six phases, then CLK stays high")
