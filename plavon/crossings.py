@@ -84,7 +84,7 @@ def gather(out):
                      if name == row["name"] and corner_of(where, corners) == corner]
             if not found:
                 table.append((row["name"], corner, "no figure", limit_text(low, high, unit), "MISS"))
-                misses.append(f"{row['name']} at {corner} has no figure, so its run failed")
+                misses.append(f"{row['name']} at {corner} has no figure, because its run failed or was not made")
                 continue
             for where, (value, unit_found, netlist) in sorted(found):
                 if netlist != "schematic":
