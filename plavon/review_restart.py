@@ -227,7 +227,7 @@ The supply comes from a source of 1 kohm with 100 pF of decoupling, EN is tied t
 and CLK drives a kit inverter input and 20 fF. The dips start at {DIP_START / US:.0f} us, after a 10 us
 power-up ramp, fall from the corner's supply in {DIP_EDGE / US:.0f} us, stay at 0.5 V or 0.3 V for
 {DIP_LENGTH / US:.0f} us and rise again in {DIP_EDGE / US:.0f} us. Each record runs {AFTER / US:.0f} us past the
-point where the supply is back at its level."""
+end of the supply's ramp or dip."""
 
 RULES = f"""\
 The supply is back where VDD reaches 1.08 V on its way up (within 2 mV of the corner's supply where
