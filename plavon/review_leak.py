@@ -133,7 +133,7 @@ def write(results, checks):
         else:
             rows.append((corner, f"{scale:g}", *[f"{figures[f'freq_{T}_khz']:.3f}" for T in TEMPS],
                          f"{figures['drift_pct']:.2f}"))
-    header = ("Corner", "Leakage", *[f"{T} C" for T in TEMPS], "Drift %")
+    header = ("Corner", "Scale", *[f"{T} C" for T in TEMPS], "Drift %")
     failures = [f"{corner} with the leakage scaled by {scale:g}: {error}"
                 for (corner, scale), (_, error) in results.items() if error]
     misses = [f"{corner} with the leakage scaled by {scale:g} ({figures['drift_pct']:.2f} %)"
@@ -164,6 +164,11 @@ def write(results, checks):
         text += ["The drift row is missed by " + "; ".join(misses) + ".", ""]
     else:
         text += ["Every run meets the drift row's limit of 2 %.", ""]
+    scaled = [(figures["drift_pct"], corner, scale) for (corner, scale), (figures, error) in results.items()
+              if not error and scale != 1]
+    if scaled:
+        drift, corner, scale = max(scaled)
+        text += [f"The worst case is {corner} with the leakage scaled by {scale:g}, at {drift:.2f} %.", ""]
     for failure in failures:
         text += [f"Failed: {failure}.", ""]
     DOC.parent.mkdir(parents=True, exist_ok=True)
