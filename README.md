@@ -29,7 +29,7 @@ The figures below come from the schematic with junction areas and the estimated 
 | Reference start-up within 1 % | at most 500 us | 38.3 us | 32.2 us | 20.1 us |
 | Reference return ratio, DC to 10 MHz | at most 0.8 | 0.51 | 0.51 | 0.53 |
 
-The figures come from one `signoff run signoff/plavon.toml` on a clean clone (benches osc, drift, supply and bias), on the schematic. The startup row now times the first rising CLK edge after which every half-period stays within 10 % of the settled one, for a 10 us and a 1 ms supply ramp, and its figures come from `signoff sim signoff/plavon.toml startup --corner C --samples 0` at each corner on the schematic (10 us ramp 31.2, 24.0 and 16.0 us, 1 ms ramp 25.1, 13.5 and 23.7 us at ss, tt and ff). The drift row asks for the extracted core, and the core is not drawn yet, so its figures are schematic figures. The two stretch rows read 0.66 % drift (missed, at most 0.5 %) and 0.25 %/V at tt (met, at most 0.5 %/V). At tt the bias unit draws 60.2 nA, the core 17.7 nA and the control 26.9 nA (osc). The drift with the leakage path held off is 1.88 %, 1.67 % and 3.65 % at tt, ss and ff (`make review-leakoff`, schematic), so LCBC takes back about two thirds of it.
+The figures come from one `signoff run signoff/plavon.toml` on a clean clone (benches osc, drift, supply and bias), on the schematic. The startup row now times the first rising CLK edge after which every half-period stays within 10 % of the settled one, for a 10 us and a 1 ms supply ramp, and its figures come from `signoff sim signoff/plavon.toml startup --corner C --samples 0` at each corner on the schematic (10 us ramp 31.2, 24.0 and 16.0 us, 1 ms ramp 25.1, 13.5 and 23.7 us at ss, tt and ff). The drift row asks for the extracted core, and the core is not drawn yet, so its figures are schematic figures. The two stretch rows read 0.66 % drift (missed, at most 0.5 %) and 0.25 %/V at tt (met, at most 0.5 %/V). At tt the bias unit draws 60.2 nA, the core 17.7 nA and the control 26.9 nA (osc). The drift with the leakage path held off is 1.88 %, 1.67 % and 3.65 % at tt, ss and ff (`make review-leakoff`, schematic), so LCBC takes back about two thirds of it. With the leakage device's current scaled by 0.5 and by 2 the drift reads 0.90 and 0.55 % at tt, 1.25 and 0.79 % at ss and 1.72 and 0.24 % at ff (`make review-leak`, schematic). Supply dips to 0.5 V and 0.3 V for 200 us and both supply ramps restart the clock at ss and ff with EN tied high (`make review-restart`, schematic). At the crossings every row is met except the supply row at ss with bcs passives and 0 C, which reads 2.36 %/V (`make crossings`, schematic).
 
 ## Use
 
