@@ -45,6 +45,7 @@ class Case:
 
     def params(self, vdd):
         level = vdd if self.dip_level is None else self.dip_level
+        # a ramp case keeps the deck's dip, flat and past the end of the record
         start = DIP_START if self.dip_level is not None else self.ramp + 2 * AFTER
         return {"ramp": self.ramp, "dip_start": start, "dip_level": level,
                 "dip_length": DIP_LENGTH, "dip_edge": DIP_EDGE}
