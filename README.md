@@ -25,7 +25,7 @@ The figures below come from the schematic with junction areas and the estimated 
 | Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.03 % | 0.66 % | 0.90 % |
 | Worst drift of 20 mismatch samples, tt | within ±2.5 % | | 0.87 % | |
 | Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 1.34 %/V | 0.37 %/V | 0.89 %/V |
-| First clock edge after 1.08 V | at most 1000 us | 3.4 us | 1.0 us | 16.0 us |
+| First settled clock edge after 1.08 V, later of two ramps | at most 1000 us | 31.2 us | 24.0 us | 23.7 us |
 | Reference start-up within 1 % | at most 500 us | 38.3 us | 32.2 us | 20.1 us |
 | Reference return ratio, DC to 10 MHz | at most 0.8 | 0.51 | 0.51 | 0.53 |
 
@@ -53,7 +53,7 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole circuit at typical: prints frequency and power, writes doc/osc_tt.png
     .ci/run       # installs what is missing, builds every netlist and runs the tests
 
-`make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable` and `make review-leakoff`, and their results are in doc/review/ (doc/design_review.rst has the summary).
+`make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable`, `make review-leakoff`, `make review-leak` (drift with the leakage device's current scaled by 0.5 and 2) and `make review-restart` (supply dips and ramps with EN tied high), and their results are in doc/review/ (doc/design_review.rst has the summary). `make crossings` runs the osc, drift, supply, startup and bias benches at the crossings of signoff/crossings.toml, which CI does not run, and writes doc/review/crossings.rst.
 
 The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 82f406e, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the runs.
 
@@ -72,7 +72,7 @@ CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/pl
 | osc | one of 440 us | 96 s | 96 s |
 | drift | four of 320 us | 252 s | 63 s |
 | supply | three of 320 us at each of 0, 27 and 70 C | 580 s | 64 s |
-| startup | one of 150 us | 34 s | 34 s |
+| startup | one of 180 us after a 10 us ramp, one of 1.16 ms with a 1 ms ramp | 177 s | |
 | bias | one of 200 us and two AC runs in each of two core states | 62 s | |
 
 The whole-circuit transients take longer than the 60 s we aimed at, mostly because of the tight tolerances (reltol 1e-5, abstol 1e-15, chgtol 1e-15) that settling needs, and the osc record is long enough for eight settled cycles at the slow corner. signoff/pending lists this. The whole `signoff run` on a clean clone took 27 minutes (spec 24 minutes, faults 3 minutes).
@@ -85,7 +85,7 @@ The whole-circuit transients take longer than the 60 s we aimed at, mostly becau
 | spice/ | plavon_core, the top and the estimated wire loads, hand-written |
 | benches/ | ngspice testbenches, and benches/review/ for the review runs |
 | plavon/ | measurement, post scripts, plots and the review runners |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits, the pending list and the crossings configuration |
 | layout/ | the core layout script for Magic, our own check of LU.b and the wide-metal spacing, and the script that draws the layout picture |
 | doc/ | the design review, generated review figures, the generated layout picture and notes on design failures |
 | mk/ | the review targets and the netgen comparison of the leaf netlists |
