@@ -26,12 +26,15 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # main job: the whole circuit at typical
-sim: build venv
+sim: build layout venv
 	$(SIGNOFF) sim signoff/plavon.toml osc --corner tt --samples 0
 	$(PYTHON) -m plavon.plot $(OSC_RUN)/osc.txt doc/osc_tt.png
 
-test: build venv
+# the drawn core on its own, the crossing that failed on the first circuit, then every row
+test: build layout venv
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/plavon_core.toml
+	$(SIGNOFF) run signoff/crossing_rows.toml
 	$(SIGNOFF) run signoff/plavon.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -6,7 +6,7 @@ CROSSING_OUT := build/crossings
 # A bench that misses a row exits non-zero but still leaves its figures, so every bench runs
 # and the gatherer judges them, a missing figure included.
 .PHONY: crossings
-crossings: build venv
+crossings: build layout venv
 	@mkdir -p $(CROSSING_OUT)
 	for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \

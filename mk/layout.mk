@@ -4,11 +4,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/plavon_core.gds
 CORE_PNG := doc/plavon_core_layout.png
 
-.PHONY: layout
+.PHONY: layout gds
 
-layout: $(CORE_GDS) $(CORE_PNG)
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) plavon_core
+# the GDS alone, for builds that need no rule check or picture
+gds: $(CORE_GDS)
+
+# the venv has the klayout module from requirements.txt
+layout: $(CORE_GDS) $(CORE_PNG) venv
+	$(PYTHON) layout/rules.py $(CORE_GDS) plavon_core
 
 # Magic exits 0 after a script error, so the GDS is removed first and must come back.
 $(CORE_GDS): layout/plavon_core.tcl
