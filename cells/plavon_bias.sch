@@ -41,9 +41,10 @@ each MP, 0.1 to 0.3 V} 1480 -360 0 0 0.2 0.2 {}
 T {unit density, so
 PC + VSG(MC) = VDD - VSG(MPD0)} 1480 -270 0 0 0.2 0.2 {}
 T {MHV over 4, IB/4} 1500 -40 0 0 0.2 0.2 {}
-T {SG is pulled up by IB/2 through cascodes on PC and down by MWK,
+T {SG is pulled up by IB through cascodes on PC and down by MWK,
 so it stays low, and the injectors on, until the loop carries its current} -2040 -480 0 0 0.2 0.2 {}
-T {two mirror units, IB/2} -1060 -360 0 0 0.2 0.2 {}
+T {two double units, IB, so SG
+stays high at ff with wcs passives} -1060 -360 0 0 0.2 0.2 {}
 T {cascode units, no current
 until PC is up} -1060 -270 0 0 0.2 0.2 {}
 T {a few nA with PC near VDD,
@@ -373,22 +374,22 @@ C {lab_pin.sym} 1420 -250 0 1 {name=l89 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -70 0 0 {name=MNP model=sg13_hv_nmos w=10u l=0.5u ng=1 m=1 spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -70 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1380 -70 0 0 {name=l91 lab=VG}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -340 0 0 {name=MUP_0 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -340 0 0 {name=MUP_0 model=sg13_lv_pmos w=2u l=10u ng=1 m=1 spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1280 -340 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} -1320 -340 0 0 {name=l101 lab=PB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -250 0 0 {name=MUC_0 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -250 0 0 {name=MUC_0 model=sg13_lv_pmos w=2u l=10u ng=1 m=1 spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1280 -250 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} -1320 -250 0 0 {name=l103 lab=PC}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -340 0 0 {name=MUP_1 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -340 0 0 {name=MUP_1 model=sg13_lv_pmos w=2u l=10u ng=1 m=1 spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1120 -340 0 1 {name=l104 lab=VDD}
 C {lab_pin.sym} -1160 -340 0 0 {name=l105 lab=PB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -250 0 0 {name=MUC_1 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -250 0 0 {name=MUC_1 model=sg13_lv_pmos w=2u l=10u ng=1 m=1 spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1120 -250 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} -1160 -250 0 0 {name=l107 lab=PC}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -70 0 0 {name=MWK model=sg13_hv_nmos w=0.3u l=200u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1280 -70 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} -1320 -70 0 0 {name=l109 lab=PC}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1140 -70 0 0 {name=MSGC model=sg13_hv_nmos w=4u l=4u ng=1 m=1 spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1140 -70 0 0 {name=MSGC model=sg13_hv_nmos w=8u l=8u ng=1 m=1 spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -1120 -70 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -70 0 0 {name=MARM model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -980 -100 0 1 {name=l300 lab=SG}
