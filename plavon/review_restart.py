@@ -6,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
+import numpy as np
 
 from plavon import post
 from plavon import run as runner
@@ -136,6 +137,27 @@ def deck_patch(case, vdd, probes, instance):
 
 # measurement
 
+def last_rise(t, level, supply, until, floor=0.3):
+    """Time of the last rise of a full-swing logic level through half the supply before until.
+
+    Only points where the supply stands above floor count, since the level is undefined below it.
+    A level that is high at until and was never low while the supply stood above floor rose with
+    the supply, and its rise is where the supply first passed floor."""
+    t, level, supply = (np.asarray(a, dtype=float) for a in (t, level, supply))
+    inside = (supply > floor) & (t <= until)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the supply stays below {floor:g} V before {until:g} s")
+    tt, ratio = t[inside], level[inside] / supply[inside]
+    high = ratio > 0.5
+    if not high[-1]:
+        raise MeasureError(f"low at {until:g} s")
+    low_points = np.flatnonzero(~high)
+    if low_points.size == 0:
+        return float(tt[0])
+    i = low_points[-1] + 1
+    return float(tt[i - 1] + (0.5 - ratio[i - 1]) * (tt[i] - tt[i - 1]) / (ratio[i] - ratio[i - 1]))
+
+
 def measure(data, case, vdd, result):
     """Restart time and bias levels of one record; failures go into result."""
     t, supply, clk = data["time"], data["v(vdd)"], data["v(clk)"]
@@ -161,12 +183,12 @@ def measure(data, case, vdd, result):
         t_back = first_crossing(t, supply, level)
     result.figures["supply_back_us"] = t_back / US
 
+    # BIASOK may rise while the supply is still on its way back, so its figure can be negative
     for name in OPTIONAL_NETS:
         key = f"v(xdut.{name.lower()})" if f"v(xdut.{name.lower()})" in data else f"v({name.lower()})"
         if key in data:
-            after = t >= t_back
             try:
-                up = first_crossing(t[after], data[key][after], 0.5 * vdd)
+                up = last_rise(t, data[key], supply, t_back + LIMIT_US * US)
                 result.figures[f"{name.lower()}_us"] = (up - t_back) / US
             except MeasureError as error:
                 result.failures.append(f"{name} after the supply was back: {error}")
@@ -262,7 +284,12 @@ def write_doc(results):
         for name in OPTIONAL_NETS:
             key = f"{name.lower()}_us"
             if key in r.figures:
-                lines += [f"In {r.case.name} at {r.corner}, {name} rose {r.figures[key]:.1f} us after the supply "
+                when = r.figures[key]
+                if r.case.dip_level is not None and (r.figures["supply_back_us"] + when) * US < DIP_START:
+                    lines += [f"In {r.case.name} at {r.corner}, {name} stayed high through the dip.", ""]
+                    continue
+                side = "after" if when >= 0 else "before"
+                lines += [f"In {r.case.name} at {r.corner}, {name} rose {abs(when):.1f} us {side} the supply "
                           "was back.", ""]
     for r in results:
         if "period_before_us" in r.figures and "period_us" in r.figures:

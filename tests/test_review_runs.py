@@ -207,3 +207,26 @@ def test_leak_scale_check_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(leak, "OUT", tmp_path)
     with pytest.raises(MeasureError):
         leak.check_scale("tt", simulate=False)
+
+
+def test_biasok_last_rise_after_a_dip():
+    t = np.linspace(0, 100e-6, 1001)
+    supply = np.where((t > 30e-6) & (t < 50e-6), 0.3, 1.2)
+    level = np.where(t < 30e-6, 1.2, np.where(t < 60e-6, 0.0, 1.2))
+    level = np.where((t >= 59.9e-6) & (t < 60.1e-6), 0.6, level)
+    up = restart.last_rise(t, level, supply, 90e-6)
+    assert up == pytest.approx(60e-6, abs=0.2e-6)
+
+
+def test_biasok_high_with_the_supply_rises_with_it():
+    t = np.linspace(0, 20e-6, 201)
+    supply = np.clip(t / 10e-6, 0, 1) * 1.2
+    up = restart.last_rise(t, supply, supply, 20e-6)
+    assert 2e-6 < up < 3e-6
+
+
+def test_biasok_low_at_the_end_fails():
+    t = np.linspace(0, 20e-6, 201)
+    supply = np.full_like(t, 1.2)
+    with pytest.raises(MeasureError):
+        restart.last_rise(t, np.zeros_like(t), supply, 20e-6)
