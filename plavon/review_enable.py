@@ -194,7 +194,13 @@ def check_vgload(result, data, vdd, ref):
     vg = data["v(xdut.vg)"]
     final = float(np.mean(vg[t > t[-1] - ref["period"]]))
     vg_up = first_crossing(t, vg, 0.9 * final)
-    trip = rising_crossing(t, data["v(xdut.rst)"], 0.5 * vdd, SUPPLY_UP)
+    # the reset is held from power-up until BIASOK rises, so the first reset is the first rise after that
+    rst = data["v(xdut.rst)"]
+    start = SUPPLY_UP
+    if np.interp(SUPPLY_UP, t, rst) > 0.5 * vdd:
+        start = falling_crossing(t, rst, 0.5 * vdd, SUPPLY_UP)
+        result.figure("held reset released", start * 1e6, "us")
+    trip = rising_crossing(t, rst, 0.5 * vdd, start)
     result.figure("VG at 90 % of its final value", vg_up * 1e6, "us")
     result.figure("first RST", trip * 1e6, "us")
     if trip < vg_up:

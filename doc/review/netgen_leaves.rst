@@ -146,3 +146,15 @@ The new start-up therefore starts the reference at tt and ff even with its injec
 the startup fault fails the bias_startup row only at the slow corner. As a check that the match can fail,
 the clean plavon_timing schematic against the patched layout gave an LVS mismatch on the C1
 capacitance. The faults check of ``signoff run`` was not run.
+
+Sizes moved after the second run
+--------------------------------
+
+The repairs went on in the drawings after the second comparison, so ``make netgen-leaves`` against
+82f406e now reports the differences below, and only these. In plavon_bias the copy units MUP and MUC
+are 2/10 um instead of 1/10 um, the MOS capacitor MSGC is 8/8 um instead of 4/4 um, and MARM pulls SG
+low while the bias is disabled. In plavon_ctrl MDMB's source is MR instead of VSS, so M is emptied only
+while RUN is high. In plavon_lcbc the leakage device MLK is 1.95/8 um instead of 1.5/8 um. The design
+failure notes give the reason for each. A checked run of the startup fault on a copy with these sizes
+left the bias off at ss_1p08V_0C (0.89 nA at the end of the start-up record, core extracted), so the
+bias_startup row is still missed there.
