@@ -150,8 +150,10 @@ capacitance. The faults check of ``signoff run`` was not run.
 Sizes moved after the second run
 --------------------------------
 
-The repairs went on in the drawings after the second comparison, so ``make netgen-leaves`` against
-82f406e now reports the differences below, and only these. In plavon_bias the copy units MUP and MUC
+The repairs went on in the drawings after the second comparison. ``make netgen-leaves`` against
+82f406e, run again afterwards, reports a match for plavon_cmp and plavon_timing, property errors for
+plavon_lcbc, "Netlists do not match" for plavon_ctrl and a failed pin matching for plavon_bias, whose
+device count changed. The changes behind these verdicts were made on purpose. In plavon_bias the copy units MUP and MUC
 are 2/10 um instead of 1/10 um, the MOS capacitor MSGC is 8/8 um instead of 4/4 um, and MARM pulls SG
 low while the bias is disabled. In plavon_ctrl MDMB's source is MR instead of VSS, so M is emptied only
 while RUN is high. In plavon_lcbc the leakage device MLK is 1.95/8 um instead of 1.5/8 um. The design
