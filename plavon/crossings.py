@@ -126,7 +126,10 @@ def write(table, misses, corner_table):
              "names no passives they follow the transistors, as at the locked corners.", ""]
     lines += rst_table(("Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"), corner_rows(corner_table))
     lines += ["", "Results", "-------", "",
-              f"Every figure comes from the schematic with the estimated wire loads, made by ``{TARGET}``.",
+              f"Every figure comes from the whole circuit with the core extracted from its layout, as in",
+              f"signoff/plavon.toml, and the bias and control as schematics with the estimated wire loads, made",
+              f"by ``{TARGET}``. signoff sim labels every figure as schematic, and the netlists in the run",
+              "folders hold the extracted core.",
               "The drift row is taken at 1.2 V and the supply row at 0, 27 and 70 C at every corner.", ""]
     lines += rst_table(("Row", "Where", "Figure", "Limit", "Result"), table)
     lines.append("")
