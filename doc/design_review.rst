@@ -113,3 +113,48 @@ Cases of the second reading
      - moderate
      - A short script of our own measures both rules on the core layout in the layout build, tested on one violating shape for each.
      - not built yet, listed in signoff/pending with the core layout
+
+Review of the first circuit
+---------------------------
+
+The landed netlists, benches and results were read as at a design review, and the crossings that the specification names were run once on the first circuit, outside CI. The six findings below led to the present circuit. Its figures come from the core extracted unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The startup row timed a power-up toggle. At ss, 1.08 V, 0 C the first CLK edge came 3.4 us after the supply reached 1.08 V, before any ramp had finished, and the row would have passed on a clock that died after that edge.
+     - serious
+     - The flip-flop is cleared and the reset held while BIASOK is low, and the share node M is emptied then too, so the first rising CLK edge follows the first full ramp. first_edge_us is timed to the first rising edge after which every half-period stays within 10 % of the settled one, and the bench runs a 10 us and a 1 ms supply ramp with EN tied high.
+     - startup row at every corner; tests/test_startup.py (a runt high phase and a runt low phase move the edge past the runt, a clock that stops or dies fails)
+   * - 16
+     - plavon_bias alone with EN high from power-up stayed off at ss, 0 C, because only the leakage of a node re-armed its start-up.
+     - serious
+     - The start-up compares a cascoded copy of IB with a weak device on PC and injects until IB is up, whatever EN or the supply did. Its state comes out as BIASOK. A second operating point of the reference and a false BIASOK during a fast ramp, both met on the way, are mended (design failure notes).
+     - bias_startup row, whose bench now ties the bias's own EN high from power-up; ``make review-restart`` at ss_1p08V_0C and ff_1p32V_70C on the schematic: both ramps and the dips to 0.5 and 0.3 V restart the clock within 3.8 to 16.3 us of the supply's return, period unchanged (Restart after supply ramps and dips); BIASOK through the 0.3 V dip is listed in signoff/pending
+   * - 17
+     - The supply row missed at ss transistors with bcs passives, 0 C: 2.36 %/V.
+     - serious
+     - Phase timing at 1.08 and 1.2 V showed the comparator delay 57 ns longer at 1.08 V, because the load's cascode ran into triode just below the inverter's trip. The comparator's load is now a single long mirror unit.
+     - row supply_ss_bcs of signoff/crossing_rows.toml, which CI runs (1.004 %/V against 2 %/V, SIGNOFF PASS in CI); ``make crossings``
+   * - 18
+     - The drift at ff rested on a modelled off-current, and half that leakage would have put it near 2.2 % by hand estimate.
+     - serious (risk)
+     - With the new comparator the frequency fell with temperature at every corner, so the leakage device grew from 1.5/8 to 1.95/8 um. With the leakage scaled by 0.5 and 2 on the schematic the drift stays inside 2 % at tt, ss and ff; the worst run is ff with half the leakage, 1.25 %.
+     - ``make review-leak`` on the schematic: 0.49 to 0.72 % at tt, 0.76 to 1.16 % at ss, 0.41 to 1.25 % at ff (Drift against the leakage current); drift row at every corner
+   * - 19
+     - The leaf schematics were grids of unwired symbols typed out of device tables, so the topology could not be read in xschem.
+     - moderate
+     - Every leaf is drawn by hand in its topology, plavon_ctrl from gate leaves with their own symbols, and the device tables are gone.
+     - netgen comparisons of every leaf, recorded in Drawn leaf cells against the device tables; LVS of the core in signoff/plavon_core.toml
+   * - 20
+     - The osc record held only 8 settled cycles at ss, 1.08 V, 70 C, exactly the function row's minimum.
+     - moderate
+     - A preset of C2 was tried and does not help, because the supply ramp charges C2 before the first ramp. The power-up clear makes the first ramp a full one, and the record now holds at least 10 settled cycles at every corner and crossing with the core extracted (10 at ss, 1.08 V, 0 C in CI; 10 to 15 at the crossings in ``make crossings``).
+     - function row at every corner and crossing
