@@ -10,8 +10,9 @@ SCHEMATIC := build/schematic
 LEAVES := plavon_bias plavon_cmp plavon_timing plavon_lcbc plavon_ctrl
 LEAF_NETLISTS := $(LEAVES:%=build/leaf/%.spice)
 CELLS := $(SCHEMATIC)/plavon_bias.spice $(SCHEMATIC)/plavon_core.spice $(SCHEMATIC)/plavon_ctrl.spice
+SIGNOFF_CONFIGS := plavon plavon_core crossing_rows
 
-.PHONY: build sim test clean venv
+.PHONY: build sim test clean venv $(SIGNOFF_CONFIGS:%=signoff-%)
 
 # review targets, one file a group
 include $(wildcard mk/*.mk)
@@ -30,14 +31,17 @@ sim: build layout venv
 	$(SIGNOFF) sim signoff/plavon.toml osc --corner tt --samples 0
 	$(PYTHON) -m plavon.plot $(OSC_RUN)/osc.txt doc/osc_tt.png
 
-# the drawn core on its own, the crossing that failed on the first circuit, then every row
+# every row of the whole circuit, the drawn core on its own and the crossing that failed on the
+# first circuit, side by side: the last two are a few runs each and fill cores that the whole
+# circuit's runs leave idle; --output-sync prints each configuration's report whole as it ends
 test: build layout venv
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/plavon_core.toml
-	$(SIGNOFF) run signoff/crossing_rows.toml
-	$(SIGNOFF) run signoff/plavon.toml
+	$(MAKE) --no-print-directory -j3 --output-sync=target $(SIGNOFF_CONFIGS:%=signoff-%)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+$(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 # plavon_ctrl takes its gates from the symbols in cells/, so every leaf depends on all of them
 DRAWN := $(wildcard cells/*.sch cells/*.sym)
