@@ -1,6 +1,7 @@
 """CLK and VC1 of an osc run, as a small PNG for the README."""
 
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -10,7 +11,21 @@ import matplotlib.pyplot as plt  # noqa: E402
 from plavon.measure import MeasureError, load_wrdata  # noqa: E402
 
 
+def netlist_label(run_dir):
+    """What the run simulated, read from the cells that signoff wrote into its run folder."""
+    cells = Path(run_dir) / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"{cells}: no cells netlist in the run folder")
+    text = cells.read_text()
+    if "* plavon_core, extracted by Magic" in text:
+        return "core extracted, bias and control schematic"
+    if ".subckt plavon_core" in text:
+        return "schematic"
+    raise MeasureError(f"{cells}: no plavon_core in the run's cells")
+
+
 def plot(source, target, span_us=70.0):
+    label = netlist_label(Path(source).parent)
     d = load_wrdata(source, ["time", "v(clk)", "v(xdut.vc1)"])
     t_us = d["time"] * 1e6
     last = t_us >= t_us[-1] - span_us
@@ -20,7 +35,7 @@ def plot(source, target, span_us=70.0):
     bottom.plot(t_us[last], d["v(xdut.vc1)"][last] * 1e3, color="tab:red")
     bottom.set_ylabel("VC1 (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title("osc at tt, 1.2 V, 27 C (schematic)", fontsize=9)
+    top.set_title(f"osc at tt, 1.2 V, 27 C ({label})", fontsize=9)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()
