@@ -1,48 +1,59 @@
 # Plavon
 
-Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip, with a drift within ±2 % from 0 to 70 C at under 250 nW. A self-biased reference sets a current IB = VB/R through an rppd resistor, mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control logic then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so the clock runs at half the ramp rate with a 50 % duty cycle. Its own technique is leakage-current-based compensation (LCBC): a gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens the ramp more as temperature rises, which takes back the rising period of the rest of the loop.
+Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip, with a drift within ±2 % from 0 to 70 C at under 250 nW. A self-biased reference sets a current IB = VB/R through an rppd resistor, mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. plavon_bias also tells plavon_ctrl through BIASOK whether its current is up; until it is, the flip-flop stays cleared and the reset held, so the first CLK edge follows a full ramp. The control logic resets C1, shares the charge of C2 onto it and toggles a flip-flop, so the clock runs at half the ramp rate with a 50 % duty cycle. Its own technique is leakage-current-based compensation (LCBC): a gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens the ramp more as temperature rises, which takes back the rising period of the rest of the loop.
 
 ```
-            +-------------------------- plavon ---------------------------+
- EN ------->| plavon_ctrl --RUN--> plavon_bias --VG, PB, PC--> plavon_core |
-            |   ^  |                                 plavon_timing  C1     |
-            |   |  +--RST, SW----------------------> plavon_cmp     CMP ---+--+
-            |   +--------------------------CMP----- plavon_lcbc   C2      |  |
-            |   one-shots, toggle flip-flop, buffer                       |  |
-            +-----------------------------------------------------+-------+  |
-                                                                  +--> CLK   |
+            +------------------------------ plavon -------------------------------+
+            |                                                                     |
+ EN ------->| plavon_ctrl ---RUN----------> plavon_bias ---PB, PC----> plavon_core |
+            |  one-shots    <--BIASOK------              ---VG---+--->  timing, C1 |
+            |  toggle FF    <--VG----------------------------------+    cmp        |
+            |  buffer       ---RST, SW---------------------------------> lcbc, C2  |
+            |               <--CMP-----------------------------------------        |
+            |      |                                                              |
+            +------+--------------------------------------------------------------+
+                   +--> CLK
 ```
 
 ## Results
 
-The figures below come from the schematic with junction areas and the estimated wire loads of spice/plavon_wires.spice, in a run made before the core was drawn. The model and the READY logic are not built yet, and signoff/pending lists them with every row and review case that is not met yet. The core's own figures with its layout extracted follow in the next section.
+Every figure in the table comes from one `signoff run signoff/plavon.toml` in `.ci/run` on a clean clone of 229533a (the circuits, benches and configurations have not changed since), with plavon_core extracted from its layout by Magic (the devices and their capacitance, `parasitics = "c"`) and plavon_bias and plavon_ctrl simulated from their schematic netlists with the estimated wire loads between the units (spice/plavon_wires.spice). signoff's table labels each row "met on the schematic"; its notes name plavon_bias and plavon_ctrl as simulated with no layout extracted, and the netlists in its run folders hold plavon_core as Magic extracted it. The model and the READY logic are not built yet, and signoff/pending lists them with every row and review case that is not met yet, so that run ends SIGNOFF OPEN.
 
 | Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|---|
-| Settled full-swing cycles in 440 us | at least 8 | 9 | 12 | 15 |
-| Frequency | 21.30 to 44.24 kHz | 27.26 kHz | 32.75 kHz | 39.96 kHz |
-| Power (the row holds at tt) | at most 250 nW | 99.8 nW | 125.9 nW | 177.9 nW |
-| Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.03 % | 0.66 % | 0.90 % |
-| Worst drift of 20 mismatch samples, tt | within ±2.5 % | | 0.87 % | |
-| Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 1.34 %/V | 0.37 %/V | 0.89 %/V |
-| First settled clock edge after 1.08 V, later of two ramps | at most 1000 us | 31.2 us | 24.0 us | 23.7 us |
-| Reference start-up within 1 % | at most 500 us | 38.3 us | 32.2 us | 20.1 us |
-| Reference return ratio, DC to 10 MHz | at most 0.8 | 0.51 | 0.51 | 0.53 |
+| Settled full-swing cycles in 440 us | at least 8 | 10 | 12 | 15 |
+| Frequency | 21.30 to 44.24 kHz | 27.34 kHz | 32.63 kHz | 39.65 kHz |
+| Power (the row holds at tt) | at most 250 nW | | 127.7 nW | |
+| Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.41 % | 0.88 % | 0.96 % |
+| Worst drift of 20 mismatch samples, tt | within ±2.5 % | | 1.09 % (sample 5) | |
+| Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 0.85 %/V | 0.41 %/V | 0.58 %/V |
+| First settled clock edge after 1.08 V, later of two ramps | at most 1000 us | 15.0 us | 24.8 us | 5.8 us |
+| Reference start-up within 1 % | at most 500 us | 21.0 us | 16.1 us | 18.5 us |
+| Reference return ratio, DC to 10 MHz | at most 0.8 | 0.44 | 0.44 | 0.46 |
 
-All figures come from one `signoff run signoff/plavon.toml` on a clean clone (benches osc, drift, supply, startup and bias), on the schematic. The drift row asks for the extracted core, and this run predates the layout, so its figures are schematic figures. The two stretch rows read 0.66 % drift (missed, at most 0.5 %) and 0.25 %/V at tt (met, at most 0.5 %/V). At tt the bias unit draws 60.2 nA, the core 17.7 nA and the control 26.9 nA (osc). The drift with the leakage path held off is 1.88 %, 1.67 % and 3.65 % at tt, ss and ff (`make review-leakoff`, schematic), so LCBC takes back about two thirds of it.
+The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.25 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit draws 60.4 nA, the core 17.9 nA and the control 28.1 nA (osc bench, same run). Both planted circuit faults of that configuration are caught: C1 tiled with half its units, patched into the schematic and the layout, fails the frequency row at all three corners (50.1 to 71.5 kHz), and plavon_bias with its start-up switch MSW drained into the sense node instead of the injectors fails the bias_startup row, because at ss, 1.08 V, 0 C the reference does not start (at tt and ff it still comes up within the row's limit without the injectors).
+
+The same CI run judges two more configurations. signoff/plavon_core.toml holds the drawn core to the kit's DRC and LVS and to the frequency row (the figures above), and catches the layout fault that leaves out C2's top-plate vias; it ends SIGNOFF PASS. signoff/crossing_rows.toml keeps the crossing that failed on the first circuit as a row of its own: supply sensitivity at ss transistors with bcs passives, 1.08 to 1.32 V, 0 C reads 1.004 %/V (at most 2 %/V, was 2.36 %/V), SIGNOFF PASS.
+
+Outside CI, each with its run named and recorded in doc/review/:
+
+- `make crossings` runs the osc, drift, supply, startup and bias benches at the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C), core extracted. Every row is met; the worst drift is 1.71 % at sf, the worst supply sensitivity 1.004 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
+- `make review-leak` scales the leakage device's current by 0.5 and 2 in a copy of the netlist (schematic): the drift stays within 0.49 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
+- `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us with EN tied high, at ss and ff (schematic): the clock restarts in every case, 3.8 to 16.3 us after the supply is back.
+- `make review-leakoff` holds the leakage path off (schematic, first circuit): 1.88 %, 1.67 % and 3.65 % drift at tt, ss and ff, so LCBC takes back about two thirds of the drift. It has not been rerun on the present circuit.
 
 ## Core layout
 
-plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the kit's device generators and draws the wires by coordinates. Every W, L and unit count is a variable at its top, and the placement follows them. C1's six and C2's two MIM units form a common-centroid array of two rows, with C2 at two points symmetric about its centre, inside a ring of 16 dummy units whose plates are tied to VSS. The PMOS mirror and cascode units of the comparator and the timing core sit in one row, all in one orientation, with a shorted dummy at each end. In the NMOS row the leakage device MLK sits beside its reference MCG, in the same orientation, and every NMOS has its own substrate ring. The core measures 104 by 80 µm.
+plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the kit's device generators and draws the wires by coordinates. Every W, L and unit count is a variable at its top, and the placement follows them. C1's six and C2's two MIM units (10.5 by 10.5 µm each) form a common-centroid array of two rows, with C2 at two points symmetric about its centre, inside a ring of 16 dummy units whose plates are tied to VSS. The PMOS mirror and cascode units of the comparator and the timing core sit in one row, all in one orientation, with a shorted dummy at each end. In the NMOS row the leakage device MLK sits beside its reference MCG, in the same orientation, and every NMOS has its own substrate ring. The core measures 101 by 78 µm.
 
-`make layout` writes build/layout/plavon_core.gds, measures LU.b and the spacing beside wide metal with our own KLayout script (layout/rules.py, which fails the build on a violation), and writes the picture below. signoff/plavon_core.toml judges the core on its own: the kit's DRC, LVS, the frequency row on the whole circuit with the core extracted, and the planted fault that leaves out C2's top-plate vias.
+`make layout` writes build/layout/plavon_core.gds, measures LU.b and the spacing beside wide metal with our own KLayout script (layout/rules.py, which fails the build on a violation), and writes the picture below.
 
 | Frequency, whole circuit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
-| Core extracted (signoff run signoff/plavon_core.toml, SIGNOFF PASS) | 25.42 kHz | 30.34 kHz | 36.59 kHz |
-| Schematic (table above) | 27.26 kHz | 32.75 kHz | 39.96 kHz |
+| Core extracted (CI, signoff run signoff/plavon.toml and signoff/plavon_core.toml) | 27.34 kHz | 32.63 kHz | 39.65 kHz |
+| Schematic (signoff sim signoff/plavon.toml osc --schematic, same commit) | 29.58 kHz | 35.52 kHz | 43.63 kHz |
 
-The extracted core runs 7 to 8 % slower. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts from TopMetal1 to Metal5 across every MIM unit, about 36 fF on VC1 and 10 fF on VC2, on top of the cap_cmim devices. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details. The other rows of signoff/plavon.toml now simulate the extracted core too and have not been rerun as a whole.
+The extracted core runs 7.6 to 9.1 % slower than its schematic. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts from TopMetal1 to Metal5 across every MIM unit, on top of the cap_cmim devices. The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
 
 ![plavon_core layout, generated by make layout](doc/plavon_core_layout.png)
 
@@ -53,7 +64,7 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole circuit at typical: prints frequency and power, writes doc/osc_tt.png
     .ci/run       # installs what is missing, builds every netlist and runs the tests
 
-`make test` is the test command: pytest, then `signoff run signoff/plavon.toml` whole, then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable`, `make review-leakoff`, `make review-leak` (drift with the leakage device's current scaled by 0.5 and 2) and `make review-restart` (supply dips and ramps with EN tied high), and their results are in doc/review/ (doc/design_review.rst has the summary). `make crossings` runs the osc, drift, supply, startup and bias benches at the crossings of signoff/crossings.toml, which CI does not run, and writes doc/review/crossings.rst.
+`make test` is the test command: pytest, then `signoff run` whole on signoff/plavon.toml, signoff/plavon_core.toml and signoff/crossing_rows.toml side by side (make -j3, each report printed whole as its run ends), then the pending list. The Makefile makes a Python venv in .venv on first use. The review runs of the design review are `make review-core`, `make review-enable`, `make review-leakoff`, `make review-leak` (drift with the leakage device's current scaled by 0.5 and 2) and `make review-restart` (supply dips and ramps with EN tied high), and their results are in doc/review/ (doc/design_review.rst has the summary). `make crossings` runs the osc, drift, supply, startup and bias benches at the six crossings of signoff/crossings.toml with the core extracted, which CI does not run, and writes doc/review/crossings.rst; the one crossing that failed on the first circuit runs in CI as signoff/crossing_rows.toml.
 
 The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 82f406e, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the runs.
 
@@ -61,21 +72,23 @@ The leaf netlists come from the drawn schematics through xschem. `make netgen-le
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Python 3.11 with the packages of requirements.txt (installed into .venv by the Makefile), the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the model and READY logic exist the verdict is SIGNOFF OPEN at best, with the open items printed from signoff/pending.
+ngspice 45 with the kit's OSDI models, xschem, Magic with the kit's device generators, Netgen, KLayout (the binary for the layout picture, its Python module for our own rule check), Python 3.11 with the packages of requirements.txt (installed into .venv by the Makefile), the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the model and READY logic exist the verdict is SIGNOFF OPEN at best, with the open items printed from signoff/pending.
 
 ## Bench CPU times
 
-CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/plavon.toml BENCH --corner tt --samples 0` under /usr/bin/time, with the five benches and a review target sharing the 8 cores. It includes the kit's model load of a few seconds for each deck.
+CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/plavon.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time on a clean clone of 229533a, core extracted, with the five benches, a three-corner osc run and `make sim` sharing the 8 cores (one thread a core). It includes the kit's model load of a few seconds for each deck.
 
 | Bench | Transients | CPU time | A transient |
 |---|---|---|---|
-| osc | one of 440 us | 96 s | 96 s |
-| drift | four of 320 us | 252 s | 63 s |
-| supply | three of 320 us at each of 0, 27 and 70 C | 580 s | 64 s |
-| startup | one of 180 us after a 10 us ramp, one of 1.16 ms with a 1 ms ramp | 177 s | |
-| bias | one of 200 us and two AC runs in each of two core states | 62 s | |
+| osc | one of 440 us | 152 s | 152 s |
+| drift | four of 320 us, at 0, 27, 50 and 70 C | 405 s | 101 s |
+| supply | three of 320 us (1.08, 1.2 and 1.32 V) at each of 0, 27 and 70 C | 838 s | 93 s |
+| startup | one of 180 us after a 10 us ramp, one of 1.16 ms with a 1 ms ramp | 271 s | |
+| bias | one of 200 us and two AC runs in each of two core states | 96 s | |
 
-The whole-circuit transients take longer than the 60 s we aimed at, mostly because of the tight tolerances (reltol 1e-5, abstol 1e-15, chgtol 1e-15) that settling needs, and the osc record is long enough for eight settled cycles at the slow corner. signoff/pending lists this. The whole `signoff run` on a clean clone took 27 minutes (spec 24 minutes, faults 3 minutes).
+The whole-circuit transients take 93 to 152 s each, above the 60 s we aimed at and about half as long again as with the schematic core: the extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the osc record holds at least 10 settled cycles at the slow corner. signoff/pending lists this.
+
+The whole of `.ci/run` on a clean clone of 229533a, with the three configurations run one after the other, took 40 minutes on 8 cores: builds and pytest 1 minute, signoff/plavon_core.toml 3 minutes, signoff/crossing_rows.toml 6 minutes (one run of three transients), signoff/plavon.toml 32 minutes (spec 27, faults 5). The three now run side by side, so that the two small ones fill the cores that the large one leaves idle; CI_TIME
 
 ## Files
 
