@@ -17,7 +17,7 @@ Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 f
 
 ## Results
 
-Every figure in the table comes from one `signoff run signoff/plavon.toml` in `.ci/run` on a clean clone of 229533a (the circuits, benches and configurations have not changed since), with plavon_core extracted from its layout by Magic (the devices and their capacitance, `parasitics = "c"`) and plavon_bias and plavon_ctrl simulated from their schematic netlists with the estimated wire loads between the units (spice/plavon_wires.spice). signoff's table labels each row "met on the schematic"; its notes name plavon_bias and plavon_ctrl as simulated with no layout extracted, and the netlists in its run folders hold plavon_core as Magic extracted it. The model and the READY logic are not built yet, and signoff/pending lists them with every row and review case that is not met yet, so that run ends SIGNOFF OPEN.
+Every figure in the table comes from one `signoff run signoff/plavon.toml` in `.ci/run` on a clean clone of 229533a, and the CI run on 84d55f5, which changed no circuit, bench or configuration (only the order of the runs, the osc plot's title and the documents), gave the same figures, with plavon_core extracted from its layout by Magic (the devices and their capacitance, `parasitics = "c"`) and plavon_bias and plavon_ctrl simulated from their schematic netlists with the estimated wire loads between the units (spice/plavon_wires.spice). signoff's table labels each row "met on the schematic"; its notes name plavon_bias and plavon_ctrl as simulated with no layout extracted, and the netlists in its run folders hold plavon_core as Magic extracted it. The model and the READY logic are not built yet, and signoff/pending lists them with every row and review case that is not met yet, so that run ends SIGNOFF OPEN.
 
 | Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/pl
 
 The whole-circuit transients take 93 to 152 s each, above the 60 s we aimed at and about half as long again as with the schematic core: the extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the osc record holds at least 10 settled cycles at the slow corner. signoff/pending lists this.
 
-The whole of `.ci/run` on a clean clone of 229533a, with the three configurations run one after the other, took 40 minutes on 8 cores: builds and pytest 1 minute, signoff/plavon_core.toml 3 minutes, signoff/crossing_rows.toml 6 minutes (one run of three transients), signoff/plavon.toml 32 minutes (spec 27, faults 5). The three now run side by side, so that the two small ones fill the cores that the large one leaves idle; CI_TIME
+The whole of `.ci/run` on a clean clone of 229533a, with the three configurations run one after the other, took 40 minutes on 8 cores: builds and pytest 1 minute, signoff/plavon_core.toml 3 minutes, signoff/crossing_rows.toml 6 minutes (one run of three transients), signoff/plavon.toml 32 minutes (spec 27, faults 5). The three now run side by side, so that the two small ones fill the cores that the large one leaves idle: on a clean clone of 84d55f5 the whole of `.ci/run` took 32 minutes on 8 cores, the time of signoff/plavon.toml (spec 28 minutes, faults 4), with signoff/plavon_core.toml (4 minutes) and signoff/crossing_rows.toml (8 minutes) alongside, and gave the same verdicts and figures.
 
 ## Files
 
