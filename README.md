@@ -40,7 +40,7 @@ Outside CI, each with its run named and recorded in doc/review/:
 - `make crossings` runs the osc, drift, supply, startup and bias benches at the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C), core extracted. Every row is met; the worst drift is 1.71 % at sf, the worst supply sensitivity 1.004 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
 - `make review-leak` scales the leakage device's current by 0.5 and 2 in a copy of the netlist (schematic): the drift stays within 0.49 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
 - `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us with EN tied high, at ss and ff (schematic): the clock restarts in every case, 3.8 to 16.3 us after the supply is back.
-- `make review-leakoff` holds the leakage path off (schematic, first circuit): 1.88 %, 1.67 % and 3.65 % drift at tt, ss and ff, so LCBC takes back about two thirds of the drift. It has not been rerun on the present circuit.
+- `make review-leakoff` holds the leakage path off (schematic, present circuit): 1.83 %, 1.65 % and 3.46 % drift at tt, ss and ff, where the same schematic with LCBC reads 0.61 %, 0.92 % and 0.41 % (`make review-leak` at the modelled leakage).
 
 ## Core layout
 
