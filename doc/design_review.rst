@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was reviewed by working concrete cases through it: headroom, start-up and stability at the worst corner, the logic's sequences, and the CPU time of the longest run. A second reading of the plan and the specification added three cases on enable, READY and the rule checks. Each case that held is kept below with its severity, the fix or the reason for none, and what covers it now. Figures come from the schematic with the estimated wire loads, and each names the run that made it. The generated review documents hold the full tables (Core review figures, Enable and start-up runs, Drift with the leakage path held off).
+Before any design work the plan was reviewed by working concrete cases through it: headroom, start-up and stability at the worst corner, the logic's sequences, and the CPU time of the longest run. A second reading of the plan and the specification added three cases on enable, READY and the rule checks. Each case that held is kept below with its severity, the fix or the reason for none, and what covers it now. Figures of the signoff run come from the whole circuit with plavon_core extracted from its layout, those of the review targets from the schematic with the estimated wire loads, all on the present circuit, and each names the run that made it. The generated review documents hold the full tables (Core review figures, Enable and start-up runs, Drift with the leakage path held off).
 
 Findings of the plan's review
 -----------------------------
@@ -19,22 +19,22 @@ Findings of the plan's review
      - The comparator's load current also flows into C1 through the common-gate device, so a period counted from the charging mirror alone ran 40 % fast or more.
      - serious
      - The ramp current is ICH + ICMP = 3/4 IB, and C1 was sized against the whole of it.
-     - frequency row at every corner (27.26, 32.75 and 39.96 kHz at ss, tt and ff, signoff run); the ramp slope of plavon_core with the comparator attached, of which IB/4 is about a third (``make review-core``)
+     - frequency row at every corner (27.34, 32.63 and 39.65 kHz at ss, tt and ff, signoff run); the ramp slope of plavon_core with the comparator attached, of which IB/4 is about a third (``make review-core``)
    * - 2
      - TCMP cannot be held to 1 % of the ramp, because the common-gate drain slews into its own capacitance, and its move with temperature eats into the LCBC share.
      - serious
      - TCMP budget of 5 % of the ramp with a move of 0.5 % from 0 to 70 C, and VB raised to about 0.23 V at tt.
-     - TCMP at 0, 27 and 70 C (``make review-core``): 3.4 to 4.5 % of the ramp at every corner, but a move of 1.08 % from 0 to 70 C at tt against 0.5 %, listed in signoff/pending; drift row
+     - TCMP at 0, 27 and 70 C (``make review-core``): 3.3 to 4.5 % of the ramp at every corner, but a move of 0.82 % from 0 to 70 C at tt and 0.85 % at ff against 0.5 %, listed in signoff/pending; drift row
    * - 3
      - A reset residue enters the start voltage in full, and the reset switch's on-resistance moves with the supply, so a slow reset alone could use up the supply-sensitivity limit.
      - serious
      - The reset switch MRS is 2/0.45 um, and the reset lasts until the one-shot has run even when CMP re-arms at once.
-     - VRES and the switch's off-current at ss, 0 C, 1.08 V (``make review-core``): 29.7 uV against 20 uV, listed in signoff/pending, and 1.2 fA off; supply row (1.34 %/V worst)
+     - VRES and the switch's off-current at ss, 0 C, 1.08 V (``make review-core``): 30.0 uV against 20 uV, listed in signoff/pending, and 1.1 fA off; supply row (0.85 %/V worst)
    * - 4
      - Leakage at ff and 70 C is several times that at tt, so LCBC sized to cancel the whole rise at tt overcompensates at ff.
      - serious
-     - The leakage device is 1.5/8 um and was sized at tt to take back about 0.6 of the rise to 70 C, after the drift with the leakage path held off was known.
-     - drift row at every corner (0.66, 1.03 and 0.90 % at tt, ss and ff, signoff run); LCBC share at 27 and 70 C (``make review-core``)
+     - The leakage device was first 1.5/8 um, sized at tt to take back about 0.6 of the rise to 70 C after the drift with the leakage path held off was known; it is now 1.95/8 um (finding 18).
+     - drift row at every corner (0.88, 1.41 and 0.96 % at tt, ss and ff, signoff run); LCBC share at 27 and 70 C (``make review-core``)
    * - 5
      - A comparator trip while VG is still rising fires the only reset on an empty C1, and an edge-triggered reset then never comes again.
      - serious
@@ -54,22 +54,22 @@ Findings of the plan's review
      - A minimum-size gate on the slow CMP edge draws a crowbar current close to the whole control budget.
      - moderate
      - The first stage is a Schmitt trigger starved from IB, like every gate of the control.
-     - power row (125.9 nW at tt, signoff run); unit currents in osc: bias 60.2, core 17.7 and control 26.9 nA at tt
+     - power row (127.7 nW at tt, signoff run); unit currents in osc: bias 60.4, core 17.9 and control 28.1 nA at tt
    * - 9
      - The reference device's drain follows VDD while the comparator's sits at the inverter threshold, so drain-induced barrier lowering moves VB against the trip point.
      - serious
      - An NMOS cascode (MCAS) holds the reference device's drain near VG, as the comparator device's is held at its trip.
-     - DC trip point against VB at each corner and supply end (``make review-core``): 2.1 to 3.3 mV above VB, moving 1.01 mV over the supply at tt against 0.5 mV, listed in signoff/pending; supply row
+     - DC trip point against VB at each corner and supply end (``make review-core``): 1.9 to 2.9 mV above VB, moving 0.87 mV over the supply at tt against 0.5 mV, listed in signoff/pending; supply row
    * - 10
      - While the common-gate device is in triode its drain follows VC1, and an lv inverter would trip at or below VB at ff.
      - serious
      - The inverter after the common-gate stage is a thick-oxide device, so it trips well above VB.
-     - the common-gate drain at the trip lies 29 to 268 mV above VB + 0.2 V, least at ff, 70 C (``make review-core``)
+     - the common-gate drain at the trip lies 29 to 267 mV above VB + 0.2 V, least at ff, 70 C (``make review-core``)
    * - 11
      - The direction of the uncompensated drift was assumed, and LCBC can only shorten the period as temperature rises.
      - serious
      - The drift with the leakage path held off was run at ss, tt and ff before the leakage device was sized. The frequency falls as temperature rises at every corner, which LCBC can correct.
-     - ``make review-leakoff``: 1.88, 1.67 and 3.65 % at tt, ss and ff, with the frequency falling as temperature rises
+     - ``make review-leakoff``: 1.83, 1.65 and 3.46 % at tt, ss and ff, with the frequency falling as temperature rises
    * - 12
      - At loose tolerances successive periods agree closely on a wrong value, so a settling test passes.
      - serious
@@ -84,7 +84,7 @@ Findings of the plan's review
      - The reset switch's off-current works against the leakage charge, and three drift temperatures miss a peak near 50 C.
      - moderate
      - The switch's leakage is counted in the LCBC sizing, the drift bench adds 50 C and the supply bench adds 1.2 V.
-     - drift and supply rows; MRS off-current is at most 0.9 % of the LCBC current (``make review-core``)
+     - drift and supply rows; MRS off-current is at most 0.8 % of the LCBC current (``make review-core``)
 
 Cases of the second reading
 ---------------------------
@@ -112,7 +112,7 @@ Cases of the second reading
      - No own script measures LU.b and the wide-metal spacing, so a rule the deck skips would pass unseen.
      - moderate
      - A short script of our own measures both rules on the core layout in the layout build, tested on one violating shape for each.
-     - not built yet, listed in signoff/pending with the core layout
+     - layout/rules.py in ``make layout``, which fails the build on a violation (0 on the core); tests/test_rules.py draws one violating shape for each rule and one clean shape
 
 Review of the first circuit
 ---------------------------

@@ -21,7 +21,7 @@ BENCHES = ROOT / "benches" / "review"
 OUT = ROOT / "build" / "review" / "core"
 DOC = ROOT / "doc" / "review" / "core_figures.rst"
 TARGET = "make review-core"
-JOBS = 2
+JOBS = 4
 REUSE = False
 
 # ramp slope is fitted where VC1 runs from 10 % to 90 % of VB
@@ -248,7 +248,7 @@ def _job(name, deck, corner, temp=None, vdd=None, patch=None):
 
 
 def simulate(jobs):
-    """Runs the jobs two at a time; returns {name: error} for the runs that failed. With REUSE set it
+    """Runs the jobs JOBS at a time; returns {name: error} for the runs that failed. With REUSE set it
     runs nothing, and the measurements read the folders of an earlier run."""
     if REUSE:
         return {}
