@@ -88,7 +88,7 @@ CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/pl
 
 The whole-circuit transients take 93 to 152 s each, above the 60 s we aimed at and about half as long again as with the schematic core: the extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the osc record holds at least 10 settled cycles at the slow corner. signoff/pending lists this.
 
-The whole of `.ci/run` on a clean clone of 229533a, with the three configurations run one after the other, took 40 minutes on 8 cores: builds and pytest 1 minute, signoff/plavon_core.toml 3 minutes, signoff/crossing_rows.toml 6 minutes (one run of three transients), signoff/plavon.toml 32 minutes (spec 27, faults 5). The three now run side by side, so that the two small ones fill the cores that the large one leaves idle: on a clean clone of 84d55f5 the whole of `.ci/run` took 32 minutes on 8 cores, the time of signoff/plavon.toml (spec 28 minutes, faults 4), with signoff/plavon_core.toml (4 minutes) and signoff/crossing_rows.toml (8 minutes) alongside, and gave the same verdicts and figures.
+The whole of `.ci/run` on a clean clone of 229533a, with the three configurations run one after the other, took 40 minutes on 8 cores: builds and pytest 1 minute, signoff/plavon_core.toml 3 minutes, signoff/crossing_rows.toml 6 minutes (one run of three transients), signoff/plavon.toml 32 minutes (spec 27, faults 5). The three now run side by side, so that the two small ones fill the cores that the large one leaves idle: on a clean clone of 84d55f5 the whole of `.ci/run` took 32 minutes on 8 cores, and on 27f587d 29 minutes, the time of signoff/plavon.toml (spec 25 minutes, faults 4), with signoff/plavon_core.toml (3 minutes) and signoff/crossing_rows.toml (6 minutes) alongside; both gave the same verdicts and figures.
 
 ## Files
 
