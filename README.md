@@ -44,14 +44,14 @@ Outside CI, each with its run named and recorded in doc/review/:
 
 ## Core layout
 
-plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the kit's device generators and draws the wires by coordinates. Every W, L and unit count is a variable at its top, and the placement follows them. C1's six and C2's two MIM units (10.5 by 10.5 µm each) form a common-centroid array of two rows, with C2 at two points symmetric about its centre, inside a ring of 16 dummy units whose plates are tied to VSS. The PMOS mirror and cascode units of the comparator and the timing core sit in one row, all in one orientation, with a shorted dummy at each end. In the NMOS row the leakage device MLK sits beside its reference MCG, in the same orientation, and every NMOS has its own substrate ring. The core measures 101 by 78 µm.
+plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the kit's device generators and draws the wires by coordinates. Every W, L and unit count is a variable at its top, and the placement follows them. C1's six and C2's two MIM units (10.5 by 10.5 µm each) form a common-centroid array of two rows, with C2 at two points symmetric about its centre, inside a ring of 16 dummy units whose plates are tied to VSS. The PMOS mirror and cascode units of the comparator and the timing core sit in one row, all in one orientation, with a shorted dummy at each end. In the NMOS row the leakage device MLK sits beside its reference MCG, in the same orientation, and every NMOS has its own substrate ring. The core measures 101 by 78 µm (the bounding box of the GDS that `make layout` writes).
 
 `make layout` writes build/layout/plavon_core.gds, measures LU.b and the spacing beside wide metal with our own KLayout script (layout/rules.py, which fails the build on a violation), and writes the picture below.
 
 | Frequency, whole circuit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
 | Core extracted (CI, signoff run signoff/plavon.toml and signoff/plavon_core.toml) | 27.34 kHz | 32.63 kHz | 39.65 kHz |
-| Schematic (signoff sim signoff/plavon.toml osc --schematic, same commit) | 29.58 kHz | 35.52 kHz | 43.63 kHz |
+| Schematic (signoff sim signoff/plavon.toml osc --schematic, on 229533a) | 29.58 kHz | 35.52 kHz | 43.63 kHz |
 
 The extracted core runs 7.6 to 9.1 % slower than its schematic. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts from TopMetal1 to Metal5 across every MIM unit, on top of the cap_cmim devices. The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
 
