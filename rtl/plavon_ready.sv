@@ -1,0 +1,26 @@
+// READY flag of the Plavon clock. READY rises on the eighth rising CLK edge once EN and BIASOK are
+// both high, by which time C2 has settled and the period is final. EN or BIASOK low clears the count at
+// once, asynchronously, so READY is low from power-up whatever the registers held. CLK only clocks the
+// count and is never gated.
+module plavon_ready (
+    input  logic CLK,
+    input  logic EN,
+    input  logic BIASOK,
+    output logic READY
+);
+
+    logic       clear;
+    logic [3:0] count;
+
+    assign clear = ~(EN & BIASOK);
+
+    // counts edges 1 to 8 and holds at 8
+    always_ff @(posedge CLK or posedge clear)
+        if (clear)
+            count <= 4'd0;
+        else if (!count[3])
+            count <= count + 4'd1;
+
+    assign READY = count[3];
+
+endmodule
