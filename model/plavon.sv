@@ -5,7 +5,7 @@
 // empty and collects the leakage charge of every ramp. The parameters come from PARAMS, one set a corner,
 // each a quadratic in temperature at the two supply ends and linear in supply between them.
 module plavon_model #(
-    parameter string PARAMS = "model/plavon_tt.params",
+    parameter PARAMS = "model/plavon_tt.params",
     parameter real TEMP = 27.0,
     parameter real VDD = 1.2,
     parameter real LEAK_SCALE = 1.0
