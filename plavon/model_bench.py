@@ -45,26 +45,25 @@ def tag(temp, vdd):
     return f"{temp:g}_{vdd:.2f}"
 
 
-def condition_lines(temp, vdd, first):
-    # reset sets the corner's temperature again, so the temperature comes after it
-    lines = [f"alterparam vsupply={vdd:g}"]
-    if not first:
-        lines.append("reset")
-    return lines + [f"option temp={temp:g}"]
+def condition_lines(temp, vdd, **params):
+    # alterparam takes effect at the next reset, and reset sets the corner's temperature again, so
+    # every run resets after its parameters and sets its temperature last
+    lines = [f"alterparam vsupply={vdd:g}"] + [f"alterparam {name}={value:.9g}" for name, value in params.items()]
+    return lines + ["reset", f"option temp={temp:g}"]
 
 
 def trip_runs(conditions):
     lines = []
-    for n, (temp, vdd) in enumerate(conditions):
-        lines += condition_lines(temp, vdd, n == 0)
+    for temp, vdd in conditions:
+        lines += condition_lines(temp, vdd)
         lines += [f"dc vforce {TRIP_SWEEP}", f"wrdata trip_{tag(temp, vdd)}.txt v(cmp) v(biasok)"]
     return "\n".join(lines)
 
 
 def loop_runs(conditions):
     lines = []
-    for n, (temp, vdd) in enumerate(conditions):
-        lines += condition_lines(temp, vdd, n == 0)
+    for temp, vdd in conditions:
+        lines += condition_lines(temp, vdd)
         lines += [f"tran 10n {LOOP_STOP} 0 200n",
                   f"wrdata loop_{tag(temp, vdd)}.txt v(vc1) v(cmp) v(rst) v(swc) v(biasok)"]
     return "\n".join(lines)
@@ -72,12 +71,9 @@ def loop_runs(conditions):
 
 def share_runs(conditions, timing):
     lines = []
-    for n, (temp, vdd) in enumerate(conditions):
+    for temp, vdd in conditions:
         period, trst = timing[(temp, vdd)]
-        lines += condition_lines(temp, vdd, n == 0)
-        lines += [f"alterparam tp={period:.9g}", f"alterparam trst={trst:.9g}"]
-        if n == 0:
-            lines.append("reset")
+        lines += condition_lines(temp, vdd, tp=period, trst=trst)
         stop = SHARE_T0 + SHARE_RAMPS * period
         lines += [f"tran 5n {stop:.9g} 0 100n", f"wrdata share_{tag(temp, vdd)}.txt v(vc1) v(rst) v(sw) v(biasok)"]
     return "\n".join(lines)

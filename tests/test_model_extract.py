@@ -156,3 +156,14 @@ def test_line_fit_stops_where_the_ramp_leaves_the_band():
     v = np.where(t < 13.3e-6, 15e3 * t, np.maximum(0.2 - 4e6 * (t - 13.3e-6), 0.0))
     slope, _ = extract.line_fit(t, v, 0, 20e-6, 0.02, 0.1)
     assert slope == pytest.approx(15e3, rel=1e-6)
+
+
+def test_runs_reset_after_their_parameters():
+    lines = model_bench.share_runs([(0, 1.08), (70, 1.32)], {(0, 1.08): (15e-6, 60e-9), (70, 1.32): (16e-6, 70e-9)})
+    lines = lines.splitlines()
+    for run in (0, 1):
+        tran = [i for i, line in enumerate(lines) if line.startswith("tran")][run]
+        block = lines[:tran] if run == 0 else lines[[i for i, l in enumerate(lines) if l.startswith("tran")][0] + 2:tran]
+        assert block[-1] == ["option temp=0", "option temp=70"][run]
+        assert block[-2] == "reset"
+        assert any(line.startswith("alterparam tp=") for line in block)
