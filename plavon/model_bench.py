@@ -255,7 +255,8 @@ def bench(folder, header, netlist, corner, temp, vdd, vdds):
             "transistor_freq_khz": transistor_khz, "tau_rc_us": here["tau_rc"] * 1e6,
             "tcmp_ns": here["tcmp"] * 1e9, "trst_ns": here["trst"] * 1e9, "vres_uv": here["vres"] * 1e6,
             "vb_mv": here["vb"] * 1e3, "c1_pf": here["c1"] * 1e12, "c2_pf": here["c2"] * 1e12,
-            "qleak_fc": here["ileak"] * period_ns * 0.5e-9 * 1e15}
+            "qleak_fc": here["ileak"] * period_ns * 0.5e-9 * 1e15,
+            "share_ratio_worst": max(terms[v][t]["share_ratio"] for v in vdds for t in TEMPS)}
 
 
 def corner_terms(fits, temp, vdd, vdds):
@@ -269,7 +270,7 @@ def corner_terms(fits, temp, vdd, vdds):
 
 
 def write_terms(path, terms, vdds):
-    keys = ("vb", "tau_rc", "tcmp", "trst", "vres", "c1", "c2", "ileak", "qleak", "period", "slope")
+    keys = ("vb", "tau_rc", "tcmp", "trst", "vres", "c1", "c2", "ileak", "qleak", "period", "slope", "share_ratio")
     lines = ["# block terms of the model bench, one row a temperature and supply end", "temp vdd " + " ".join(keys)]
     for v in vdds:
         for t in TEMPS:

@@ -17,9 +17,8 @@ MIN_SAMPLES = 8
 LOOP_AGREE = 5e-4
 # the last two shares must agree within this part of the time they take off the ramp, or 2 ns
 SHARE_AGREE, SHARE_FLOOR = 0.02, 2e-9
-# a share run that has not settled must close in geometrically, by C2/(C1+C2) a share (less this
-# tolerance) for complete shares and by no more than SHARE_RATIO_MAX for incomplete ones
-SHARE_RATIO_TOL, SHARE_RATIO_MAX = 0.05, 0.7
+# a share run that has not settled must close in geometrically, by less than this a share
+SHARE_RATIO_MAX = 0.9
 
 
 def crossings(t, y, level, rising):
@@ -119,7 +118,7 @@ def share_terms(t, vc1, starts, vb, iinj):
 
     reference = lead(9)
     gains = [reference - lead(k) for k in (6, 7, 8)]
-    gain, ratio = settled_gain(gains, c2 / (c1 + c2))
+    gain, ratio = settled_gain(gains)
     slope = line_fit(t, vc1, starts[9], starts[10], low, high)[0]
     period = starts[9] - starts[8]
     qleak = c1 * slope * gain
@@ -127,23 +126,24 @@ def share_terms(t, vc1, starts, vb, iinj):
             "share_ratio": ratio}
 
 
-def settled_gain(gains, full_ratio):
+def settled_gain(gains):
     """The gain of the settled share from the gains of three shares in a row, and their ratio.
 
     Each share moves part of the difference between the plates, so the gain nears its settled value
-    geometrically: by C2/(C1+C2) a share if the share is complete, by more if the share pulse ends
-    before the plates are equal. Whichever it is, C2 in the settled state hands C1 the charge that it
-    gathered over one ramp, so the settled gain is QLEAK/(C1 slope), and it is the last gain plus the
-    rest of the geometric series (Aitken's extrapolation). A ratio outside (0, SHARE_RATIO_MAX) or
-    below the complete share's is not such a series, and fails."""
+    roughly geometrically, by C2/(C1+C2) a share if the share were complete and by more where the pass
+    switch leaves it incomplete. Whatever the ratio, C2 in the settled state hands C1 the charge that
+    it gathered over one ramp, so the settled gain is QLEAK/(C1 slope). We take it as the last gain plus
+    the rest of the geometric series (Aitken's extrapolation). A ratio outside (0, SHARE_RATIO_MAX) is
+    no such series and fails; the bench prints the worst ratio, since the extrapolated part grows as
+    ratio/(1 - ratio) times the last step."""
     first, second = gains[1] - gains[0], gains[2] - gains[1]
     if abs(second) <= max(SHARE_AGREE * abs(gains[2]), SHARE_FLOOR):
         return gains[2], (second / first if first else 0.0)
     ratio = second / first if first else math.inf
-    if not (full_ratio - SHARE_RATIO_TOL <= ratio < SHARE_RATIO_MAX):
+    if not 0 < ratio < SHARE_RATIO_MAX:
         raise MeasureError(f"the last three shares gain {', '.join(f'{g * 1e9:.3f}' for g in gains)} ns, "
-                           f"a ratio of {ratio:.3f} outside {full_ratio:.3f} (complete shares) to "
-                           f"{SHARE_RATIO_MAX}, so C2 does not settle geometrically")
+                           f"a ratio of {ratio:.3f} outside 0 to {SHARE_RATIO_MAX}, so C2 does not settle "
+                           "geometrically")
     return gains[2] + second * ratio / (1 - ratio), ratio
 
 

@@ -1,0 +1,114 @@
+# Plavon datasheet
+
+Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 128 nW at 1.2 V and 27 C. No trim is applied to any figure on this page.
+
+A self-biased reference sets a current IB = VB/R through an rppd resistor, where VB is the gate-voltage difference of a thin-oxide and a thick-oxide NMOS. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens each ramp by an amount that rises steeply with temperature. This takes back the rising comparator delay and the positive temperature coefficient of the resistor. READY tells the always-on domain when the clock has settled.
+
+## Block diagram
+
+```
+            +------------------------------ plavon -------------------------------+
+            |                                                                     |
+ EN ------->| plavon_ctrl ---RUN----------> plavon_bias ---PB, PC----> plavon_core |
+            |  one-shots    <--BIASOK------  lv/hv pair  ---VG---+--->  timing, C1 |
+            |  toggle FF    <--VG--------    rppd R      --------+      cmp        |
+            |  buffer       ---RST, SW---------------------------------> lcbc, C2  |
+            |               <--CMP-----------------------------------------        |
+            |      |                         |                                    |
+            |      +--CLK--+   +--BIASOK-----+                                    |
+            |              v   v                                                  |
+ EN ------->|           plavon_ready (kit standard cells) ----------------------------> READY
+            +------+--------------------------------------------------------------+
+                   +--> CLK
+```
+
+| Block | What it holds |
+|---|---|
+| plavon_bias | Reference loop with the sg13_lv_nmos and sg13_hv_nmos pair, the rppd resistor, cascoded PMOS mirrors, start-up and BIASOK |
+| plavon_core | Common-gate comparator and inverter, C1 (six cap_cmim units) with its reset switch, and LCBC: the leakage device, its cutoff cascode, C2 (two units) and the pass switch. Drawn in Magic as one layout |
+| plavon_ctrl | Schmitt stage, reset and share one-shots, toggle flip-flop and output buffer, all as transistors |
+| plavon_ready | READY counter, synthesised to kit standard cells by the stock OpenROAD flow |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V, the always-on domain's supply |
+| VSS | supply | Ground and substrate |
+| EN | input | High runs the oscillator. Low stops CLK low once a high phase under way has ended |
+| CLK | output | 32.768 kHz nominal, 50 % duty cycle, full swing. Never gated |
+| READY | output | High from the eighth rising CLK edge after EN and the bias are both up. Low at once when EN falls or the bias drops |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| CLK load (as simulated) | | one sg13g2_inv_1 input and 20 fF | | |
+| Supply ramp (as simulated) | 10 | | 1000 | us |
+
+Every result below was simulated with CLK driving one sg13g2_inv_1 input and 20 fF of wiring, and the supply brought up through 10 ohm onto 100 pF of decoupling. The three corners are ss at 1.08 V and 0 C with worst-case passives (ss_1p08V_0C), tt at 1.2 V and 27 C, and ff at 1.32 V and 70 C with best-case passives (ff_1p32V_70C).
+
+## Results
+
+The table is written by `make datasheet` from the named signoff run. Transistor rows simulate the whole circuit with plavon_core extracted from its layout by Magic (devices and their capacitance) and plavon_bias, plavon_ctrl and the READY gates from their netlists with estimated wire loads between the units. The drift row's limit is ±2 %, printed here as the largest deviation from 27 C.
+
+<!-- results table: written by make datasheet -->
+<!-- end of results table -->
+
+## Curves
+
+The model curves come from `make sweeps`, which runs the real-number model in Icarus on the parameter files in model/ (written by the model bench from the extracted core at each corner). The points are transistor runs, named in each plot.
+
+Frequency against temperature at 1.2 V, with the leakage path on and held off. The right panel shows the change from 27 C, and the grey band is the drift row's ±2 %. The held-off points come from `make review-leakoff` on the schematic, whose absolute frequency runs about 8 % above the extracted core, so they are shown only as a change from 27 C.
+
+![Frequency against temperature](datasheet_temperature.png)
+
+Frequency against supply at 0, 27 and 70 C, as a change from 1.2 V. The points are the supply testbench at 1.08, 1.2 and 1.32 V.
+
+![Frequency against supply](datasheet_supply.png)
+
+Start-up with EN tied high and a 10 us supply ramp, at tt. READY rises on the eighth rising CLK edge after BIASOK.
+
+![Start-up](datasheet_startup.png)
+
+Drift of the 20 fixed-seed mismatch samples at tt, 1.2 V, with the worst sample marked. The grey band is the mismatch row's ±2.5 %.
+
+![Mismatch drift](datasheet_mismatch.png)
+
+Drift with the leakage device's current scaled by 0.5 and 2. The points are `make review-leak` on the schematic, which scales the kit device's own multiplier in a copy of the netlist.
+
+![Leakage sensitivity](datasheet_leakage.png)
+
+Layout of plavon_core, 101 by 78 um, from `make layout`.
+
+![plavon_core layout](plavon_core_layout.png)
+
+## Period jitter
+
+JITTER_SECTION
+
+## Port note
+
+Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward Bias Comparator and Leakage Current Compensation Based Techniques", a 0.8 V, 1.81 kHz design in 180 nm CMOS. The changes and their reasons follow.
+
+**Supply.** The original runs from 0.8 V on 1.8 V devices. The always-on domain here is 1.2 V ±10 %, which is the core supply of SG13G2's sg13_lv devices, so Plavon runs from 1.08 to 1.32 V. The extra headroom pays for cascodes on every mirror and on the reference's lv device, which hold the supply sensitivity to 0.85 %/V at worst over the three corners. Drain-induced barrier lowering of the short thin-oxide devices would otherwise move VB against the comparator's trip with VDD.
+
+**Oxide pair.** The original's reference pairs a nominal 1.8 V NMOS with a thick-oxide NMOS (Section II-B). Plavon pairs sg13_lv_nmos (thin, 1.2 V) with sg13_hv_nmos (thick, 3.3 V). VB comes out at 229 mV at tt and 27 C and falls by 0.53 mV/K, from the trip runs of the model bench at tt.
+
+**Resistor type.** The original combines an unsalicided p-type poly resistor with a negative temperature coefficient and a salicided n-type poly resistor with a positive one, for a low-TC composite (Section II-B). The kit offers rppd and rhigh, and we use a single rppd (200 segments of 0.5 by 96 um). rppd spreads less over process and drifts far less with temperature than rhigh, and its residual positive coefficient raises the period with temperature in the same direction as the comparator delay, which LCBC can take back. A composite with rhigh would cancel the coefficient nominally, but its spread would set the drift at the corners.
+
+**Leakage sizing and its sensitivity.** The leakage device is an sg13_lv_nmos of W 1.95 um and L 8 um with its gate at VSS, behind a cutoff cascode. A long device spreads least in threshold over process. It is sized at tt to cancel about 0.6 of the uncompensated rise from 27 to 70 C, so that the errors at ss and ff come out about equal and opposite, because leakage spreads by a factor of 3 to 7 between tt and ff at 70 C. The model bench reads a leakage charge of 1.06 fC per ramp at tt and 27 C, rising by about 4 % per kelvin. With the path held off the drift is 1.83, 1.65 and 3.46 % at tt, ss and ff (`make review-leakoff`, schematic). With the leakage current scaled by 0.5 and 2, the drift stays between 0.41 and 1.25 % at all three corners (`make review-leak`, schematic).
+
+**Frequency.** 32.768 kHz is 18 times the original's frequency. C1 is six MIM units of 10.5 by 10.5 um, and the ramp takes about 15.4 us of the 30.5 us period. The comparator delay is about 1.1 us at tt (model bench), a larger part of the ramp than at 1.81 kHz, so LCBC has more to cancel. The original's forward-bias comparator is not ported, and the comparator is a plain common-gate stage with an inverter.
+
+## Integration notes
+
+**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.8 to 24.8 us (startup row, extracted core, signoff run of 27f587d). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the block still draws 7.2 to 7.4 nA at tt (`make review-enable`, schematic), the off-leakage of its lv devices.
+
+**READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY. Note that BIASOK stays high through a 200 us dip of the supply to 0.3 V (`make review-restart`), so READY does not flag a brown-out. The always-on domain's own power-on reset must cover that case.
+
+**CLK load.** The figures on this page are for one kit inverter input and 20 fF of wiring. A heavier load slows the buffer's edges and adds C·VDD²·f of power (about 1 nW for 20 fF at 1.2 V). The frequency was not characterised against the load.
+
+**What the always-on domain provides.** A supply of 1.08 to 1.32 V with local decoupling (100 pF in every simulation), EN as a static level (high to run), and a power-on reset of its own for brown-outs. Plavon needs no reference, bias current or trim from outside.
