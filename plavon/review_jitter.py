@@ -394,39 +394,70 @@ def tables(results):
 
 
 def largest_terms(results):
+    """One sentence on the largest timing error of a ramp at each measured corner."""
     names = {"comparator": "the comparator", "current": "the ramp current", "reset": "the reset"}
-    found = {}
-    for corner, r in results.items():
-        key = max(r["seconds"], key=r["seconds"].get)
-        share = r["seconds"][key] ** 2 / r["one_ramp"] ** 2
-        found[corner] = f"{names[key]} ({100 * share:.0f} % of the variance)"
-    return found
+    largest = {c: max(r["seconds"], key=r["seconds"].get) for c, r in results.items()}
+    share = {c: 100 * r["seconds"][largest[c]] ** 2 / r["one_ramp"] ** 2 for c, r in results.items()}
+    if len(set(largest.values())) == 1:
+        key = next(iter(largest.values()))
+        low, high = min(share.values()), max(share.values())
+        part = f"{low:.0f} %" if round(low) == round(high) else f"{low:.0f} to {high:.0f} %"
+        return (f"{names[key].capitalize()} is the largest term at every corner measured, with {part} of the "
+                f"variance of a ramp.")
+    return " ".join(f"At {c}, {names[largest[c]]} is the largest term, with {share[c]:.0f} % of the variance "
+                    f"of a ramp." for c in CORNERS if c in results)
 
 
 TEXT = {
-    "Noise of the device models":
-        "Before the estimate we check that the kit's models make noise in ngspice, in benches/review/"
-        "jitter_models.sp. Each device is fed by an ideal current source, which is silent, so the input-referred "
-        "noise of its run is the device's own noise current. The rppd resistor is compared with 4kT/R at 1 Hz, "
-        "with R its small-signal resistance, and each diode-connected MOS device with the shot noise 2qI of its "
-        "subthreshold current at the lowest point of its spectrum. A ratio near 1 means that the device makes its "
-        "white noise, so rppd needs no estimate by hand. The last column is the flicker noise power at 1 Hz over "
-        "the white floor. The runner stops if any ratio falls below 0.5.",
-    "Operating points and ramps":
-        "The trip and the gain come from the comparator run, the ramp current from the ramp run and the slopes, "
-        "the time from the fall of RST to the trip and TCMP from the short transient. The slope mid-ramp is "
-        "fitted from 40 to 60 % of VB, where the ramp current is taken, and C1 is that current over that slope. "
-        "The slope near the trip is fitted from 90 % of the trip to the trip, and every voltage below is "
-        "divided by it.",
+    "Period jitter":
+        "Each voltage at VC1 is divided by the slope near the trip, the three terms of a ramp are added in "
+        "power, and a period holds two ramps. The ppm column is the rms period over 1/32.768 kHz. The last "
+        "column takes the comparator's band as 1/(2 TCMP) instead of its small-signal response, because in a "
+        "ramp the comparator decides within about TCMP and not at a fixed operating point.",
     "Noise at VC1, one ramp":
         "The comparator column is its output noise over the gain at 1 Hz, and the next column the input-referred "
-        "density integrated from 1 Hz to 1/(2 TCMP) for comparison. The current floor is the lowest point of "
-        "the ramp current's noise density, and the floor over 2qI shows how far the mirror and the bias raise it "
-        "above the shot noise of the same current. The ramp column is the ramp charge over C1.",
-    "Period jitter":
-        "Each voltage is divided by the slope near the trip, the three terms of a ramp are added in power, and "
-        "a period holds two ramps. The ppm column is the rms period over 1/32.768 kHz.",
+        "density integrated from 1 Hz to 1/(2 TCMP). The current floor is the lowest point of the density of "
+        "the ramp current's noise, and the floor over 2qI shows how far the mirror and the bias raise it above "
+        "the shot noise of the same current. The ramp current column is the ramp charge over C1.",
+    "Operating points and ramps":
+        "The trip and the gain come from the comparator run, the ramp current from the ramp current run, and "
+        "the slopes, the time from the fall of RST to the trip and TCMP from the short transient. The slope "
+        "mid-ramp is fitted from 40 to 60 % of VB, where the ramp current is taken, and C1 is that current over "
+        "that slope. The slope near the trip is fitted from 90 % of the trip to the trip.",
+    "Noise of the device models":
+        "We check first that the kit's models make noise in ngspice, in benches/review/jitter_models.sp. Each "
+        "device is fed by an ideal current source, which is silent, so the input-referred noise of its run is "
+        "the device's own noise current. The rppd resistor is compared with 4kT/R at 1 Hz, with R its "
+        "small-signal resistance, so rppd makes its thermal noise and needs no estimate by hand. Each "
+        "diode-connected MOS device is compared with the shot noise 2qI of its subthreshold current at the "
+        "lowest point of its spectrum. The lv PMOS of the mirror's size has a flat floor above 2qI, which is "
+        "what its model gives at this current. The last column is the flicker noise power at 1 Hz over the "
+        "floor. The runner stops if any ratio falls below 0.5.",
 }
+
+METHOD = [
+    "How the noise is taken", "----------------------", "",
+    "benches/review/jitter_noise.sp holds plavon_bias, plavon_core and the estimated wire loads, with EN pulled "
+    "high through 10 kohm and RST and SW low, and makes three .noise runs with 20 points a decade.", "",
+    "* Comparator. A servo holds VC1 where CMP sits at VDD/2, which is just above VB. Its integrator has a time "
+    "constant of 10^12 s, so its loop is open from 1 Hz up and the run sees the comparator on its own. The output "
+    "is CMP and the input is the source in series with VC1. We integrate the output noise from 1 Hz to 100 MHz "
+    "and divide it by the gain at 1 Hz, which weighs the input-referred density by the comparator's own "
+    "small-signal response at the trip. CMP carries its wire load but not plavon_ctrl, whose latch pulls CMP "
+    "high in a DC solution.",
+    "* Ramp current. VC1 is held at half of VB, and the noise of the current into the hold is read through a "
+    "noiseless transresistance of 1 ohm from 1 Hz to 100 MHz. It holds the charging mirror, the comparator's "
+    "load current through MCG and the bias noise that reaches them. The charge over one ramp is the density "
+    "weighted by (sin(pi f T)/(pi f))^2, with T the time from the fall of RST to the trip.",
+    "* Reset. With RST high and VC1 free, the noise of VC1 is integrated from 1 Hz to 10 GHz, which is the kT/C "
+    "sample that MRS leaves on C1 as it opens. The share of C2 onto C1 that follows leaves a sample of its own, "
+    "which is not estimated here.", "",
+    "The slopes and the ramp time come from a short transient of benches/review/core_ramp.sp with SW held low. "
+    f"The bias settles for {SETTLE * 1e6:.0f} us, then three ramps follow, of which the first is skipped. The "
+    "noise runs need .option rshunt=1e12 for their DC solution, as the bias bench does.", "",
+    "Note that the estimate leaves out flicker noise below 1 Hz, and that the noise of the bias reaches both the "
+    "trip and the ramp current. The two are added here as if they were independent, although part of them is "
+    "correlated. The two ramps of a period are also taken as independent.", ""]
 
 
 def document(results, failed, cpu):
@@ -438,41 +469,24 @@ def document(results, failed, cpu):
              "the noise of the ramp current adds to C1 and the kT/C sample that the reset switch leaves on C1. "
              "Each is a voltage at VC1, divided by the slope of the ramp near the trip. Every figure comes from "
              "the schematic netlists in build/schematic, with plavon_bias and plavon_core run together at the "
-             "corner named in each table, and each corner's runs are in build/review/jitter.", "",
-             "How the noise is taken", "----------------------", "",
-             "benches/review/jitter_noise.sp holds plavon_bias, plavon_core and the estimated wire loads, with EN "
-             "pulled high through 10 kohm and RST and SW low, and makes three .noise runs with 20 points a decade.",
-             "",
-             "* Comparator. A servo holds VC1 where CMP sits at VDD/2, which is just above VB. Its integrator has "
-             "a time constant of 10^12 s, so its loop is open from 1 Hz up and the run sees the comparator on its "
-             "own. The output is CMP and the input is the source in series with VC1. We integrate the output noise "
-             "from 1 Hz to 100 MHz and divide it by the gain at 1 Hz, which weighs the input-referred density by the "
-             "comparator's own small-signal response at the trip. CMP carries its wire load but not plavon_ctrl, "
-             "whose latch pulls CMP high in a DC solution.",
-             "* Ramp current. VC1 is held at half of VB, and the noise of the current into the hold is read through "
-             "a noiseless transresistance of 1 ohm from 1 Hz to 100 MHz. It holds the charging mirror, the "
-             "comparator's load current through MCG and the bias noise that reaches them. The charge over one ramp "
-             "is the density weighted by (sin(pi f T)/(pi f))^2, with T the time from the fall of RST to the trip.",
-             "* Reset. With RST high and VC1 free, the noise of VC1 is integrated from 1 Hz to 10 GHz, which is the "
-             "kT/C sample that MRS leaves on C1 as it opens. The share of C2 onto C1 that follows leaves a sample "
-             "of its own, which is not estimated here.", "",
-             "The slopes and the ramp time come from a short transient of benches/review/core_ramp.sp with SW held "
-             f"low: the bias settles for {SETTLE * 1e6:.0f} us, then three ramps follow, of which the first is "
-             "skipped. The noise runs need .option rshunt=1e12 for their DC solution, as the bias bench does.", "",
-             "Note that the estimate leaves out flicker noise below 1 Hz, and that the noise of the bias reaches "
-             "both the trip and the ramp current. The two are added here as if they were independent, although "
-             "part of them is correlated. Two ramps a period are also taken as independent.", ""]
-    for title, header, rows in tables(results):
-        lines += [title, "-" * len(title), "", TEXT[title], ""] + _rst_table(header, rows) + [""]
+             "corner named in each table, and each corner's runs are in build/review/jitter. The extracted core "
+             "and the mismatch samples were not run.", ""]
+    sections = {title: (header, rows) for title, header, rows in tables(results)}
+
+    def section(title):
+        header, rows = sections[title]
+        return [title, "-" * len(title), "", TEXT[title], ""] + _rst_table(header, rows) + [""]
+
+    lines += section("Period jitter")
     if results:
-        terms = largest_terms(results)
-        lines += ["The largest term of a ramp is " + ", ".join(f"{terms[c]} at {c}" for c in CORNERS if c in terms)
-                  + ".", ""]
+        lines += [largest_terms(results), ""]
+    lines += section("Noise at VC1, one ramp") + section("Operating points and ramps")
+    lines += METHOD + section("Noise of the device models")
     if failed:
         lines += ["Corners not measured", "--------------------", "",
                   "The target fails while any corner is listed here.", ""]
         lines += [f"* {corner}: {reason}" for corner, reason in failed.items()] + [""]
-    lines += [f"The runs took {cpu:.0f} s of CPU time, one ngspice thread each.", ""]
+    lines += [f"The runs took {cpu:.0f} s of CPU time, one ngspice thread each, two at a time.", ""]
     return "\n".join(lines)
 
 
