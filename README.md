@@ -41,6 +41,7 @@ Outside CI, each with its run named and recorded in doc/review/:
 - `make review-leak` scales the leakage device's current by 0.5 and 2 in a copy of the netlist (schematic): the drift stays within 0.49 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
 - `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us with EN tied high, at ss and ff (schematic): the clock restarts in every case, 3.8 to 16.3 us after the supply is back.
 - `make review-leakoff` holds the leakage path off (schematic, present circuit): 1.83 %, 1.65 % and 3.46 % drift at tt, ss and ff, where the same schematic with LCBC reads 0.61 %, 0.92 % and 0.41 % (`make review-leak` at the modelled leakage).
+- `make review-jitter` estimates the period jitter from .noise, since ngspice has no periodic noise analysis (schematic): 35.5 ns rms at tt (1163 ppm of 1/32.768 kHz), 37.8 ns at ss and 36.8 ns at ff, most of it from the noise of the ramp current. doc/review/jitter.rst has the terms and what was left out.
 
 ## Core layout
 
