@@ -137,14 +137,14 @@ def settled_gain(gains):
     no such series and fails; the bench prints the worst ratio, since the extrapolated part grows as
     ratio/(1 - ratio) times the last step."""
     first, second = gains[1] - gains[0], gains[2] - gains[1]
-    if abs(second) <= max(SHARE_AGREE * abs(gains[2]), SHARE_FLOOR):
-        return gains[2], (second / first if first else 0.0)
     ratio = second / first if first else math.inf
-    if not 0 < ratio < SHARE_RATIO_MAX:
-        raise MeasureError(f"the last three shares gain {', '.join(f'{g * 1e9:.3f}' for g in gains)} ns, "
-                           f"a ratio of {ratio:.3f} outside 0 to {SHARE_RATIO_MAX}, so C2 does not settle "
-                           "geometrically")
-    return gains[2] + second * ratio / (1 - ratio), ratio
+    if 0 < ratio < SHARE_RATIO_MAX:
+        return gains[2] + second * ratio / (1 - ratio), ratio
+    # steps too small to hold a ratio are the solver's scatter about a settled gain
+    if abs(second) <= max(SHARE_AGREE * abs(gains[2]), SHARE_FLOOR):
+        return gains[2], (ratio if math.isfinite(ratio) else 0.0)
+    raise MeasureError(f"the last three shares gain {', '.join(f'{g * 1e9:.3f}' for g in gains)} ns, "
+                       f"a ratio of {ratio:.3f} outside 0 to {SHARE_RATIO_MAX}, so C2 does not settle geometrically")
 
 
 def quadratic(temps, values, reference=27.0):

@@ -94,18 +94,18 @@ def test_share_terms_known():
     c1, c2, qleak = 1.5e-12, 0.5e-12, 8e-15
     t, vc1, starts = share_record(c1, c2, qleak)
     terms = extract.share_terms(t, vc1, starts, 0.23, 2e-9)
-    assert terms["c1"] == pytest.approx(c1, rel=1e-4)
-    assert terms["c2"] == pytest.approx(c2, rel=1e-3)
-    assert terms["qleak"] == pytest.approx(qleak, rel=1e-3)
-    assert terms["ileak"] == pytest.approx(qleak / 15e-6, rel=1e-3)
+    assert terms["c1"] == pytest.approx(c1, rel=1e-4, abs=0)
+    assert terms["c2"] == pytest.approx(c2, rel=1e-3, abs=0)
+    assert terms["qleak"] == pytest.approx(qleak, rel=1e-3, abs=0)
+    assert terms["ileak"] == pytest.approx(qleak / 15e-6, rel=1e-3, abs=0)
 
 
 def test_share_terms_settling():
     c1, c2, qleak = 1.0e-12, 1.0e-12, 8e-15
     t, vc1, starts = share_record(c1, c2, qleak, settling=True)
     terms = extract.share_terms(t, vc1, starts, 0.23, 2e-9)
-    assert terms["share_ratio"] == pytest.approx(0.5, rel=1e-2)
-    assert terms["qleak"] == pytest.approx(qleak, rel=1e-2)
+    assert terms["share_ratio"] == pytest.approx(0.5, rel=1e-2, abs=0)
+    assert terms["qleak"] == pytest.approx(qleak, rel=1e-2, abs=0)
 
 
 def test_share_terms_unsettled():
@@ -120,7 +120,7 @@ def test_exponential_known():
     temps = np.array([0, 27, 50, 70])
     values = 3e-11 * np.exp((temps - 27) / 14.0)
     c0, c1, c2 = extract.exponential(temps, values)
-    assert math.exp(c0) == pytest.approx(3e-11, rel=1e-9)
+    assert math.exp(c0) == pytest.approx(3e-11, rel=1e-9, abs=0)
     assert c1 == pytest.approx(1 / 14.0, rel=1e-9)
     assert abs(c2) < 1e-12
     with pytest.raises(MeasureError):

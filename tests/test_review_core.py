@@ -48,7 +48,7 @@ def test_slope_and_capacitance():
     v = 0.05 + 25e3 * t
     i = np.full(t.size, -1.0234e-12 * 25e3)
     assert slope(t, v, 3e-6, 9e-6) == pytest.approx(25e3, rel=1e-9)
-    assert capacitance(t, v, i, 3e-6, 9e-6) == pytest.approx(1.0234e-12, rel=1e-9)
+    assert capacitance(t, v, i, 3e-6, 9e-6) == pytest.approx(1.0234e-12, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         capacitance(t, v, -i, 3e-6, 9e-6)
     with pytest.raises(MeasureError):
