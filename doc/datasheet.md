@@ -87,7 +87,7 @@ Layout of plavon_core, 101 by 78 um, from `make layout`.
 
 ## Period jitter
 
-JITTER_SECTION
+The rms period jitter is about 36 ns, or 1200 ppm of the period: 35.5 ns at tt, 37.8 ns at ss_1p08V_0C and 36.8 ns at ff_1p32V_70C (`make review-jitter`, schematic). These are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. Each ramp adds three independent timing errors, each a noise voltage at VC1 over the ramp's slope near the trip (about 17 V/ms): the comparator's input noise at its trip (8.6 to 9.3 ns), the charge that the noise of the ramp current puts on C1 over one ramp (23 to 25 ns, the largest term), and the kT/C sample of the reset switch (3.8 to 4.2 ns). A period holds two ramps. If the comparator's band is taken as 1/(2 TCMP) instead of its small-signal response, the period jitter reads 46 to 51 ns. The same run checks first that the kit's rppd resistor and its MOS devices make noise in ngspice, against 4kT/R and 2qI. The jitter that C2's share leaves on C1, flicker noise below 1 Hz and the extracted core were not estimated, and the review document "Period jitter estimate" has the details.
 
 ## Port note
 
