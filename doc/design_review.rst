@@ -44,12 +44,12 @@ Findings of the plan's review
      - A ready counter of 64 cycles puts READY past the start-up limit at the slow end.
      - serious
      - READY on the eighth cycle, and CLK is never gated.
-     - not built yet, listed in signoff/pending with plavon_ready
+     - startup row; logic_failures row, testbench case ready_eighth_edge (READY on the eighth rising CLK edge and not on the seventh) and the re-arming cases rearm_after_enable_clk_high, rearm_after_enable_clk_low and rearm_after_biasok, with 0 failures (``signoff sim signoff/plavon.toml logic``)
    * - 7
      - EN falling just after a rising CLK edge leaves a high phase of any width.
      - moderate
      - EN low takes effect only after CLK has fallen. plavon_ctrl drives RUN, high while EN or CLK is high, into the bias enable.
-     - EN falling in each CLK phase (``make review-enable``); the READY case comes with plavon_ready
+     - EN falling in each CLK phase (``make review-enable``); logic_failures row, testbench cases enable_fall_clk_high and enable_fall_clk_low (READY low 1 ns after EN falls, with no CLK edge in between)
    * - 8
      - A minimum-size gate on the slow CMP edge draws a crowbar current close to the whole control budget.
      - moderate
@@ -107,7 +107,7 @@ Cases of the second reading
      - With EN tied high, plavon_ready has no reset at power-up and READY could be high long before the eighth cycle.
      - serious
      - plavon_ready gets a power-on clear held until VDD is valid, and its test powers up with EN tied high and the registers preset to ones.
-     - not built yet, listed in signoff/pending
+     - logic_unknown_outputs and logic_failures rows, testbench case power_up (EN tied high, the count forced to ones and to X while BIASOK is low, READY low and known until the eighth edge after BIASOK rises), with 0 unknown outputs (``signoff sim signoff/plavon.toml logic``)
    * - A3
      - No own script measures LU.b and the wide-metal spacing, so a rule the deck skips would pass unseen.
      - moderate

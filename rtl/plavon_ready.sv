@@ -1,7 +1,7 @@
 // READY flag of the Plavon clock. READY rises on the eighth rising CLK edge once EN and BIASOK are
 // both high, by which time C2 has settled and the period is final. EN or BIASOK low clears the count at
-// once, asynchronously, so READY is low from power-up whatever the registers held. CLK only clocks the
-// count and is never gated.
+// once, asynchronously, and holds READY low, so READY is low from power-up whatever the registers hold.
+// CLK only clocks the count and is never gated.
 module plavon_ready (
     input  logic CLK,
     input  logic EN,
@@ -21,6 +21,8 @@ module plavon_ready (
         else if (!count[3])
             count <= count + 4'd1;
 
-    assign READY = count[3];
+    // The clear also gates READY, because simulation resets the count only on the clear's rising edge. A count
+    // that holds ones or X while the clear is already high would otherwise drive READY until the next CLK edge.
+    assign READY = count[3] & ~clear;
 
 endmodule
