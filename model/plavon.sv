@@ -23,6 +23,7 @@ module plavon_model #(
     real vb, tau_rc, tcmp, trst, vres, c1, c2, ileak;
     real vs, v2, t_ramp;
     bit  ramp_done;
+    event halt;
 
     // quadratic in TEMP - 27 C at each supply end, then linear in VDD
     function automatic real at_corner(int index);
@@ -90,6 +91,13 @@ module plavon_model #(
             vs = (c1 * vres + c2 * v2) / (c1 + c2);
             t_ramp = tau_rc * (1.0 - vs / vb) + tcmp + trst;
             v2 = vs + ileak * t_ramp / c2;
+
+            // Icarus ends a $fatal run only at the end of the time step, so the loop stops here to avoid
+            // spinning in zero time
+            if (!(t_ramp > 0.0 && t_ramp < 1.0)) begin
+                $fatal(1, "plavon_model: %s: ramp time %g s at %g C, %g V", PARAMS, t_ramp, TEMP, VDD);
+                @halt;
+            end
             ramp_done = 1'b0;
             fork : ramp
                 begin
