@@ -3,6 +3,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/plavon_wires.spice
+.include $ROOT/spice/plavon_ready.spice
 .include $ROOT/benches/load.spice
 
 * A 10 us ramp is the fast end of a power-on edge and leaves the reference the least time before
@@ -15,13 +16,15 @@ cdec vdd 0 100p
 vsense vdd vdd_bias 0
 ren vdd en 10k
 
-* The three units are wired as in plavon_units, except that the bias's EN is tied high from power-up
+* The units and the READY logic are wired as in plavon_units, except that the bias's EN is tied high from power-up
 * rather than taken from RUN, so the start-up cannot lean on RUN lagging the supply.
 xbias vdd_bias 0 vdd_bias vg pb pc biasok plavon_bias
 xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
 xctrl vdd 0 en vg cmp rst sw clk run biasok plavon_ctrl
-xwires 0 vg pb pc rst sw vc1 cmp run clk biasok plavon_wires
+xready biasok clk en ready vdd 0 plavon_ready
+xwires 0 vg pb pc rst sw vc1 cmp run clk biasok ready plavon_wires
 xload clk vdd load
+xload_ready ready vdd load
 
 * With the default trtol of 7 and steps of 200 ns or more, the time step collapses at node vdd at
 * a comparator event (timestep too small), so the step control is tightened.

@@ -12,8 +12,9 @@ vcore vdd vdd_core 0
 vctrl vdd vdd_ctrl 0
 ren vdd en 10k
 
-xdut vdd_bias vdd_core vdd_ctrl 0 en clk plavon_units
+xdut vdd_bias vdd_core vdd_ctrl 0 en clk biasok ready plavon_units
 xload clk vdd load
+xload_ready ready vdd load
 
 
 .control

@@ -10,8 +10,9 @@ rsup sup vdd 1k
 cdec vdd 0 100p
 ren vdd en 10k
 
-xdut vdd 0 en clk plavon
+xdut vdd 0 en clk ready plavon
 xload clk vdd load
+xload_ready ready vdd load
 
 .control
 set num_threads=1

@@ -333,11 +333,12 @@ class Plan:
 def vgload_top():
     """spice/plavon.spice with 1 pF of kit cparasitic added on VG inside plavon_units."""
     text = (ROOT / "spice" / "plavon.spice").read_text()
-    wires = ".include plavon_wires.spice"
+    includes = [".include plavon_wires.spice", ".include plavon_ready.spice"]
     anchor = "xwires VSS VG"
-    if text.count(wires) != 1 or text.count(anchor) != 1:
-        raise MeasureError("spice/plavon.spice: cannot find the wires include and the xwires line")
-    text = text.replace(wires, f".include {ROOT / 'spice' / 'plavon_wires.spice'}")
+    if any(text.count(line) != 1 for line in includes) or text.count(anchor) != 1:
+        raise MeasureError("spice/plavon.spice: cannot find the wires and READY includes and the xwires line")
+    for line in includes:
+        text = text.replace(line, f".include {ROOT / 'spice' / line.split()[1]}")
     text = text.replace(anchor, "xvgload VG VSS cparasitic c=1p\n" + anchor)
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "plavon_vgload.spice").write_text(text)

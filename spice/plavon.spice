@@ -1,15 +1,18 @@
-* plavon: top level, bias, core and control with estimated wire loads
+* plavon: top level, bias, core, control and READY logic with estimated wire loads
 * plavon_units keeps a supply pin for each unit, so that a testbench can measure their currents apart.
+* The READY logic runs from the control supply.
 
 .include plavon_wires.spice
+.include plavon_ready.spice
 
-.subckt plavon VDD VSS EN CLK
-xunits VDD VDD VDD VSS EN CLK plavon_units
+.subckt plavon VDD VSS EN CLK READY
+xunits VDD VDD VDD VSS EN CLK BIASOK READY plavon_units
 .ends plavon
 
-.subckt plavon_units VDD_BIAS VDD_CORE VDD_CTRL VSS EN CLK
+.subckt plavon_units VDD_BIAS VDD_CORE VDD_CTRL VSS EN CLK BIASOK READY
 xbias VDD_BIAS VSS RUN VG PB PC BIASOK plavon_bias
 xcore VDD_CORE VSS VG PB PC RST SW VC1 CMP plavon_core
 xctrl VDD_CTRL VSS EN VG CMP RST SW CLK RUN BIASOK plavon_ctrl
-xwires VSS VG PB PC RST SW VC1 CMP RUN CLK BIASOK plavon_wires
+xready BIASOK CLK EN READY VDD_CTRL VSS plavon_ready
+xwires VSS VG PB PC RST SW VC1 CMP RUN CLK BIASOK READY plavon_wires
 .ends plavon_units

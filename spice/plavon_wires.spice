@@ -3,7 +3,7 @@
 * The core is drawn, so VC1 takes its wiring from the extracted core. VC1 stays a port, since the
 * review benches and the bias loop circuit connect it.
 
-.subckt plavon_wires VSS VG PB PC RST SW VC1 CMP RUN CLK BIASOK
+.subckt plavon_wires VSS VG PB PC RST SW VC1 CMP RUN CLK BIASOK READY
 * bias to core and control, about 150 um
 xvg VG VSS cparasitic c=15f
 xpb PB VSS cparasitic c=15f
@@ -15,6 +15,7 @@ xcmp CMP VSS cparasitic c=10f
 * control to bias, about 150 um
 xrun RUN VSS cparasitic c=15f
 xbiasok BIASOK VSS cparasitic c=15f
-* control to the pin
+* control and READY logic to the pins
 xclk CLK VSS cparasitic c=5f
+xready READY VSS cparasitic c=5f
 .ends plavon_wires

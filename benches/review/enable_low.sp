@@ -13,8 +13,9 @@ cdec vdd 0 100p
 ven drive 0 pwl(0 0 5u {vdd} {en_fall} {vdd} {en_fall+1e-8} 0 {en_rise} 0 {en_rise+1e-8} {vdd})
 ren drive en 10k
 
-xdut vdd vdd vdd 0 en clk plavon_units
+xdut vdd vdd vdd 0 en clk biasok ready plavon_units
 xload clk vdd load
+xload_ready ready vdd load
 
 .control
 set num_threads=1

@@ -12,8 +12,9 @@ cdec vdd 0 100p
 vbias vdd vdd_bias 0
 ren vdd en 10k
 
-xdut vdd_bias vdd vdd 0 en clk plavon_units
+xdut vdd_bias vdd vdd 0 en clk biasok ready plavon_units
 xload clk vdd load
+xload_ready ready vdd load
 
 .control
 set num_threads=1
