@@ -1,4 +1,4 @@
-* Plavon startup: supply ramps of 10 us and 1 ms through a source resistance, first settled clock edge
+* Plavon startup: supply ramps of 10 us and 1 ms through a source resistance, first settled clock edge and READY
 
 .include $ROOT/spice/plavon.spice
 .include $ROOT/benches/load.spice
@@ -20,12 +20,14 @@ set wr_singlescale
 set wr_vecnames
 * ngspice takes steps of a few ps at a CLK edge, which the 9 digits of wrdata cannot tell apart at 1 ms
 set numdgt=12
-save v(vdd) v(clk)
-tran 10n 180u 0 200n
-wrdata startup_10us.txt v(vdd) v(clk)
+save v(vdd) v(clk) v(xdut.biasok) v(ready)
+* READY rises on the eighth CLK edge, seven periods of up to 36.6 us (ss) after the first. Each
+* record runs past that, even where the clock starts only once the supply is up.
+tran 10n 320u 0 200n
+wrdata startup_10us.txt v(vdd) v(clk) v(xdut.biasok) v(ready)
 alterparam ramp=1m
 reset
-tran 10n 1.16m 0 200n
-wrdata startup_1ms.txt v(vdd) v(clk)
+tran 10n 1.35m 0 200n
+wrdata startup_1ms.txt v(vdd) v(clk) v(xdut.biasok) v(ready)
 .endc
 .end

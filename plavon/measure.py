@@ -294,3 +294,50 @@ def first_settled_edge(t, v, low, high, start, band=0.1, last=4, agree=0.02, sto
         raise MeasureError(f"no full-swing rising edge after {start * 1e6:.2f} us is followed by half-periods "
                            f"within {100 * band:g} % of the settled {settled * 1e6:.3f} us")
     return float(times[candidates[0]]), settled
+
+
+def last_rise(t, level, supply, until, floor=0.3):
+    """Time of the last rise of a full-swing logic level through half the supply before until.
+
+    Only points where the supply stands above floor count, since the level is undefined below it.
+    A level that is high at until and was never low while the supply stood above floor rose with
+    the supply, and its rise is where the supply first passed floor."""
+    t, level, supply = (np.asarray(a, dtype=float) for a in (t, level, supply))
+    inside = (supply > floor) & (t <= until)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the supply stays below {floor:g} V before {until:g} s")
+    tt, ratio = t[inside], level[inside] / supply[inside]
+    high = ratio > 0.5
+    if not high[-1]:
+        raise MeasureError(f"low at {until:g} s")
+    low_points = np.flatnonzero(~high)
+    if low_points.size == 0:
+        return float(tt[0])
+    i = low_points[-1] + 1
+    return float(tt[i - 1] + (0.5 - ratio[i - 1]) * (tt[i] - tt[i - 1]) / (ratio[i] - ratio[i - 1]))
+
+
+def logic_edges(t, level, supply, floor=0.3):
+    """Rising edges of a logic level as its own gates see it: through 10 % and 90 % of the supply,
+    timed at half of it, where the supply stands above floor."""
+    t, level, supply = (np.asarray(a, dtype=float) for a in (t, level, supply))
+    inside = supply > floor
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the supply stays below {floor:g} V")
+    return edges(t[inside], level[inside] / supply[inside], 0.1, 0.9)
+
+
+def ready_cycle(t, supply, clk, biasok, ready, floor=0.3):
+    """Rising CLK edges after BIASOK's last rise, up to and including the one on which READY rises.
+
+    READY must be high at the end of the record, and BIASOK when READY rises."""
+    try:
+        ready_up = last_rise(t, ready, supply, t[-1], floor)
+    except MeasureError as error:
+        raise MeasureError(f"READY {error}") from None
+    try:
+        biasok_up = last_rise(t, biasok, supply, ready_up, floor)
+    except MeasureError as error:
+        raise MeasureError(f"BIASOK {error}") from None
+    clock = logic_edges(t, clk, supply, floor)
+    return int(np.count_nonzero((clock > biasok_up) & (clock <= ready_up)))

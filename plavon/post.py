@@ -5,7 +5,7 @@ import sys
 
 from plavon.measure import (MeasureError, average, drift_pct, edges, first_crossing,
                             first_settled_edge, frequency_khz, full_swing_cycles, load_wrdata,
-                            periods, settle, sens_pct_per_v)
+                            periods, ready_cycle, settle, sens_pct_per_v)
 
 OSC_FILE = "osc.txt"
 DRIFT_FILES = {0: "drift_0.txt", 27: "drift_27.txt", 50: "drift_50.txt", 70: "drift_70.txt"}
@@ -16,6 +16,8 @@ NOMINAL_VDD = 1.2      # supply of the drift bench and of supply_nom.txt
 MIN_VDD = 1.08         # startup: the supply is up, and the CLK thresholds are taken at it
 SUPPLY_MARGIN = 0.002  # startup at a corner whose vdd is MIN_VDD
 SETTLE_SKIP = 1        # the first period always holds the power-up
+READY_EDGES = 8        # READY rises on this CLK edge after BIASOK
+STARTUP_VECTORS = ["time", "v(vdd)", "v(clk)", "v(xdut.biasok)", "v(ready)"]
 
 
 def _path(name, folder=None):
@@ -82,9 +84,8 @@ def supply_up(t, vdd_wave, vdd):
     return first_crossing(t, vdd_wave, level), level
 
 
-def first_edge(name, vdd, folder=None):
+def first_edge(d, name, vdd):
     """Microseconds from the supply coming up to the first settled full-swing rising CLK edge."""
-    d = load_wrdata(_path(name, folder), ["time", "v(vdd)", "v(clk)"])
     t = d["time"]
     try:
         t_up, level = supply_up(t, d["v(vdd)"], vdd)
@@ -97,11 +98,24 @@ def first_edge(name, vdd, folder=None):
     return (edge - t_up) * 1e6
 
 
+def ready_edges(d, name):
+    try:
+        return ready_cycle(d["time"], d["v(vdd)"], d["v(clk)"], d["v(xdut.biasok)"], d["v(ready)"])
+    except MeasureError as e:
+        raise MeasureError(f"{name}: {e}") from None
+
+
 def startup(folder=None):
     vdd = _env_volts("SIGNOFF_VDD")
-    times = {ramp: first_edge(name, vdd, folder) for ramp, name in STARTUP_FILES.items()}
+    records = {ramp: (load_wrdata(_path(name, folder), STARTUP_VECTORS), name) for ramp, name in STARTUP_FILES.items()}
+    times = {ramp: first_edge(d, name, vdd) for ramp, (d, name) in records.items()}
+    cycles = {ramp: ready_edges(d, name) for ramp, (d, name) in records.items()}
+    # the ramp whose count lies farthest from READY_EDGES, early or late
+    worst = max(cycles.values(), key=lambda count: abs(count - READY_EDGES))
     return [(f"first_edge_{ramp}_us", value) for ramp, value in times.items()] + \
-        [("first_edge_us", max(times.values()))]
+        [("first_edge_us", max(times.values()))] + \
+        [(f"ready_cycle_{ramp}", count) for ramp, count in cycles.items()] + \
+        [("ready_cycle", worst)]
 
 
 BENCHES = {"osc": osc, "drift": drift, "supply": supply, "startup": startup}

@@ -10,7 +10,7 @@ import numpy as np
 
 from plavon import post
 from plavon import run as runner
-from plavon.measure import MeasureError, average, first_crossing, first_settled_edge, load_wrdata
+from plavon.measure import MeasureError, average, first_crossing, first_settled_edge, last_rise, load_wrdata
 
 ROOT = runner.ROOT
 DECK = ROOT / "benches" / "review" / "restart.sp"
@@ -136,27 +136,6 @@ def deck_patch(case, vdd, probes, instance):
 
 
 # measurement
-
-def last_rise(t, level, supply, until, floor=0.3):
-    """Time of the last rise of a full-swing logic level through half the supply before until.
-
-    Only points where the supply stands above floor count, since the level is undefined below it.
-    A level that is high at until and was never low while the supply stood above floor rose with
-    the supply, and its rise is where the supply first passed floor."""
-    t, level, supply = (np.asarray(a, dtype=float) for a in (t, level, supply))
-    inside = (supply > floor) & (t <= until)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"the supply stays below {floor:g} V before {until:g} s")
-    tt, ratio = t[inside], level[inside] / supply[inside]
-    high = ratio > 0.5
-    if not high[-1]:
-        raise MeasureError(f"low at {until:g} s")
-    low_points = np.flatnonzero(~high)
-    if low_points.size == 0:
-        return float(tt[0])
-    i = low_points[-1] + 1
-    return float(tt[i - 1] + (0.5 - ratio[i - 1]) * (tt[i] - tt[i - 1]) / (ratio[i] - ratio[i - 1]))
-
 
 def measure(data, case, vdd, result):
     """Restart time and bias levels of one record; failures go into result."""

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from plavon import post
-from plavon.measure import MeasureError, first_settled_edge, half_periods, load_wrdata
+from plavon.measure import MeasureError, first_settled_edge, half_periods, load_wrdata, ready_cycle
 
 CASES = Path(__file__).parent / "cases" / "startup"
 US = 1e-6
@@ -117,6 +117,33 @@ def test_half_periods_alternate():
     assert np.diff(times) == pytest.approx([15 * US, 14 * US, 16 * US], abs=1e-9)
 
 
+# READY cycle
+
+def cycle_of(name, tmp_path):
+    d = load_wrdata(read_case(name, tmp_path), post.STARTUP_VECTORS)
+    return ready_cycle(d["time"], d["v(vdd)"], d["v(clk)"], d["v(xdut.biasok)"], d["v(ready)"])
+
+
+@pytest.mark.parametrize("case, count", [("clean.txt", 8), ("runt_high.txt", 8), ("ready_seventh.txt", 7)])
+def test_ready_cycle_known_answer(tmp_path, case, count):
+    assert cycle_of(case, tmp_path) == count
+
+
+def test_ready_cycle_counts_from_the_last_biasok_rise(tmp_path):
+    # BIASOK low again from 50 to 60 us: the CLK edges at 12 and 42 us no longer count
+    d = load_wrdata(read_case("clean.txt", tmp_path), post.STARTUP_VECTORS)
+    t, biasok = d["time"], d["v(xdut.biasok)"].copy()
+    t = np.union1d(t, [50 * US, 60 * US])
+    columns = {name: np.interp(t, d["time"], d[name]) for name in post.STARTUP_VECTORS[1:]}
+    columns["v(xdut.biasok)"][(t > 50 * US) & (t < 60 * US)] = 0.0
+    assert ready_cycle(t, *(columns[name] for name in post.STARTUP_VECTORS[1:])) == 6
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    with pytest.raises(MeasureError, match="READY low"):
+        cycle_of("ready_never.txt", tmp_path)
+
+
 # post
 
 def startup_folder(tmp_path, fast, slow):
@@ -140,14 +167,37 @@ def test_post_startup_takes_the_later_ramp(tmp_path, monkeypatch, capsys, fast, 
     assert got["first_edge_ramp_10us_us"] == pytest.approx(expected[fast], abs=1e-3)
     assert got["first_edge_ramp_1ms_us"] == pytest.approx(expected[slow], abs=1e-3)
     assert got["first_edge_us"] == pytest.approx(29.2, abs=1e-3)
+    assert got["ready_cycle_ramp_10us"] == got["ready_cycle_ramp_1ms"] == got["ready_cycle"] == 8
+
+
+@pytest.mark.parametrize("fast, slow", [("clean.txt", "ready_seventh.txt"), ("ready_seventh.txt", "clean.txt")])
+def test_post_ready_cycle_takes_the_worse_ramp(tmp_path, monkeypatch, capsys, fast, slow):
+    startup_folder(tmp_path, fast, slow)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["startup"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["ready_cycle"] == 7
+    assert got["first_edge_us"] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [("ready_never.txt", "READY low"), ("no_ready.txt", "no vector 'v(ready)'")])
+def test_post_ready_cycle_fails(tmp_path, monkeypatch, capsys, case, message):
+    startup_folder(tmp_path, "clean.txt", case)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["startup"]) != 0
+    err = capsys.readouterr().err
+    assert message in err and post.STARTUP_FILES["ramp_1ms"] in err
 
 
 def test_post_startup_at_minimum_supply(tmp_path, monkeypatch, capsys):
     # at a corner whose supply is 1.08 V the start is where it comes within 2 mV of it
     for name in post.STARTUP_FILES.values():
-        d = load_wrdata(read_case("clean.txt", tmp_path), ["time", "v(vdd)", "v(clk)"])
-        rows = np.column_stack((d["time"], d["v(vdd)"] * 0.9, d["v(clk)"]))
-        np.savetxt(tmp_path / name, rows, header="time v(vdd) v(clk)", comments="")
+        d = load_wrdata(read_case("clean.txt", tmp_path), post.STARTUP_VECTORS)
+        d["v(vdd)"] *= 0.9
+        rows = np.column_stack([d[vector] for vector in post.STARTUP_VECTORS])
+        np.savetxt(tmp_path / name, rows, header=" ".join(post.STARTUP_VECTORS), comments="")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     assert post.main(["startup"]) == 0
@@ -164,7 +214,7 @@ def test_post_startup_fails_on_either_ramp(tmp_path, monkeypatch, capsys, fast, 
     assert "stopped" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("content", [None, "", "time v(vdd) v(clk)\n0 0 0\n1e-6 0.5 x\n2e-6 1.2 0\n"])
+@pytest.mark.parametrize("content", [None, "", "time v(vdd) v(clk) v(xdut.biasok) v(ready)\n0 0 0 0 0\n1e-6 0.5 x 0 0\n2e-6 1.2 0 1.2 0\n"])
 def test_post_startup_missing_or_garbled(tmp_path, monkeypatch, capsys, content):
     startup_folder(tmp_path, "clean.txt", "clean.txt")
     target = tmp_path / post.STARTUP_FILES["ramp_1ms"]

@@ -11,7 +11,10 @@ RAMP = 10 * US            # the supply crosses 1.08 V at 9 us
 HIGH, LOW = 15.2 * US, 14.8 * US
 EDGE = 2e-9
 FIRST_RISE = 12 * US
-END = 200 * US
+END = 300 * US
+BIASOK_RISE = 6 * US      # BIASOK rises here and follows the supply
+READY_DELAY = 1e-9        # READY rises this long after its CLK edge
+READY_EDGE = 8
 
 
 def phases(count, short=None):
@@ -37,12 +40,27 @@ def clock_points(lengths, end=END):
     return points
 
 
-def write(name, lengths, about, end=END):
+def ready_points(lengths, ready_edge, end=END):
+    """READY low until ready_edge rising CLK edges have passed, then high; low to the end if the
+    clock has fewer."""
+    rises = FIRST_RISE + np.concatenate(([0.0], np.cumsum(lengths)))[::2]
+    rises = rises[rises + EDGE / 2 < end]
+    if ready_edge is None or rises.size < ready_edge:
+        return [(0.0, 0.0), (end, 0.0)]
+    t = rises[ready_edge - 1] + READY_DELAY
+    return [(0.0, 0.0), (t - EDGE / 2, 0.0), (t + EDGE / 2, VDD), (end, VDD)]
+
+
+def write(name, lengths, about, end=END, ready_edge=READY_EDGE, columns=("v(vdd)", "v(clk)", "v(xdut.biasok)", "v(ready)")):
     clk = np.array(clock_points(lengths, end))
     supply = np.array([(0.0, 0.0), (RAMP, VDD), (end, VDD)])
-    t = np.union1d(clk[:, 0], supply[:, 0])
-    rows = np.column_stack((t, np.interp(t, *supply.T), np.interp(t, *clk.T)))
-    lines = [f"# synthetic, written by make_cases.py: {about}", "time v(vdd) v(clk)"]
+    biasok = np.array([(0.0, 0.0), (BIASOK_RISE - EDGE / 2, 0.0), (BIASOK_RISE + EDGE / 2, 0.6 * VDD),
+                       (RAMP, VDD), (end, VDD)])
+    ready = np.array(ready_points(lengths, ready_edge, end))
+    t = np.union1d(np.union1d(clk[:, 0], supply[:, 0]), np.union1d(biasok[:, 0], ready[:, 0]))
+    waves = {"v(vdd)": supply, "v(clk)": clk, "v(xdut.biasok)": biasok, "v(ready)": ready}
+    rows = np.column_stack([t] + [np.interp(t, *waves[column].T) for column in columns])
+    lines = [f"# synthetic, written by make_cases.py: {about}", "time " + " ".join(columns)]
     lines += [" ".join(f"{x:.9e}" for x in row) for row in rows]
     (HERE / name).write_text("\n".join(lines) + "\n")
 
@@ -54,3 +72,6 @@ if __name__ == "__main__":
     write("stuck.txt", [], "one rising edge, then CLK stays high")
     write("stopped.txt", [HIGH], "one high phase, then CLK stays low")
     write("died.txt", phases(6), "six phases, then CLK stays high")
+    write("ready_seventh.txt", phases(20), "READY on the seventh rising CLK edge", ready_edge=7)
+    write("ready_never.txt", phases(20), "READY stays low", ready_edge=None)
+    write("no_ready.txt", phases(20), "no READY column", columns=("v(vdd)", "v(clk)", "v(xdut.biasok)"))
