@@ -156,12 +156,16 @@ def figures(out):
     return {k: float(v) for k, v in (line.split(" = ") for line in out.strip().splitlines())}
 
 
-@pytest.mark.parametrize("fast, slow", [("clean.txt", "runt_high.txt"), ("runt_high.txt", "clean.txt")])
-def test_post_startup_takes_the_later_ramp(tmp_path, monkeypatch, capsys, fast, slow):
+def post_startup(tmp_path, monkeypatch, fast, slow):
     startup_folder(tmp_path, fast, slow)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["startup"]) == 0
+    return post.main(["startup"])
+
+
+@pytest.mark.parametrize("fast, slow", [("clean.txt", "runt_high.txt"), ("runt_high.txt", "clean.txt")])
+def test_post_startup_takes_the_later_ramp(tmp_path, monkeypatch, capsys, fast, slow):
+    assert post_startup(tmp_path, monkeypatch, fast, slow) == 0
     got = figures(capsys.readouterr().out)
     expected = {"clean.txt": 3.0, "runt_high.txt": 29.2}
     assert got["first_edge_ramp_10us_us"] == pytest.approx(expected[fast], abs=1e-3)
@@ -172,10 +176,7 @@ def test_post_startup_takes_the_later_ramp(tmp_path, monkeypatch, capsys, fast, 
 
 @pytest.mark.parametrize("fast, slow", [("clean.txt", "ready_seventh.txt"), ("ready_seventh.txt", "clean.txt")])
 def test_post_ready_cycle_takes_the_worse_ramp(tmp_path, monkeypatch, capsys, fast, slow):
-    startup_folder(tmp_path, fast, slow)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["startup"]) == 0
+    assert post_startup(tmp_path, monkeypatch, fast, slow) == 0
     got = figures(capsys.readouterr().out)
     assert got["ready_cycle"] == 7
     assert got["first_edge_us"] == pytest.approx(3.0, abs=1e-3)
@@ -183,10 +184,7 @@ def test_post_ready_cycle_takes_the_worse_ramp(tmp_path, monkeypatch, capsys, fa
 
 @pytest.mark.parametrize("case, message", [("ready_never.txt", "READY low"), ("no_ready.txt", "no vector 'v(ready)'")])
 def test_post_ready_cycle_fails(tmp_path, monkeypatch, capsys, case, message):
-    startup_folder(tmp_path, "clean.txt", case)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["startup"]) != 0
+    assert post_startup(tmp_path, monkeypatch, "clean.txt", case) != 0
     err = capsys.readouterr().err
     assert message in err and post.STARTUP_FILES["ramp_1ms"] in err
 
@@ -207,10 +205,7 @@ def test_post_startup_at_minimum_supply(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("fast, slow", [("clean.txt", "died.txt"), ("died.txt", "clean.txt")])
 def test_post_startup_fails_on_either_ramp(tmp_path, monkeypatch, capsys, fast, slow):
-    startup_folder(tmp_path, fast, slow)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["startup"]) != 0
+    assert post_startup(tmp_path, monkeypatch, fast, slow) != 0
     assert "stopped" in capsys.readouterr().err
 
 
