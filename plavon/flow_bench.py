@@ -1,5 +1,4 @@
-"""Signoff command bench of plavon_ready: the stock ORFS flow, its routing violations, and the worst
-setup and hold slack at the slow and fast corners, timed one corner at a time on the routed block."""
+"""Signoff command bench of the stock OpenROAD flow of plavon_ready: python3 -m plavon.flow_bench"""
 
 import argparse
 import os
