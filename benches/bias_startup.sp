@@ -16,15 +16,13 @@ cdec vdd 0 100p
 vsense vdd vdd_bias 0
 ren vdd en 10k
 
-* The units and the READY logic are wired as in plavon_units, except that the bias's EN is tied high from power-up
+* The units are wired as in plavon_osc, except that the bias's EN is tied high from power-up
 * rather than taken from RUN, so the start-up cannot lean on RUN lagging the supply.
 xbias vdd_bias 0 vdd_bias vg pb pc biasok plavon_bias
 xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
 xctrl vdd 0 en vg cmp rst sw clk run biasok plavon_ctrl
-xready biasok clk en ready vdd 0 plavon_ready
-xwires 0 vg pb pc rst sw vc1 cmp run clk biasok ready plavon_wires
+xwires 0 vg pb pc rst sw vc1 cmp run clk biasok 0 plavon_wires
 xload clk vdd load
-xload_ready ready vdd load
 
 * With the default trtol of 7 and steps of 200 ns or more, the time step collapses at node vdd at
 * a comparator event (timestep too small), so the step control is tightened.

@@ -9,9 +9,9 @@ rsup sup vdd 10
 cdec vdd 0 100p
 ren vdd en 10k
 
-xdut vdd 0 en clk ready plavon
+* the oscillator without the READY gates, which do not move the clock and would double the run time
+xdut vdd vdd vdd 0 en clk biasok plavon_osc
 xload clk vdd load
-xload_ready ready vdd load
 
 
 .control

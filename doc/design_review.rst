@@ -106,7 +106,7 @@ Cases of the second reading
    * - A2
      - With EN tied high, plavon_ready has no reset at power-up and READY could be high long before the eighth cycle.
      - serious
-     - plavon_ready is cleared by BIASOK, which is low from power-up until the bias current is up, as well as by EN, and READY is gated by that clear, so it is low whatever the registers hold. Its test powers up with EN tied high and the registers preset to ones. BIASOK does not clear on a dip of the supply to 0.3 V (review_biasok_brownout in the pending list).
+     - plavon_ready is cleared by BIASOK, which is low from power-up until the bias current is up, as well as by EN, and READY is gated by that clear, so it is low whatever the registers hold. Its test powers up with EN tied high and the registers preset to ones. BIASOK is not a supply monitor, though. It does not clear on a dip of the supply to 0.3 V, and on a 1 ms ramp it lets READY rise at 0.70 V (review_biasok_brownout and review_ready_slow_ramp in the pending list).
      - logic_unknown_outputs and logic_failures rows, testbench case power_up (EN tied high, the count forced to ones and to X while BIASOK is low, READY low and known until the eighth edge after BIASOK rises), with 0 unknown outputs (``signoff sim signoff/plavon.toml logic``)
    * - A3
      - No own script measures LU.b and the wide-metal spacing, so a rule the deck skips would pass unseen.

@@ -71,9 +71,9 @@ The flow bench of signoff/plavon.toml (plavon/flow_bench.py) runs the whole flow
 
 `make ready-spice` writes spice/plavon_ready.spice from the flow's final netlist with flow/ready_spice.tcl, a Yosys script that keeps the kit's port order of each cell and leaves out fill and decap cells. The top places plavon_ready inside plavon_units on the control supply. There it adds 12.3 nA to the control unit's current at tt, and the power at tt goes from 127.7 to 142.5 nW (`signoff sim signoff/plavon.toml osc --corner tt --samples 0`, before and after, at 32.627 kHz both times).
 
-The startup bench counts, for each ramp, the rising CLK edges from the last rise of BIASOK up to and including the one on which READY rises (ready_cycle). Every level is taken against the supply, as the logic sees it, so that edges during a slow ramp count too. At tt both ramps read 8 (`signoff sim signoff/plavon.toml startup --corner tt --samples 0`), and the first settled edge stays at 10.8 and 24.8 us. Note that in the 1 ms ramp BIASOK rises at 361 us with the supply at 0.43 V, the clock starts at 0.57 V with short periods, and READY rises at 588 us with the supply at 0.70 V. That is 312 us before the supply reaches 1.08 V, while the period is still 27.5 us against the settled 30.6 us. The specification has no row on ready_cycle yet.
+The startup bench counts, for each ramp, the rising CLK edges from the last rise of BIASOK up to and including the one on which READY rises (ready_cycle). Every level is taken against the supply, as the logic sees it, so that edges during a slow ramp count too. At tt both ramps read 8 (`signoff sim signoff/plavon.toml startup --corner tt --samples 0`), and the first settled edge stays at 10.8 and 24.8 us. Note that in the 1 ms ramp BIASOK rises at 361 us with the supply at 0.43 V, the clock starts at 0.57 V with short periods, and READY rises at 588 us with the supply at 0.70 V. That is 312 us before the supply reaches 1.08 V, while the period is still 27.5 us against the settled 30.6 us. The specification has no row on READY, so the project's own row ready_cycle holds it to the eighth edge. signoff/pending lists the early READY on a slow ramp.
 
-The gate netlist slows every whole-circuit transient by about 2.5 times. At tt the osc bench took 323 s of CPU against 126 s before, and the startup bench, whose records now run on until READY has risen at ss, took 927 s against 271 s.
+The gate netlist has more transistors than the oscillator itself (20 cells) and slows a whole-circuit transient by about 2.5 times. At tt the osc bench took 323 s of CPU against 126 s before, and the startup bench, whose records now run on until READY has risen at ss, took 927 s against 271 s. The gates only watch CLK, EN and BIASOK, and the osc bench read 32.627 kHz with and without them, so the drift and supply benches, which hold 23 and 9 transients, simulate plavon_osc, the oscillator without the READY gates, and the osc, startup and model benches simulate the whole top with them. The startup bench holds READY's cycle to 8 at every corner in the project's row ready_cycle.
 
 ## Use
 

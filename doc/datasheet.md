@@ -107,8 +107,8 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 **Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.8 to 24.8 us (startup row, extracted core, signoff run of 27f587d). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the block still draws 7.2 to 7.4 nA at tt (`make review-enable`, schematic), the off-leakage of its lv devices.
 
-**READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY. Note that BIASOK stays high through a 200 us dip of the supply to 0.3 V (`make review-restart`), so READY does not flag a brown-out. The always-on domain's own power-on reset must cover that case.
+**READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY. BIASOK only tells that the bias current is up, and it is not a supply monitor. On a slow supply ramp with EN tied high the clock starts well below 1.08 V, and READY can rise before the supply is valid. On the 1 ms ramp at tt, BIASOK rises at 0.43 V and READY at 0.70 V, while the period is still 27.5 us against the settled 30.6 us (startup testbench, extracted core). BIASOK also stays high through a 200 us dip of the supply to 0.3 V (`make review-restart`). EN should therefore be held low by the always-on domain's power-on reset until its supply is valid, so that READY counts its eight edges at the final supply. A supply-valid term in BIASOK is planned and listed as open.
 
 **CLK load.** The figures on this page are for one kit inverter input and 20 fF of wiring. A heavier load slows the buffer's edges and adds C·VDD²·f of power (about 1 nW for 20 fF at 1.2 V). The frequency was not characterised against the load.
 
-**What the always-on domain provides.** A supply of 1.08 to 1.32 V with local decoupling (100 pF in every simulation), EN as a static level (high to run), and a power-on reset of its own for brown-outs. Plavon needs no reference, bias current or trim from outside.
+**What the always-on domain provides.** A supply of 1.08 to 1.32 V with local decoupling (100 pF in every simulation), EN as a static level (high to run) held low until the supply is valid, and a power-on reset of its own for brown-outs. Plavon needs no reference, bias current or trim from outside.
