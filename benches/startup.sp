@@ -27,7 +27,9 @@ tran 10n 320u 0 200n
 wrdata startup_10us.txt v(vdd) v(clk) v(xdut.biasok) v(ready)
 alterparam ramp=1m
 reset
-tran 10n 1.35m 0 200n
+* With steps of up to 200 ns the 1 ms ramp lost its time step at node vdd at ss (timestep too small at
+* 677 us, READY gates in the circuit), so its steps are held to 100 ns.
+tran 10n 1.35m 0 100n
 wrdata startup_1ms.txt v(vdd) v(clk) v(xdut.biasok) v(ready)
 .endc
 .end

@@ -44,7 +44,7 @@ Findings of the plan's review
      - A ready counter of 64 cycles puts READY past the start-up limit at the slow end.
      - serious
      - READY on the eighth cycle, and CLK is never gated.
-     - startup row; logic_failures row, testbench case ready_eighth_edge (READY on the eighth rising CLK edge and not on the seventh) and the re-arming cases rearm_after_enable_clk_high, rearm_after_enable_clk_low and rearm_after_biasok, with 0 failures (``signoff sim signoff/plavon.toml logic``)
+     - startup row; ready_cycle row (startup testbench on transistors, READY on the eighth CLK edge after BIASOK on both supply ramps at every corner); logic_failures row, testbench case ready_eighth_edge (READY on the eighth rising CLK edge and not on the seventh) and the re-arming cases rearm_after_enable_clk_high, rearm_after_enable_clk_low and rearm_after_biasok, with 0 failures (``signoff sim signoff/plavon.toml logic``)
    * - 7
      - EN falling just after a rising CLK edge leaves a high phase of any width.
      - moderate

@@ -10,6 +10,10 @@ out=${1:-$root/build/flow}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 
+# A calling make's flags (-j with its job server, --output-sync) reach the flow's make through the
+# environment and leave some of its rules undefined, so the flow starts from a clean make.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Make runs from the output folder, because some steps write into their working folder and that
 # must never be FLOW_HOME.
 exec make -C "$out" -f "$FLOW_HOME/Makefile" --no-print-directory \
