@@ -17,21 +17,26 @@ Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 f
 
 ## Results
 
-Every figure in the table comes from one `signoff run signoff/plavon.toml` in `.ci/run` on a clean clone of 229533a, and the CI run on 84d55f5, which changed no circuit, bench or configuration (only the order of the runs, the osc plot's title and the documents), gave the same figures, with plavon_core extracted from its layout by Magic (the devices and their capacitance, `parasitics = "c"`) and plavon_bias and plavon_ctrl simulated from their schematic netlists with the estimated wire loads between the units (spice/plavon_wires.spice). signoff's table labels each row "met on the schematic"; its notes name plavon_bias and plavon_ctrl as simulated with no layout extracted, and the netlists in its run folders hold plavon_core as Magic extracted it. The model and the READY logic are not built yet, and signoff/pending lists them with every row and review case that is not met yet, so that run ends SIGNOFF OPEN.
+Every figure in the table comes from one `signoff run signoff/plavon.toml` in `.ci/run` on a clean clone of ab6c7c5, with plavon_core extracted from its layout by Magic (the devices and their capacitance, `parasitics = "c"`), and plavon_bias, plavon_ctrl and the READY gates simulated from their netlists with the estimated wire loads between the units (spice/plavon_wires.spice). signoff's table labels each row "met on the schematic"; its notes name the units that have no extracted layout, and the netlists in its run folders hold plavon_core as Magic extracted it. The model rows compare the Icarus model with the same transistors, the logic rows run in Icarus and the flow rows in OpenROAD. The datasheet (doc/datasheet.md) has the same figures with its curves. signoff/pending lists the review cases and the CI time that are still open, so the run ends SIGNOFF OPEN.
 
 | Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|---|
 | Settled full-swing cycles in 440 us | at least 8 | 10 | 12 | 15 |
 | Frequency | 21.30 to 44.24 kHz | 27.34 kHz | 32.63 kHz | 39.65 kHz |
-| Power (the row holds at tt) | at most 250 nW | | 127.7 nW | |
+| Power (the row holds at tt) | at most 250 nW | | 142.7 nW | |
 | Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.41 % | 0.88 % | 0.96 % |
 | Worst drift of 20 mismatch samples, tt | within ±2.5 % | | 1.09 % (sample 5) | |
 | Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 0.85 %/V | 0.41 %/V | 0.58 %/V |
 | First settled clock edge after 1.08 V, later of two ramps | at most 1000 us | 15.0 us | 24.8 us | 5.8 us |
+| READY's CLK edge after BIASOK, both ramps (project row) | exactly 8 | 8 | 8 | 8 |
 | Reference start-up within 1 % | at most 500 us | 21.0 us | 16.1 us | 18.5 us |
 | Reference return ratio, DC to 10 MHz | at most 0.8 | 0.44 | 0.44 | 0.46 |
+| Model period against the transistors | within 2 % | 0.03 % | 0.04 % | 0.12 % |
+| Model frequency (project row, at tt) | 21.30 to 44.24 kHz | | 32.64 kHz | |
+| READY testbench, failed checks and unknown outputs (Icarus) | 0 and 0 | | 0 and 0 | |
+| Routing violations, worst slack at the slow and fast Liberty corners, 5 % derate (OpenROAD) | 0, at least 0 ns | | 0 violations; 0.44 ns slow, 0.18 ns fast | |
 
-The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.25 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit draws 60.4 nA, the core 17.9 nA and the control 28.1 nA (osc bench, same run). Both planted circuit faults of that configuration are caught: C1 tiled with half its units, patched into the schematic and the layout, fails the frequency row at all three corners (50.1 to 71.5 kHz), and plavon_bias with its start-up switch MSW drained into the sense node instead of the injectors fails the bias_startup row, because at ss, 1.08 V, 0 C the reference does not start (at tt and ff it still comes up within the row's limit without the injectors).
+The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.25 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit draws 60.4 nA, the core 17.9 nA and the control with the READY gates 40.5 nA (osc bench, same run). The four planted faults of that configuration are caught: C1 tiled with half its units, patched into the schematic and the layout, fails the frequency row at all three corners and the model's own frequency row at tt; plavon_bias with its start-up switch MSW drained into the sense node instead of the injectors fails the bias_startup row, because at ss, 1.08 V, 0 C the reference does not start; and READY on the seventh cycle fails the READY testbench.
 
 The same CI run judges two more configurations. signoff/plavon_core.toml holds the drawn core to the kit's DRC and LVS and to the frequency row (the figures above), and catches the layout fault that leaves out C2's top-plate vias; it ends SIGNOFF PASS. signoff/crossing_rows.toml keeps the crossing that failed on the first circuit as a row of its own: supply sensitivity at ss transistors with bcs passives, 1.08 to 1.32 V, 0 C reads 1.004 %/V (at most 2 %/V, was 2.36 %/V), SIGNOFF PASS.
 
@@ -64,7 +69,20 @@ model/plavon.sv is the oscillator as its period equation, in SystemVerilog for I
 
 The model bench of signoff/plavon.toml (plavon/model_bench.py, with the fits in plavon/model_extract.py) takes the three units at the corner from signoff and makes every parameter in its own run folder. A DC sweep of VC1 through the trip gives VB. A loop run of the three units from power-up, with SW held low, gives the ramp slope (so tau_RC counts the comparator's current), TCMP, TRST and VRES. A share run drives RST and SW from sources with the loop's timing, and gives C1 from a test current of 2 nA, C2 from a ramp with SW held closed, and the leakage charge from what six shares in a row take off the ramp, extrapolated to the settled share. These runs go at 0, 27, 50 and 70 C and at both supply ends, and the bench then runs the model and the whole circuit (the osc testbench) at the corner and prints the period error. The parameter files in model/ were written by the bench (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
 
-MODEL_TABLE
+The model bench's figures at each corner's own supply and temperature, from the CI run of ab6c7c5 (model fitted to the extracted core):
+
+| Figure | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
+|---|---|---|---|
+| Frequency, transistors | 27.335 kHz | 32.627 kHz | 39.646 kHz |
+| Frequency, model | 27.343 kHz | 32.640 kHz | 39.597 kHz |
+| Period error, model against transistors | -0.03 % | -0.04 % | +0.12 % |
+| VB | 248.5 mV | 229.3 mV | 195.9 mV |
+| tau_RC | 16.84 us | 14.06 us | 11.84 us |
+| TCMP | 1289 ns | 1139 ns | 1051 ns |
+| TRST | 88 ns | 76 ns | 120 ns |
+| VRES (the reset switch's charge as it opens) | -1.20 mV | -1.67 mV | -1.65 mV |
+| Leakage charge a ramp | 0.16 fC | 1.06 fC | 10.3 fC |
+| Worst ratio of successive share gains | 0.58 | 0.56 | 0.36 |
 
 The model's own frequency is held to the frequency row's range at tt by the project's row model_frequency, so that the planted C1 fault, whose transistors run at 59.4 kHz, fails it at 59.7 kHz through the model (model bench on the faulty copy at tt, outside signoff). The C1 fault is therefore listed twice in signoff/plavon.toml, once for the frequency row and once for model_frequency.
 
@@ -74,7 +92,7 @@ The model's own frequency is held to the frequency row's range at tt by the proj
 |---|---|---|
 | Model, temperature sweep at one corner and leakage scale | 71 | 0.24 to 0.29 s |
 | Model, supply sweep at one corner and temperature | 25 | 0.10 to 0.11 s |
-| Transistors, osc testbench at tt (schematic, 440 us) | 1 | 168 s |
+| Transistors, osc testbench at tt (schematic, 440 us, READY gates in) | 1 | 455 s |
 
 The datasheet (doc/datasheet.md) plots the sweeps with transistor points, and `make datasheet RUN_ROOT=DIR` draws its curves and writes its results table from a checkout in which `make test` has run.
 
@@ -114,19 +132,22 @@ ngspice 45 with the kit's OSDI models, xschem, Magic with the kit's device gener
 
 ## Bench CPU times
 
-CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/plavon.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time on a clean clone of 229533a, core extracted, with the five benches, a three-corner osc run and `make sim` sharing the 8 cores (one thread a core). It includes the kit's model load of a few seconds for each deck.
+CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/plavon.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, core extracted, with other runs sharing the 8 cores (one thread a core). It includes the kit's model load of a few seconds for each deck. The osc and startup figures are for the top with the READY gates (on dbfe280, which added them), the others for the circuit without them (drift and bias on 21fd94c, supply on 229533a, before the gates).
 
 | Bench | Transients | CPU time | A transient |
 |---|---|---|---|
-| osc | one of 440 us | 152 s | 152 s |
-| drift | four of 320 us, at 0, 27, 50 and 70 C | 405 s | 101 s |
+| osc | one of 440 us, READY gates in | 323 s | 323 s |
+| drift | four of 320 us, at 0, 27, 50 and 70 C | 321 s | 80 s |
 | supply | three of 320 us (1.08, 1.2 and 1.32 V) at each of 0, 27 and 70 C | 838 s | 93 s |
-| startup | one of 180 us after a 10 us ramp, one of 1.16 ms with a 1 ms ramp | 271 s | |
-| bias | one of 200 us and two AC runs in each of two core states | 96 s | |
+| startup | one of 320 us after a 10 us ramp, one of 1.35 ms with a 1 ms ramp, READY gates in | 927 s | |
+| bias | one of 200 us and two AC runs in each of two core states | 71 s | |
+| model | trip sweeps, loop and share runs at 0, 27, 50 and 70 C and both supply ends, one osc run, the model | 575 s (4.1 min wall, three runs at a time) | |
+| logic | the READY testbench in Icarus | under 1 s | |
+| flow | the stock OpenROAD flow and two timing runs | 70 s (about 60 s wall) | |
 
-The whole-circuit transients take 93 to 152 s each, above the 60 s we aimed at and about half as long again as with the schematic core: the extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the osc record holds at least 10 settled cycles at the slow corner. signoff/pending lists this.
+The whole-circuit transients take 80 to 323 s each, above the 60 s we aimed at. The extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the READY gates more than double the devices of a run that holds them. signoff/pending lists this.
 
-The whole of `.ci/run` on a clean clone of 229533a, with the three configurations run one after the other, took 40 minutes on 8 cores: builds and pytest 1 minute, signoff/plavon_core.toml 3 minutes, signoff/crossing_rows.toml 6 minutes (one run of three transients), signoff/plavon.toml 32 minutes (spec 27, faults 5). The three now run side by side, so that the two small ones fill the cores that the large one leaves idle: on a clean clone of 84d55f5 the whole of `.ci/run` took 32 minutes on 8 cores, and on 27f587d 29 minutes, the time of signoff/plavon.toml (spec 25 minutes, faults 4), with signoff/plavon_core.toml (3 minutes) and signoff/crossing_rows.toml (6 minutes) alongside; both gave the same verdicts and figures.
+The whole of `.ci/run` took 29 minutes on 8 cores on a clean clone of 27f587d, before the model and the READY logic. With them it took 69 minutes on f00ebb8 (signoff/plavon.toml spec 47 minutes, faults 22 minutes), whose startup run at ss stopped on its time step and whose flow bench could not start under make -j.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Plavon datasheet
 
-Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 128 nW at 1.2 V and 27 C. No trim is applied to any figure on this page.
+Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 143 nW at 1.2 V and 27 C with its READY logic. No trim is applied to any figure on this page.
 
 A self-biased reference sets a current IB = VB/R through an rppd resistor, where VB is the gate-voltage difference of a thin-oxide and a thick-oxide NMOS. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens each ramp by an amount that rises steeply with temperature. This takes back the rising comparator delay and the positive temperature coefficient of the resistor. READY tells the always-on domain when the clock has settled.
 
@@ -55,6 +55,34 @@ Every result below was simulated with CLK driving one sg13g2_inv_1 input and 20 
 The table is written by `make datasheet` from the named signoff run. Transistor rows simulate the whole circuit with plavon_core extracted from its layout by Magic (devices and their capacitance) and plavon_bias, plavon_ctrl and the READY gates from their netlists with estimated wire loads between the units. The drift row's limit is ±2 %, printed here as the largest deviation from 27 C.
 
 <!-- results table: written by make datasheet -->
+
+Figures from the signoff run of ab6c7c5. Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies or mismatch samples).
+
+| Row | Limit | Unit | ss_1p08V_0C | tt | ff_1p32V_70C | Simulated |
+|---|---|---|---|---|---|---|
+| ready_cycle | at least 8, at most 8 | cycles | 8 | 8 | 8 | extracted core |
+| model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.64 |  | model, fitted to the extracted core |
+| function_typ | at least 8 | cycles |  | 12 |  | extracted core |
+| function | at least 8 | cycles | 10 | 12 | 15 | extracted core |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.65 | extracted core |
+| drift | at most 2 | % | 1.412 | 0.8754 | 0.9634 | extracted core |
+| drift_mismatch | at most 2.5 | % |  | 1.094 |  | extracted core |
+| drift_typ_stretch (stretch) | at most 0.5 | % |  | 0.8754 |  | extracted core |
+| supply | at most 2 | %/V | 0.8538 | 0.413 | 0.576 | extracted core |
+| supply_typ_stretch (stretch) | at most 0.5 | %/V |  | 0.2542 |  | extracted core |
+| power | at most 250 | nW |  | 142.7 |  | extracted core |
+| startup | at most 1000 | us | 14.98 | 24.81 | 5.849 | extracted core |
+| bias_startup | at most 500 | us | 21 | 16.1 | 18.54 | extracted core |
+| bias_loop_gain | at most 0.8 |  | 0.4366 | 0.4447 | 0.4601 | extracted core |
+| model_period | at most 2 | % | 0.02847 | 0.03846 | 0.1232 | model, fitted to the extracted core |
+| logic_failures | at most 0 |  |  | 0 |  | RTL in Icarus |
+| logic_unknown_outputs | at most 0 |  |  | 0 |  | RTL in Icarus |
+| flow_violations | at most 0 |  |  | 0 |  | routed in OpenROAD |
+| flow_slack_slow | at least 0 | ns |  | 0.4392 |  | routed in OpenROAD |
+| flow_slack_fast | at least 0 | ns |  | 0.1833 |  | routed in OpenROAD |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.65 | extracted core alone |
+| supply_ss_bcs | at most 2 | %/V | 1.004 |  |  | extracted core |
+
 <!-- end of results table -->
 
 ## Curves
@@ -77,7 +105,7 @@ Drift of the 20 fixed-seed mismatch samples at tt, 1.2 V, with the worst sample 
 
 ![Mismatch drift](datasheet_mismatch.png)
 
-Drift with the leakage device's current scaled by 0.5 and 2. The points are `make review-leak` on the schematic, which scales the kit device's own multiplier in a copy of the netlist.
+Drift with the leakage device's current scaled by 0.5 and 2. The points are `make review-leak` on the schematic, which scales the kit device's own multiplier in a copy of the netlist. The model scales instead the whole leakage charge that C2 hands to C1, which as measured takes in every current into C2, the off-currents of its switches included, so the two need not agree where those currents count (we did not separate them).
 
 ![Leakage sensitivity](datasheet_leakage.png)
 
@@ -105,7 +133,7 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 ## Integration notes
 
-**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.8 to 24.8 us (startup row, extracted core, signoff run of 27f587d). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the block still draws 7.2 to 7.4 nA at tt (`make review-enable`, schematic), the off-leakage of its lv devices.
+**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.8 to 24.8 us (startup row, extracted core, signoff run of ab6c7c5). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 7.2 to 7.4 nA at tt, the off-leakage of its lv devices (`make review-enable`, schematic, run before the READY gates were added, whose own leakage was not measured).
 
 **READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY. BIASOK only tells that the bias current is up, and it is not a supply monitor. On a slow supply ramp with EN tied high the clock starts well below 1.08 V, and READY can rise before the supply is valid. On the 1 ms ramp at tt, BIASOK rises at 0.43 V and READY at 0.70 V, while the period is still 27.5 us against the settled 30.6 us (startup testbench, extracted core). BIASOK also stays high through a 200 us dip of the supply to 0.3 V (`make review-restart`). EN should therefore be held low by the always-on domain's power-on reset until its supply is valid, so that READY counts its eight edges at the final supply. A supply-valid term in BIASOK is planned and listed as open.
 
