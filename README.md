@@ -17,7 +17,7 @@ Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 f
 
 ## Results
 
-Every figure in the table comes from one `signoff run signoff/plavon.toml` in `.ci/run` on a clean clone of ab6c7c5, with plavon_core extracted from its layout by Magic (the devices and their capacitance, `parasitics = "c"`), and plavon_bias, plavon_ctrl and the READY gates simulated from their netlists with the estimated wire loads between the units (spice/plavon_wires.spice). signoff's table labels each row "met on the schematic"; its notes name the units that have no extracted layout, and the netlists in its run folders hold plavon_core as Magic extracted it. The model rows compare the Icarus model with the same transistors, the logic rows run in Icarus and the flow rows in OpenROAD. The datasheet (doc/datasheet.md) has the same figures with its curves. signoff/pending lists the review cases and the CI time that are still open, so the run ends SIGNOFF OPEN.
+Every figure in the table comes from one `signoff run signoff/plavon.toml` in `.ci/run` on a clean clone of 60b5311, with plavon_core extracted from its layout by Magic (the devices and their capacitance, `parasitics = "c"`), and plavon_bias, plavon_ctrl and the READY gates simulated from their netlists with the estimated wire loads between the units (spice/plavon_wires.spice). signoff's table labels each row "met on the schematic"; its notes name the units that have no extracted layout, and the netlists in its run folders hold plavon_core as Magic extracted it. The model rows compare the Icarus model with the same transistors, the logic rows run in Icarus and the flow rows in OpenROAD. The datasheet (doc/datasheet.md) has the same figures with its curves. Every check of that run passed, and it ends SIGNOFF PASS. signoff/pending, which CI prints after the three verdicts, lists what is still open outside signoff's checks: review cases of the design review, the missed stretch drift and the CI time.
 
 | Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ model/plavon.sv is the oscillator as its period equation, in SystemVerilog for I
 
 The model bench of signoff/plavon.toml (plavon/model_bench.py, with the fits in plavon/model_extract.py) takes the three units at the corner from signoff and makes every parameter in its own run folder. A DC sweep of VC1 through the trip gives VB. A loop run of the three units from power-up, with SW held low, gives the ramp slope (so tau_RC counts the comparator's current), TCMP, TRST and VRES. A share run drives RST and SW from sources with the loop's timing, and gives C1 from a test current of 2 nA, C2 from a ramp with SW held closed, and the leakage charge from what six shares in a row take off the ramp, extrapolated to the settled share. These runs go at 0, 27, 50 and 70 C and at both supply ends, and the bench then runs the model and the whole circuit (the osc testbench) at the corner and prints the period error. The parameter files in model/ were written by the bench (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
 
-The model bench's figures at each corner's own supply and temperature, from the CI run of ab6c7c5 (model fitted to the extracted core):
+The model bench's figures at each corner's own supply and temperature, from the CI run of 60b5311 (model fitted to the extracted core):
 
 | Figure | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
@@ -86,13 +86,13 @@ The model bench's figures at each corner's own supply and temperature, from the 
 
 The model's own frequency is held to the frequency row's range at tt by the project's row model_frequency, so that the planted C1 fault, whose transistors run at 59.4 kHz, fails it at 59.7 kHz through the model (model bench on the faulty copy at tt, outside signoff). The C1 fault is therefore listed twice in signoff/plavon.toml, once for the frequency row and once for model_frequency.
 
-`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison. CPU times from one run of `make sweeps`:
+`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison. CPU times from one run of `make sweeps` on 60b5311, with no other run on the machine:
 
 | Run | Points | CPU time |
 |---|---|---|
-| Model, temperature sweep at one corner and leakage scale | 71 | 0.24 to 0.29 s |
-| Model, supply sweep at one corner and temperature | 25 | 0.10 to 0.11 s |
-| Transistors, osc testbench at tt (schematic, 440 us, READY gates in) | 1 | 455 s |
+| Model, temperature sweep at one corner and leakage scale | 71 | 0.16 to 0.19 s |
+| Model, supply sweep at one corner and temperature | 25 | 0.06 to 0.09 s |
+| Transistors, osc testbench at tt (schematic, 440 us, READY gates in) | 1 | 366 s |
 
 The datasheet (doc/datasheet.md) plots the sweeps with transistor points, and `make datasheet RUN_ROOT=DIR` draws its curves and writes its results table from a checkout in which `make test` has run.
 
@@ -128,7 +128,7 @@ The leaf netlists come from the drawn schematics through xschem. `make netgen-le
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Magic with the kit's device generators, Netgen, KLayout (the binary for the layout picture, its Python module for our own rule check), Icarus Verilog for the model and the READY testbench, Yosys and OpenROAD-flow-scripts (found through FLOW_HOME, /opt/orfs/flow on this machine) for the READY logic, Python 3.11 with the packages of requirements.txt (installed into .venv by the Makefile), the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While signoff/pending lists an open item the verdict is SIGNOFF OPEN at best, with the open items printed from it.
+ngspice 45 with the kit's OSDI models, xschem, Magic with the kit's device generators, Netgen, KLayout (the binary for the layout picture, its Python module for our own rule check), Icarus Verilog for the model and the READY testbench, Yosys and OpenROAD-flow-scripts (found through FLOW_HOME, /opt/orfs/flow on this machine) for the READY logic, Python 3.11 with the packages of requirements.txt (installed into .venv by the Makefile), the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A check that fails ends the run SIGNOFF OPEN if signoff/pending lists it and SIGNOFF FAIL if not. signoff/pending also lists what signoff does not judge (review cases, the stretch drift, the CI time), and `make test` prints it after the verdicts.
 
 ## Bench CPU times
 
@@ -147,7 +147,7 @@ CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/pl
 
 The whole-circuit transients take 80 to 323 s each, above the 60 s we aimed at. The extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the READY gates more than double the devices of a run that holds them. signoff/pending lists this.
 
-The whole of `.ci/run` took 29 minutes on 8 cores on a clean clone of 27f587d, before the model and the READY logic. With them it took 69 minutes on f00ebb8 (signoff/plavon.toml spec 47 minutes, faults 22 minutes), whose startup run at ss stopped on its time step and whose flow bench could not start under make -j.
+The whole of `.ci/run` took 29 minutes on 8 cores on a clean clone of 27f587d, before the model and the READY logic. With them it took 69 minutes on f00ebb8 (signoff/plavon.toml spec 47 minutes, faults 22 minutes), whose startup run at ss stopped on its time step and whose flow bench could not start under make -j. On a clean clone of 60b5311, with both mended, it took 74 minutes on 8 cores, the time of signoff/plavon.toml (spec 55 minutes, faults 19 minutes), with signoff/plavon_core.toml and signoff/crossing_rows.toml (about 13 minutes each) alongside, and all three configurations ended SIGNOFF PASS. signoff starts the benches in the order of the configuration, so the three startup transients, 17 to 23 minutes each, begin 32 minutes into the spec stage, after the drift and supply runs, and in its last 7 minutes at most three cores are busy (times read from the run folders). Starting them first would save those few minutes; getting near 30 minutes needs fewer devices or shorter records in the runs that hold the READY gates, and signoff/pending lists it.
 
 ## Files
 

@@ -56,7 +56,7 @@ The table is written by `make datasheet` from the named signoff run. Transistor 
 
 <!-- results table: written by make datasheet -->
 
-Figures from the signoff run of ab6c7c5. Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies or mismatch samples).
+Figures from the signoff run of 60b5311. Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies or mismatch samples).
 
 | Row | Limit | Unit | ss_1p08V_0C | tt | ff_1p32V_70C | Simulated |
 |---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 ## Integration notes
 
-**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.8 to 24.8 us (startup row, extracted core, signoff run of ab6c7c5). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 7.2 to 7.4 nA at tt, the off-leakage of its lv devices (`make review-enable`, schematic, run before the READY gates were added, whose own leakage was not measured).
+**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.8 to 24.8 us (startup row, extracted core, signoff run of 60b5311). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 7.2 to 7.4 nA at tt, the off-leakage of its lv devices (`make review-enable`, schematic, run before the READY gates were added, whose own leakage was not measured).
 
 **READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY. BIASOK only tells that the bias current is up, and it is not a supply monitor. On a slow supply ramp with EN tied high the clock starts well below 1.08 V, and READY can rise before the supply is valid. On the 1 ms ramp at tt, BIASOK rises at 0.43 V and READY at 0.70 V, while the period is still 27.5 us against the settled 30.6 us (startup testbench, extracted core). BIASOK also stays high through a 200 us dip of the supply to 0.3 V (`make review-restart`). EN should therefore be held low by the always-on domain's power-on reset until its supply is valid, so that READY counts its eight edges at the final supply. A supply-valid term in BIASOK is planned and listed as open.
 
