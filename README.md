@@ -147,7 +147,7 @@ CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/pl
 
 The whole-circuit transients take 80 to 323 s each, above the 60 s we aimed at. The extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the READY gates more than double the devices of a run that holds them. signoff/pending lists this.
 
-The whole of `.ci/run` took 29 minutes on 8 cores on a clean clone of 27f587d, before the model and the READY logic. With them it took 69 minutes on f00ebb8 (signoff/plavon.toml spec 47 minutes, faults 22 minutes), whose startup run at ss stopped on its time step and whose flow bench could not start under make -j. On a clean clone of 60b5311, with both mended, it took 74 minutes on 8 cores, the time of signoff/plavon.toml (spec 55 minutes, faults 19 minutes), with signoff/plavon_core.toml and signoff/crossing_rows.toml (about 13 minutes each) alongside, and all three configurations ended SIGNOFF PASS. signoff starts the benches in the order of the configuration, so the three startup transients, 17 to 23 minutes each, begin 32 minutes into the spec stage, after the drift and supply runs, and in its last 7 minutes at most three cores are busy (times read from the run folders). Starting them first would save those few minutes; getting near 30 minutes needs fewer devices or shorter records in the runs that hold the READY gates, and signoff/pending lists it.
+The whole of `.ci/run` took 29 minutes on 8 cores on a clean clone of 27f587d, before the model and the READY logic. With them it took 69 minutes on f00ebb8 (signoff/plavon.toml spec 47 minutes, faults 22 minutes), whose startup run at ss stopped on its time step and whose flow bench could not start under make -j. On a clean clone of 60b5311, with both mended, it took 74 minutes on 8 cores, the time of signoff/plavon.toml (spec 55 minutes, faults 19 minutes), with signoff/plavon_core.toml and signoff/crossing_rows.toml (about 13 minutes each) alongside, and all three configurations ended SIGNOFF PASS. The three startup transients, 17 to 23 minutes each, begin 32 minutes into the spec stage, after the osc, drift and supply runs, and in its last 7 minutes at most three cores are busy (times read from the run folders). Moving the startup and model benches to the head of signoff/plavon.toml did not start them sooner: in the CI run of a1f35df, stopped after 10 minutes, the osc and drift runs again started first, in the order of the specification's rows, which the locked limits hold. Getting near 30 minutes needs fewer devices or shorter records in the runs that hold the READY gates, and signoff/pending lists it.
 
 ## Files
 
