@@ -139,7 +139,7 @@ CPU time of each bench at tt on one ngspice thread, from `signoff sim signoff/pl
 | osc | one of 440 us, READY gates in | 323 s | 323 s |
 | drift | four of 320 us, at 0, 27, 50 and 70 C | 321 s | 80 s |
 | supply | three of 320 us (1.08, 1.2 and 1.32 V) at each of 0, 27 and 70 C | 838 s | 93 s |
-| startup | one of 320 us after a 10 us ramp, one of 1.35 ms with a 1 ms ramp, READY gates in | 927 s | |
+| startup | on dbfe280: one of 180 us after a 10 us ramp, one of 1.16 ms with a 1 ms ramp, READY gates in. The present deck runs 320 us and 1.35 ms, with steps of at most 100 ns on the slow ramp, and was not timed alone | 927 s | |
 | bias | one of 200 us and two AC runs in each of two core states | 71 s | |
 | model | trip sweeps, loop and share runs at 0, 27, 50 and 70 C and both supply ends, one osc run, the model | 575 s (4.1 min wall, three runs at a time) | |
 | logic | the READY testbench in Icarus | under 1 s | |

@@ -1,6 +1,6 @@
 # Plavon datasheet
 
-Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 143 nW at 1.2 V and 27 C with its READY logic. No trim is applied to any figure on this page.
+Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 143 nW at 1.2 V and 27 C with its READY logic (power row, extracted core, signoff run of 60b5311). No trim is applied to any figure on this page.
 
 A self-biased reference sets a current IB = VB/R through an rppd resistor, where VB is the gate-voltage difference of a thin-oxide and a thick-oxide NMOS. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens each ramp by an amount that rises steeply with temperature. This takes back the rising comparator delay and the positive temperature coefficient of the resistor. READY tells the always-on domain when the clock has settled.
 
@@ -123,13 +123,13 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 **Supply.** The original runs from 0.8 V on 1.8 V devices. The always-on domain here is 1.2 V ±10 %, which is the core supply of SG13G2's sg13_lv devices, so Plavon runs from 1.08 to 1.32 V. The extra headroom pays for cascodes on every mirror and on the reference's lv device, which hold the supply sensitivity to 0.85 %/V at worst over the three corners. Drain-induced barrier lowering of the short thin-oxide devices would otherwise move VB against the comparator's trip with VDD.
 
-**Oxide pair.** The original's reference pairs a nominal 1.8 V NMOS with a thick-oxide NMOS (Section II-B). Plavon pairs sg13_lv_nmos (thin, 1.2 V) with sg13_hv_nmos (thick, 3.3 V). VB comes out at 229 mV at tt and 27 C and falls by 0.53 mV/K, from the trip runs of the model bench at tt.
+**Oxide pair.** The original's reference pairs a nominal 1.8 V NMOS with a thick-oxide NMOS (Section II-B). Plavon pairs sg13_lv_nmos (thin, 1.2 V) with sg13_hv_nmos (thick, 3.3 V). VB comes out at 229 mV at tt and 27 C and falls by 0.53 mV/K, from the trip runs of the model bench at tt (signoff run of 60b5311, extracted core).
 
 **Resistor type.** The original combines an unsalicided p-type poly resistor with a negative temperature coefficient and a salicided n-type poly resistor with a positive one, for a low-TC composite (Section II-B). The kit offers rppd and rhigh, and we use a single rppd (200 segments of 0.5 by 96 um). rppd spreads less over process and drifts far less with temperature than rhigh, and its residual positive coefficient raises the period with temperature in the same direction as the comparator delay, which LCBC can take back. A composite with rhigh would cancel the coefficient nominally, but its spread would set the drift at the corners.
 
-**Leakage sizing and its sensitivity.** The leakage device is an sg13_lv_nmos of W 1.95 um and L 8 um with its gate at VSS, behind a cutoff cascode. A long device spreads least in threshold over process. It is sized at tt to cancel about 0.6 of the uncompensated rise from 27 to 70 C, so that the errors at ss and ff come out about equal and opposite, because leakage spreads by a factor of 3 to 7 between tt and ff at 70 C. The model bench reads a leakage charge of 1.06 fC per ramp at tt and 27 C, rising by about 4 % per kelvin. With the path held off the drift is 1.83, 1.65 and 3.46 % at tt, ss and ff (`make review-leakoff`, schematic). With the leakage current scaled by 0.5 and 2, the drift stays between 0.41 and 1.25 % at all three corners (`make review-leak`, schematic).
+**Leakage sizing and its sensitivity.** The leakage device is an sg13_lv_nmos of W 1.95 um and L 8 um with its gate at VSS, behind a cutoff cascode. A long device spreads least in threshold over process. It is sized at tt to cancel about 0.6 of the uncompensated rise from 27 to 70 C, so that the errors at ss and ff come out about equal and opposite, because leakage spreads by a factor of 3 to 7 between tt and ff at 70 C. The model bench reads a leakage charge of 1.06 fC per ramp at tt and 27 C, rising by about 4 % per kelvin (signoff run of 60b5311, extracted core). With the path held off the drift is 1.83, 1.65 and 3.46 % at tt, ss and ff (`make review-leakoff`, schematic). With the leakage current scaled by 0.5 and 2, the drift stays between 0.41 and 1.25 % at all three corners (`make review-leak`, schematic).
 
-**Frequency.** 32.768 kHz is 18 times the original's frequency. C1 is six MIM units of 10.5 by 10.5 um, and the ramp takes about 15.4 us of the 30.5 us period. The comparator delay is about 1.1 us at tt (model bench), a larger part of the ramp than at 1.81 kHz, so LCBC has more to cancel. The original's forward-bias comparator is not ported, and the comparator is a plain common-gate stage with an inverter.
+**Frequency.** 32.768 kHz is 18 times the original's frequency. C1 is six MIM units of 10.5 by 10.5 um, and each of the period's two ramp cycles takes about 15.4 us of the 30.6 us period at tt (model bench and osc bench, signoff run of 60b5311, extracted core). The comparator delay is about 1.1 us at tt (model bench, same run), a larger part of the ramp than at 1.81 kHz, so LCBC has more to cancel. The original's forward-bias comparator is not ported, and the comparator is a plain common-gate stage with an inverter.
 
 ## Integration notes
 
