@@ -19,16 +19,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option temp=0
-tran 10n 320u 0 200n
+tran 10n 260u 0 200n
 wrdata drift_0.txt v(clk)
 option temp=27
-tran 10n 320u 0 200n
+tran 10n 260u 0 200n
 wrdata drift_27.txt v(clk)
 option temp=50
-tran 10n 320u 0 200n
+tran 10n 260u 0 200n
 wrdata drift_50.txt v(clk)
 option temp=70
-tran 10n 320u 0 200n
+tran 10n 260u 0 200n
 wrdata drift_70.txt v(clk)
+* CPU time of the run, for the CPU table
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

@@ -5,6 +5,7 @@
 
 * EN is tied to the supply, so the bias and the clock start with the supply alone
 .param ramp=10u
+.csparam slow_stop = {1m * 1.08 / vdd + 200u}
 vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 1k
 cdec vdd 0 100p
@@ -28,8 +29,11 @@ wrdata startup_10us.txt v(vdd) v(clk) v(xdut.biasok) v(ready)
 alterparam ramp=1m
 reset
 * With steps of up to 200 ns the 1 ms ramp lost its time step at node vdd at ss (timestep too small at
-* 677 us, READY gates in the circuit), so its steps are held to 100 ns.
-tran 10n 1.35m 0 100n
+* 677 us, READY gates in the circuit), so its steps are held to 100 ns. READY rises before the supply
+* is up, so the record ends 200 us (five slow periods) after the supply reaches 1.08 V.
+tran 10n $&slow_stop 0 100n
 wrdata startup_1ms.txt v(vdd) v(clk) v(xdut.biasok) v(ready)
+* CPU time of the run, for the CPU table
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

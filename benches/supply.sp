@@ -21,17 +21,19 @@ xload clk vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 320u 0 200n
+tran 10n 260u 0 200n
 wrdata supply_lo.txt v(clk)
 alterparam pick_lo=0
 alterparam pick_nom=1
 reset
-tran 10n 320u 0 200n
+tran 10n 260u 0 200n
 wrdata supply_nom.txt v(clk)
 alterparam pick_nom=0
 alterparam pick_hi=1
 reset
-tran 10n 320u 0 200n
+tran 10n 260u 0 200n
 wrdata supply_hi.txt v(clk)
+* CPU time of the run, for the CPU table
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from plavon.cpu import line as cpu_line
 from plavon.measure import MeasureError, average, first_crossing, load_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -304,4 +305,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cpu_line())
+    sys.exit(status)

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from plavon.cpu import line as cpu_line
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
 STA = ROOT / "flow" / "sta.tcl"
@@ -169,4 +171,6 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    status = main(sys.argv[1:])
+    print(cpu_line())
+    sys.exit(status)

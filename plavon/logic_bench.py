@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from plavon.cpu import line as cpu_line
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "plavon_ready_tb"
 SOURCES = [ROOT / "rtl" / "plavon_ready.sv", ROOT / "model" / "plavon.sv",
@@ -103,4 +105,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cpu_line())
+    sys.exit(status)

@@ -11,11 +11,12 @@ import numpy as np
 
 from plavon import model_extract as extract
 from plavon.bias_bench import BenchError, fill, run_ngspice
+from plavon.cpu import line as cpu_line
 from plavon.measure import MeasureError, frequency_khz, load_wrdata, periods, settle
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-OSC_DECK = ROOT / "benches" / "osc.sp"
+CLOCK_DECK = ROOT / "benches" / "clock.sp"
 MODEL = [ROOT / "model" / "plavon.sv", ROOT / "model" / "plavon_tb.sv"]
 
 TEMPS = (0, 27, 50, 70)
@@ -144,11 +145,11 @@ def read_share(folder, temp, vdd, vb, period):
 
 
 def whole_circuit(folder, header, netlist, vdd):
-    """Settled frequency of the whole circuit from the osc deck, in kHz."""
-    title, body = OSC_DECK.read_text().split("\n", 1)
+    """Settled frequency of the whole circuit without the READY gates, in kHz."""
+    title, body = CLOCK_DECK.read_text().split("\n", 1)
     text = "\n".join([title, ".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST", body])
-    run_ngspice(fill(text, {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}), folder, "osc")
-    record = load_wrdata(str(folder / "osc.txt"), ["time", "v(clk)"])
+    run_ngspice(fill(text, {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}), folder, "clock")
+    record = load_wrdata(str(folder / "clock.txt"), ["time", "v(clk)"])
     return frequency_khz(settle(periods(record["time"], record["v(clk)"], vdd), skip=SETTLE_SKIP))
 
 
@@ -298,4 +299,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cpu_line())
+    sys.exit(status)

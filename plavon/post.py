@@ -8,7 +8,9 @@ from plavon.measure import (MeasureError, average, drift_pct, edges, first_cross
                             periods, ready_cycle, settle, sens_pct_per_v)
 
 OSC_FILE = "osc.txt"
+CLOCK_FILE = "clock.txt"
 DRIFT_FILES = {0: "drift_0.txt", 27: "drift_27.txt", 50: "drift_50.txt", 70: "drift_70.txt"}
+MISMATCH_FILES = {0: "mismatch_0.txt", 27: "mismatch_27.txt", 70: "mismatch_70.txt"}
 SUPPLY_FILES = {"lo": "supply_lo.txt", "nom": "supply_nom.txt", "hi": "supply_hi.txt"}
 STARTUP_FILES = {"ramp_10us": "startup_10us.txt", "ramp_1ms": "startup_1ms.txt"}
 
@@ -65,9 +67,23 @@ def osc():
             ("ctrl_na", average(t, d["i(vctrl)"], t0, t1) * 1e9)]
 
 
-def drift(folder=None):
-    freqs = {T: _clk_khz(name, NOMINAL_VDD, folder) for T, name in DRIFT_FILES.items()}
+def clock(folder=None):
+    vdd = _env_volts("SIGNOFF_VDD")
+    d = load_wrdata(_path(CLOCK_FILE, folder), ["time", "v(clk)"])
+    try:
+        p = settle(periods(d["time"], d["v(clk)"], vdd), skip=SETTLE_SKIP)
+    except MeasureError as e:
+        raise type(e)(f"{CLOCK_FILE}: {e}") from None
+    return [("full_swing_cycles", len(p)), ("freq_khz", frequency_khz(p))]
+
+
+def drift(folder=None, files=DRIFT_FILES):
+    freqs = {T: _clk_khz(name, NOMINAL_VDD, folder) for T, name in files.items()}
     return [(f"freq_{T}_khz", f) for T, f in freqs.items()] + [("drift_pct", drift_pct(freqs, 27))]
+
+
+def mismatch(folder=None):
+    return drift(folder, MISMATCH_FILES)
 
 
 def supply():
@@ -118,7 +134,7 @@ def startup(folder=None):
         [("ready_cycle", worst)]
 
 
-BENCHES = {"osc": osc, "drift": drift, "supply": supply, "startup": startup}
+BENCHES = {"osc": osc, "clock": clock, "drift": drift, "mismatch": mismatch, "supply": supply, "startup": startup}
 
 
 def _fmt(x):

@@ -1,0 +1,7 @@
+# CPU table of a whole signoff run, from the cpu lines of its run logs
+# RUN_ROOT is a checkout where make test has run; CPU_SECTION names the table in doc/cpu_time.md
+CPU_SECTION ?= after
+
+.PHONY: cpu-table
+cpu-table: venv
+	$(PYTHON) -m plavon.cpu_table $(RUN_ROOT) $(CPU_SECTION) $(if $(CPU_LABEL),--label "$(CPU_LABEL)")
