@@ -40,8 +40,13 @@ test: build layout venv
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# the whole circuit takes every core, and the two small configurations one each beside it
+CORES := $(shell nproc)
+signoff-plavon: SIGNOFF_JOBS = $(CORES)
+signoff-plavon_core signoff-crossing_rows: SIGNOFF_JOBS = 1
+
 $(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
-	$(SIGNOFF) run signoff/$*.toml
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/$*.toml
 
 # plavon_ctrl takes its gates from the symbols in cells/, so every leaf depends on all of them
 DRAWN := $(wildcard cells/*.sch cells/*.sym)

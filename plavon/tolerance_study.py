@@ -162,6 +162,8 @@ def write(rows):
     for label in dict.fromkeys(label for label, *_ in rows):
         verdict = "passes" if verdicts[label] else "fails"
         lines.append(f"- {label}: ``{SETS[label]}``, {verdict}")
+    chosen = re.search(r'(?m)^options = "(.*)"$', CONFIG.read_text())
+    lines += ["", f"signoff/plavon.toml now runs every bench with ``{chosen[1] if chosen else 'no options line'}``."]
     DOC.write_text("\n".join(lines) + "\n")
     return verdicts
 
