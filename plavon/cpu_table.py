@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "cpu_time.md"
 CONFIGS = ("plavon", "plavon_core", "crossing_rows")
 CPU_LINE = re.compile(r"^cpu seconds: ([0-9.]+)\s*$", re.M)
+LOGS = ("run.log", "command.log")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
@@ -38,19 +39,23 @@ def corner_of(run):
 
 
 def from_logs(signoff_root):
-    """{(config, stage, bench, run): CPU seconds} from the cpu lines of every run.log."""
+    """{(config, stage, bench, run): CPU seconds} from the cpu line of every run's log."""
     found = {}
     for config in CONFIGS:
         folder = signoff_root / config
         if not folder.is_dir():
             raise TableError(f"{folder}: no such folder; the signoff run of {config} is missing")
-        for log in sorted(folder.glob("**/spec/*/*/run.log")):
-            key = run_key(log.parent.relative_to(folder))
+        for run in sorted(path for path in folder.glob("**/spec/*/*") if path.is_dir()):
+            key = run_key(run.relative_to(folder))
             if key is None:
                 continue
-            values = CPU_LINE.findall(log.read_text(errors="replace"))
+            # a deck's output is run.log, a command bench's command.log
+            logs = [run / name for name in LOGS if (run / name).is_file()]
+            if not logs:
+                raise TableError(f"{run}: no run.log or command.log")
+            values = CPU_LINE.findall(logs[0].read_text(errors="replace"))
             if not values:
-                raise TableError(f"{log}: no cpu seconds line")
+                raise TableError(f"{logs[0]}: no cpu seconds line")
             found[(config, *key)] = float(values[-1])
     if not found:
         raise TableError(f"{signoff_root}: no run logs")

@@ -6,11 +6,11 @@ from plavon import cpu, cpu_table
 from plavon.cpu_table import TableError
 
 
-def make_run(root, config, relative, seconds):
+def make_run(root, config, relative, seconds, log="run.log"):
     folder = root / "build" / "signoff" / config / relative
     folder.mkdir(parents=True)
     text = "ngspice output\n" + (f"cpu seconds: {seconds}\n" if seconds is not None else "")
-    (folder / "run.log").write_text(text)
+    (folder / log).write_text(text)
 
 
 def make_reports(root, seconds=(600.0, 120.0, 60.0)):
@@ -37,7 +37,7 @@ def test_logs_sum_samples_and_faults(tmp_path):
     make_run(tmp_path, "plavon", "spec/mismatch/tt_vdd_1.2_sample_1", 30.0)
     make_run(tmp_path, "plavon", "spec/mismatch/tt_vdd_1.2_sample_2", 90.0)
     make_run(tmp_path, "plavon", "spec/osc/tt", 300.0)
-    make_run(tmp_path, "plavon", "faults/drop/spec/bias/tt", 60.0)
+    make_run(tmp_path, "plavon", "faults/drop/spec/bias/tt", 60.0, log="command.log")
     make_run(tmp_path, "plavon_core", "spec/osc/tt", 120.0)
     make_run(tmp_path, "crossing_rows", "spec/supply/ss", 240.0)
     cpu = cpu_table.from_logs(tmp_path / "build" / "signoff")
@@ -56,6 +56,15 @@ def test_log_without_cpu_line_fails(tmp_path):
     for config in ("plavon_core", "crossing_rows"):
         make_run(tmp_path, config, "spec/osc/tt", 1.0)
     with pytest.raises(TableError, match="no cpu seconds"):
+        cpu_table.from_logs(tmp_path / "build" / "signoff")
+
+
+def test_run_without_log_fails(tmp_path):
+    make_reports(tmp_path)
+    for config in cpu_table.CONFIGS:
+        make_run(tmp_path, config, "spec/osc/tt", 1.0)
+    (tmp_path / "build" / "signoff" / "plavon" / "spec" / "osc" / "ss").mkdir()
+    with pytest.raises(TableError, match="no run.log"):
         cpu_table.from_logs(tmp_path / "build" / "signoff")
 
 
