@@ -4,12 +4,13 @@ CROSSING_BENCHES := osc drift supply startup bias
 CROSSING_OUT := build/crossings
 
 # A bench that misses a row exits non-zero but still leaves its figures, so every bench runs
-# and the gatherer judges them, a missing figure included.
+# and the gatherer judges them, a missing figure included. The core is simulated extracted.
 .PHONY: crossings
 crossings: build layout venv
-	@mkdir -p $(CROSSING_OUT)
+	rm -rf $(CROSSING_OUT)
+	mkdir -p $(CROSSING_OUT)
 	for bench in $(CROSSING_BENCHES); do \
-		$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+		$(SIGNOFF) sim $(REVIEW_CONFIG) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
 			--out $(CROSSING_OUT)/$$bench > $(CROSSING_OUT)/$$bench.log 2>&1 || true; \
 	done
 	$(PYTHON) -m plavon.crossings $(CROSSING_OUT)

@@ -1,4 +1,6 @@
 # drift with the leakage path held off
 .PHONY: review-leakoff
-review-leakoff: build
-	$(PYTHON) -m plavon.review_leakoff
+review-leakoff: build venv
+	rm -rf build/review/leakoff
+	$(REVIEW_SIM) leakoff --corner $(REVIEW_CORNERS) --at vdd=1.2 --out build/review/leakoff || true
+	$(PYTHON) -m plavon.review_leakoff build/review/leakoff

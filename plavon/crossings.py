@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "crossings.toml"
+CONFIG = ROOT / "signoff" / "review.toml"
 LIMITS = ROOT / "signoff" / "plavon.limits.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "review" / "crossings.rst"
@@ -22,9 +22,11 @@ def limits_of(rows):
 
 
 def rows_and_corners():
-    """The crossings' rows, each held to the locked limit of the row of the same name."""
+    """The crossings' rows, each held to the locked limit of the row of the same name, and the corners of
+    the review configuration that the locked file does not have."""
     config = tomllib.loads(CONFIG.read_text())
-    locked = limits_of(tomllib.loads(LIMITS.read_text())["spec"])
+    locked_file = tomllib.loads(LIMITS.read_text())
+    locked = limits_of(locked_file["spec"])
     rows = config["spec"]
     for row in rows:
         if row["name"] not in locked:
@@ -32,8 +34,9 @@ def rows_and_corners():
         if (row.get("min"), row.get("max")) != locked[row["name"]]:
             raise GatherError(f"{CONFIG.name}: row {row['name']} has limits {row.get('min')}, {row.get('max')}, "
                               f"the specification {locked[row['name']]}")
-    corners = [corner["name"] for corner in config["corner"]]
-    return rows, corners, config["corner"]
+    locked_corners = {corner["name"] for corner in locked_file["corner"]}
+    crossing = [corner for corner in config["corner"] if corner["name"] not in locked_corners]
+    return rows, [corner["name"] for corner in crossing], crossing
 
 
 def read_values(out):
@@ -120,7 +123,8 @@ def write(table, misses, corner_table):
              "with fast at the high supply and hot. The crossings below set process, passives, supply and",
              "temperature against each other, where a branch can lose its headroom or the LCBC share can be",
              "off its intended size. We run the osc, drift, supply, startup and bias testbenches there",
-             "through signoff/crossings.toml, which holds the same rows and limits as the specification.", "",
+             "through signoff/review.toml, which holds these corners and the same rows and limits as the",
+             "specification.", "",
              "Corners", "-------", "",
              "Passives are the res, cap and hbt sections of the kit, all three alike. Where a crossing",
              "names no passives they follow the transistors, as at the locked corners.", ""]

@@ -341,3 +341,66 @@ def ready_cycle(t, supply, clk, biasok, ready, floor=0.3):
         raise MeasureError(f"BIASOK {error}") from None
     clock = logic_edges(t, clk, supply, floor)
     return int(np.count_nonzero((clock > biasok_up) & (clock <= ready_up)))
+
+
+# Ramps of the timing core, shared by the core and jitter reviews
+
+def window(t, y, t0, t1):
+    """The samples of y inside [t0, t1], at least 3 of them."""
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 samples in [{t0:g}, {t1:g}]")
+    return t[inside], y[inside]
+
+
+def crossing(t, v, level, rising=True):
+    """First time v crosses level in the given direction, interpolated."""
+    if rising:
+        return first_crossing(t, v, level)
+    return first_crossing(t, -np.asarray(v, dtype=float), -level)
+
+
+def slope(t, y, t0, t1):
+    """Least-squares slope of y over [t0, t1]."""
+    tw, yw = window(np.asarray(t, dtype=float), np.asarray(y, dtype=float), t0, t1)
+    return float(np.polyfit(tw - tw[0], yw, 1)[0])
+
+
+def reset_windows(t, rst, vdd, skip=1):
+    """(start, end) of each complete RST-low interval, from a falling to the next rising mid-crossing,
+    leaving out the first skip intervals."""
+    falls = edges(t, rst, 0.1 * vdd, 0.9 * vdd, rising=False)
+    rises = edges(t, rst, 0.1 * vdd, 0.9 * vdd)
+    windows = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if later.size:
+            windows.append((float(fall), float(later[0])))
+    windows = windows[skip:]
+    if len(windows) < 2:
+        raise MeasureError(f"{len(windows)} complete ramps after skipping {skip}, need at least 2")
+    return windows
+
+
+def tcmp(t, vc1, cmp, rst, vdd, vtrip, cmp_falls, skip=1):
+    """Comparator delay of each ramp: from VC1 crossing vtrip to CMP crossing VDD/2 in its trip direction."""
+    t = np.asarray(t, dtype=float)
+    delays = []
+    for start, end in reset_windows(t, rst, vdd, skip):
+        tw, vw = window(t, np.asarray(vc1, dtype=float), start, end)
+        _, cw = window(t, np.asarray(cmp, dtype=float), start, end)
+        delays.append(crossing(tw, cw, vdd / 2, rising=not cmp_falls) - crossing(tw, vw, vtrip))
+    return np.array(delays)
+
+
+def check_settled(t, vb, t0, t1, band):
+    """Median of VB over [t0, t1]; raises if VB leaves band (relative) of it, or is not positive."""
+    tw, vw = window(np.asarray(t, dtype=float), np.asarray(vb, dtype=float), t0, t1)
+    middle = float(np.median(vw))
+    if not middle > 0:
+        raise MeasureError(f"VB {middle * 1e3:.2f} mV over [{t0:g}, {t1:g}], the bias is off")
+    worst = float(np.max(np.abs(vw - middle)))
+    if worst > band * middle:
+        raise MeasureError(f"VB moves {worst * 1e3:.2f} mV about {middle * 1e3:.2f} mV over [{t0:g}, {t1:g}], "
+                           f"the bias has not settled")
+    return middle

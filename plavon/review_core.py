@@ -1,18 +1,20 @@
-"""Block-level review figures of the comparator, timing core and LCBC: python3 -m plavon.review_core
+"""Block review of the comparator, timing core and LCBC.
 
-Runs the benches/review/core_*.sp decks through plavon.run at the three corners, prints the figures
-and writes doc/review/core_figures.rst. Any run or measurement that fails stops the target.
+python3 -m plavon.review_core bench is the core bench of signoff/review.toml, which runs every deck of the
+review at one corner, each planned from the runs before it. python3 -m plavon.review_core OUT measures the
+run folders that signoff sim left in OUT and writes doc/review/core_figures.rst.
 """
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from plavon.measure import MeasureError, average, edges, first_crossing, load_wrdata
-from plavon.run import ROOT, RunError, corners, run
+from plavon.bias_bench import BenchError
+from plavon.measure import (MeasureError, average, check_settled, crossing, load_wrdata, reset_windows, slope,
+                            tcmp, window)
+from plavon.review_runs import ROOT, command_deck, corners, environment, rst_table, run_folder, simulate
 
 CORNERS = ("tt", "ss_1p08V_0C", "ff_1p32V_70C")
 TEMPS = (0, 27, 70)
@@ -21,8 +23,6 @@ BENCHES = ROOT / "benches" / "review"
 OUT = ROOT / "build" / "review" / "core"
 DOC = ROOT / "doc" / "review" / "core_figures.rst"
 TARGET = "make review-core"
-JOBS = 4
-REUSE = False
 
 # ramp slope is fitted where VC1 runs from 10 % to 90 % of VB
 RAMP_LOW, RAMP_HIGH = 0.1, 0.9
@@ -74,19 +74,18 @@ def _subckt(path, name):
     raise MeasureError(f"{path}: no subcircuit {name}")
 
 
-def no_cmp_load():
+def no_cmp_load(netlist):
     """Patch that puts the leaves of plavon_core in the ramp deck, with the comparator's PB pin on VDD so
     that its load current IB/4 no longer flows into VC1. The leaves come from spice/plavon_core.spice
-    and their ports from the built netlist, so the copy follows both."""
+    and their ports from the netlist that signoff gives the bench, so the copy follows both."""
     ports, instances = _subckt(ROOT / "spice" / "plavon_core.spice", "plavon_core")
     nets = dict(zip(ports, CORE_LINE.split()[1:-1]))
-    built = ROOT / "build" / "schematic" / "plavon_core.spice"
     lines, lcbc = [], None
     for words in instances:
         cell = words[-1]
         mapped = [nets.get(w, f"core_{w}") for w in words[1:-1]]
         if cell == "plavon_cmp":
-            mapped[_subckt(built, cell)[0].index("pb")] = "vdd"
+            mapped[_subckt(netlist, cell)[0].index("pb")] = "vdd"
         if cell == "plavon_lcbc":
             lcbc = words[0]
         lines.append(" ".join([words[0]] + mapped + [cell]))
@@ -96,26 +95,6 @@ def no_cmp_load():
 
 
 # Measurements
-
-def _window(t, y, t0, t1):
-    inside = (t >= t0) & (t <= t1)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError(f"fewer than 3 samples in [{t0:g}, {t1:g}]")
-    return t[inside], y[inside]
-
-
-def crossing(t, v, level, rising=True):
-    """First time v crosses level in the given direction, interpolated."""
-    if rising:
-        return first_crossing(t, v, level)
-    return first_crossing(t, -np.asarray(v, dtype=float), -level)
-
-
-def slope(t, y, t0, t1):
-    """Least-squares slope of y over [t0, t1]."""
-    tw, yw = _window(np.asarray(t, dtype=float), np.asarray(y, dtype=float), t0, t1)
-    return float(np.polyfit(tw - tw[0], yw, 1)[0])
-
 
 def capacitance(t, v, i, t0, t1):
     """Capacitance driven by a voltage source: current out of the source over the ramp slope.
@@ -130,43 +109,16 @@ def capacitance(t, v, i, t0, t1):
     return c
 
 
-def reset_windows(t, rst, vdd, skip=1):
-    """(start, end) of each complete RST-low interval, from a falling to the next rising mid-crossing,
-    leaving out the first skip intervals."""
-    falls = edges(t, rst, 0.1 * vdd, 0.9 * vdd, rising=False)
-    rises = edges(t, rst, 0.1 * vdd, 0.9 * vdd)
-    windows = []
-    for fall in falls:
-        later = rises[rises > fall]
-        if later.size:
-            windows.append((float(fall), float(later[0])))
-    windows = windows[skip:]
-    if len(windows) < 2:
-        raise MeasureError(f"{len(windows)} complete ramps after skipping {skip}, need at least 2")
-    return windows
-
-
 def ramp_fits(t, vc1, rst, vdd, vb, skip=1):
     """Per ramp: the times VC1 reaches RAMP_LOW and RAMP_HIGH of vb and the slope between them."""
     t = np.asarray(t, dtype=float)
     fits = []
     for start, end in reset_windows(t, rst, vdd, skip):
-        tw, vw = _window(t, np.asarray(vc1, dtype=float), start, end)
+        tw, vw = window(t, np.asarray(vc1, dtype=float), start, end)
         t_low = crossing(tw, vw, RAMP_LOW * vb)
         t_high = crossing(tw, vw, RAMP_HIGH * vb)
         fits.append({"start": t_low, "end": t_high, "slope": slope(t, vc1, t_low, t_high)})
     return fits
-
-
-def tcmp(t, vc1, cmp, rst, vdd, vtrip, cmp_falls, skip=1):
-    """Per ramp: from VC1 crossing vtrip to CMP crossing VDD/2 in its trip direction."""
-    t = np.asarray(t, dtype=float)
-    delays = []
-    for start, end in reset_windows(t, rst, vdd, skip):
-        tw, vw = _window(t, np.asarray(vc1, dtype=float), start, end)
-        _, cw = _window(t, np.asarray(cmp, dtype=float), start, end)
-        delays.append(crossing(tw, cw, vdd / 2, rising=not cmp_falls) - crossing(tw, vw, vtrip))
-    return np.array(delays)
 
 
 def trip_point(t, vc1, cmp, vb, x, vdd, t_start):
@@ -194,7 +146,7 @@ def vres(t, vc1, rst, vdd, skip=1):
     windows = reset_windows(t, rst, vdd, skip=0)
     values = []
     for (_, previous_end), (_, next_end) in zip(windows[skip:], windows[skip + 1:]):
-        tw, rw = _window(t, np.asarray(rst, dtype=float), previous_end, next_end)
+        tw, rw = window(t, np.asarray(rst, dtype=float), previous_end, next_end)
         high = np.flatnonzero(rw >= 0.99 * vdd)
         if high.size == 0:
             raise MeasureError(f"RST does not reach 99 % of VDD after {previous_end:g}")
@@ -220,19 +172,6 @@ def supply_shift(offsets):
     return offsets[max(offsets)] - offsets[min(offsets)]
 
 
-def check_settled(t, vb, t0, t1, band):
-    """Median of VB over [t0, t1]; raises if VB leaves band (relative) of it, or is not positive."""
-    tw, vw = _window(np.asarray(t, dtype=float), np.asarray(vb, dtype=float), t0, t1)
-    middle = float(np.median(vw))
-    if not middle > 0:
-        raise MeasureError(f"VB {middle * 1e3:.2f} mV over [{t0:g}, {t1:g}], the bias is off")
-    worst = float(np.max(np.abs(vw - middle)))
-    if worst > band * middle:
-        raise MeasureError(f"VB moves {worst * 1e3:.2f} mV about {middle * 1e3:.2f} mV over [{t0:g}, {t1:g}], "
-                           f"the bias has not settled")
-    return middle
-
-
 def mean_spread(values):
     a = np.asarray(values, dtype=float)
     if a.size == 0 or not np.all(np.isfinite(a)):
@@ -240,72 +179,36 @@ def mean_spread(values):
     return float(np.mean(a)), float(np.max(a) - np.min(a))
 
 
-# Runs
-
-def _job(name, deck, corner, temp=None, vdd=None, patch=None):
-    return {"name": name, "deck": BENCHES / f"{deck}.sp", "corner": corner, "temp": temp, "vdd": vdd,
-            "patch": patch or {}}
-
-
-def simulate(jobs):
-    """Runs the jobs JOBS at a time; returns {name: error} for the runs that failed. With REUSE set it
-    runs nothing, and the measurements read the folders of an earlier run."""
-    if REUSE:
-        return {}
-    def one(job):
-        try:
-            run(job["deck"], OUT / job["name"], job["corner"], job["temp"], job["vdd"], job["patch"])
-        except RunError as error:
-            return f"{job['name']}: {error}"
-        return None
-
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return {job["name"]: error for job, error in zip(jobs, pool.map(one, jobs)) if error}
-
+# One run folder each
 
 def _named(measure):
-    def wrapped(name, *args):
+    def wrapped(folder, *args):
+        folder = Path(folder)
         try:
-            return measure(name, *args)
+            return measure(folder, *args)
         except MeasureError as error:
             text = str(error)
-            raise MeasureError(text if text.startswith(name) else f"{name}: {text}") from None
+            raise MeasureError(text if text.startswith(str(folder)) else f"{folder.name}: {text}") from None
     return wrapped
 
 
-def _load(name, file, vectors):
-    try:
-        return load_wrdata(str(OUT / name / file), vectors)
-    except MeasureError as error:
-        raise MeasureError(f"{name}: {error}") from None
-
-
-def _tag(corner, temp):
-    return f"{corner}_{temp}C"
-
-
-def nominal(corner):
-    entry = corners()[corner]
-    return entry["temp"], entry["vdd"], entry["params"]["vdd_min"], entry["params"]["vdd_max"]
-
-
 @_named
-def measure_cap(name):
-    d = _load(name, "cap.txt", CAP_VECTORS)
+def measure_cap(folder):
+    d = load_wrdata(folder / "cap.txt", CAP_VECTORS)
     t = d["time"]
     return (capacitance(t, d["v(vc1)"], d["i(vrc1)"], *CAP_WINDOW),
             capacitance(t, d["v(xlcbc.vc2)"], d["i(vrc2)"], *CAP_WINDOW))
 
 
 @_named
-def measure_trip(name, vdd):
-    d = _load(name, "trip.txt", TRIP_VECTORS)
+def measure_trip(folder, vdd):
+    d = load_wrdata(folder / "trip.txt", TRIP_VECTORS)
     return trip_point(d["time"], d["v(vc1)"], d["v(cmp)"], d["v(xbias.vb)"], d["v(xcore.xcmp.x)"], vdd, SETTLE)
 
 
 @_named
-def measure_slope(name, vdd):
-    d = _load(name, "ramp.txt", ["time", "v(vc1)", "v(rst)", "v(xbias.vb)"])
+def measure_slope(folder, vdd):
+    d = load_wrdata(folder / "ramp.txt", ["time", "v(vc1)", "v(rst)", "v(xbias.vb)"])
     vb = check_settled(d["time"], d["v(xbias.vb)"], SETTLE, d["time"][-1], VB_BAND_RAMP)
     fits = ramp_fits(d["time"], d["v(vc1)"], d["v(rst)"], vdd, vb)
     rate, spread = mean_spread([f["slope"] for f in fits])
@@ -313,8 +216,8 @@ def measure_slope(name, vdd):
 
 
 @_named
-def measure_ramp(name, vdd, trip, c1, c2):
-    d = _load(name, "ramp.txt", RAMP_VECTORS)
+def measure_ramp(folder, vdd, trip, c1, c2):
+    d = load_wrdata(folder / "ramp.txt", RAMP_VECTORS)
     t, vc1, vc2 = d["time"], d["v(vc1)"], d["v(xcore.xlcbc.vc2)"]
     fits = ramp_fits(t, vc1, d["v(rst)"], vdd, trip["vb"])
     vb = check_settled(t, d["v(xbias.vb)"], fits[0]["start"], fits[-1]["end"], VB_BAND_RAMP)
@@ -323,7 +226,7 @@ def measure_ramp(name, vdd, trip, c1, c2):
     delay, delay_spread = mean_spread(tcmp(t, vc1, d["v(cmp)"], d["v(rst)"], vdd, trip["vtrip"],
                                            trip["cmp_falls"]))
     vc2_rate, _ = mean_spread([slope(t, vc2, f["start"], f["end"]) for f in fits])
-    mid = [float(np.interp(crossing(*_window(t, vc1, f["start"], f["end"]), 0.5 * vb), t, vc2)) for f in fits]
+    mid = [float(np.interp(crossing(*window(t, vc1, f["start"], f["end"]), 0.5 * vb), t, vc2)) for f in fits]
     return {"vb": vb, "slope": rate, "ramp_time": ramp_time, "tcmp": delay, "tcmp_spread": delay_spread,
             "tcmp_pct": 100 * delay / ramp_time, "vc2_rate": vc2_rate, "vc2_mid": float(np.median(mid)),
             "qleak": c2 * vc2_rate * ramp_time, "share_pct": share_pct(c1, c2, vb, vc2_rate, ramp_time),
@@ -331,104 +234,144 @@ def measure_ramp(name, vdd, trip, c1, c2):
 
 
 @_named
-def measure_vres(name, vdd):
-    d = _load(name, "ramp.txt", RAMP_VECTORS)
+def measure_vres(folder, vdd):
+    d = load_wrdata(folder / "ramp.txt", RAMP_VECTORS)
     return vres(d["time"], d["v(vc1)"], d["v(rst)"], vdd)
 
 
 @_named
-def measure_leak(name):
-    d = _load(name, "leak.txt", LEAK_VECTORS)
+def measure_leak(folder):
+    d = load_wrdata(folder / "leak.txt", LEAK_VECTORS)
     t = d["time"]
     return {"mrs": average(t, d["i(vmrs)"], *LEAK_WINDOW), "mps": average(t, -d["i(vhold2)"], *LEAK_WINDOW)}
 
 
-def collect():
-    """Figures by kind and corner; a corner whose runs or measurements fail goes to results["failed"]."""
+# Runs of one corner, in the order the bench makes them
+
+def supplies(vdd0, vdd_min, vdd_max):
+    """Supplies of the trip runs at the corner's own temperature, beside its own supply."""
+    return sorted({vdd_min, vdd_max} - {vdd0})
+
+
+def trip_name(temp, vdd):
+    return f"trip_{temp:g}C_{vdd:g}V"
+
+
+def measure_corner(folder, corner, temp0, vdd0, vdd_min, vdd_max):
+    """Every figure of one corner from its run folder, in the structure of the document's tables."""
+    folder = Path(folder)
+    found = {"cap": {}, "trip": {}, "slope": {}, "ramp": {}, "vres03": {}, "leak": {}}
+    for temp in TEMPS:
+        found["cap"][temp] = measure_cap(folder / f"cap_{temp}C")
+        found["trip"][temp, vdd0] = measure_trip(folder / trip_name(temp, vdd0), vdd0)
+    for vdd in supplies(vdd0, vdd_min, vdd_max):
+        found["trip"][temp0, vdd] = measure_trip(folder / trip_name(temp0, vdd), vdd)
+    found["slope"] = {"with": measure_slope(folder / "slope", vdd0),
+                      "without": measure_slope(folder / "slope_nocmp", vdd0)}
+    for temp in TEMPS:
+        c1, c2 = found["cap"][temp]
+        found["ramp"][temp] = measure_ramp(folder / f"ramp_{temp}C", vdd0, found["trip"][temp, vdd0], c1, c2)
+    for case_corner, temp in VRES_CASES:
+        if case_corner == corner:
+            found["vres03"][temp] = measure_vres(folder / f"vres03_{temp}C", vdd0)
+    for temp in TEMPS:
+        found["leak"][temp] = measure_leak(folder / f"leak_{temp}C")
+    return found
+
+
+def bench(folder, header, netlist, corner, temp0, vdd0, vdd_min, vdd_max):
+    """Runs the core review at one corner, one deck at a time, and measures each phase before the next."""
+    folder = Path(folder)
+
+    def run(name, deck, temp=None, vdd=None, patch=None):
+        text = command_deck(BENCHES / f"{deck}.sp", header, netlist, patch,
+                            None if temp == temp0 else temp, None if vdd in (None, vdd0) else vdd)
+        simulate(text, folder / name)
+        return folder / name
+
+    # capacitors, trip sweeps and the ramps with SW held low
+    for temp in TEMPS:
+        run(f"cap_{temp}C", "core_cap", temp)
+        run(trip_name(temp, vdd0), "core_trip", temp)
+    for vdd in supplies(vdd0, vdd_min, vdd_max):
+        run(trip_name(temp0, vdd), "core_trip", vdd=vdd)
+    slope_run = measure_slope(run("slope", "core_ramp", patch=SW_LOW), vdd0)
+    run("slope_nocmp", "core_ramp", patch={**SW_LOW, **no_cmp_load(netlist)})
+
+    # ramps with reset and share pulses, RST low a little longer than the ramp
+    tlow = {"tlow=24u": f"tlow={TLOW_MARGIN * slope_run['vb'] / slope_run['slope'] * 1e6:.2f}u"}
+    for temp in TEMPS:
+        run(f"ramp_{temp}C", "core_ramp", temp, patch=tlow)
+    for case_corner, temp in VRES_CASES:
+        if case_corner == corner:
+            run(f"vres03_{temp}C", "core_ramp", temp, patch={**tlow, "trst=0.6u": "trst=0.3u"})
+
+    # off-currents at the VB and mid-ramp VC2 of each ramp run
+    for temp in TEMPS:
+        c1, c2 = measure_cap(folder / f"cap_{temp}C")
+        trip = measure_trip(folder / trip_name(temp, vdd0), vdd0)
+        r = measure_ramp(folder / f"ramp_{temp}C", vdd0, trip, c1, c2)
+        hold = {".param vhold=0.23 vc2start=5m": f".param vhold={r['vb']:.6g} vc2start={r['vc2_mid']:.6g}"}
+        run(f"leak_{temp}C", "core_leak", temp, patch=hold)
+    return measure_corner(folder, corner, temp0, vdd0, vdd_min, vdd_max)
+
+
+def figures(found, vdd0, temp0):
+    """The bench's printed figures: the main ones of each table at each temperature."""
+    out = [("c1_pf", found["cap"][temp0][0] * 1e12),
+           ("slope_v_per_ms", found["slope"]["with"]["slope"] * 1e-3),
+           ("slope_without_load_v_per_ms", found["slope"]["without"]["slope"] * 1e-3)]
+    for temp in TEMPS:
+        trip, ramp = found["trip"][temp, vdd0], found["ramp"][temp]
+        out += [(f"trip_offset_{temp}c_mv", (trip["vtrip"] - trip["vb"]) * 1e3),
+                (f"x_margin_{temp}c_mv", (trip["vx"] - trip["vb"] - TRIP_HEADROOM) * 1e3),
+                (f"tcmp_{temp}c_ns", ramp["tcmp"] * 1e9),
+                (f"tcmp_{temp}c_pct", ramp["tcmp_pct"]),
+                (f"share_{temp}c_pct", ramp["share_pct"]),
+                (f"vres_{temp}c_uv", float(np.median(ramp["vres"])) * 1e6)]
+    offsets = {vdd: trip["vtrip"] - trip["vb"] for (temp, vdd), trip in found["trip"].items() if temp == temp0}
+    out.append(("trip_supply_shift_mv", supply_shift(offsets) * 1e3))
+    return out
+
+
+def bench_main():
+    try:
+        folder, header, netlist, corner = environment("DIR", "HEADER", "NETLIST", "CORNER")
+        temp0, vdd0, vdd_min, vdd_max = (float(value) for value in environment("TEMP", "VDD", "VDD_MIN", "VDD_MAX"))
+        found = bench(folder, header, netlist, corner, temp0, vdd0, vdd_min, vdd_max)
+    except (BenchError, MeasureError) as error:
+        print(f"core bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(found, vdd0, temp0):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# Figures and findings of every corner
+
+def nominal(corner):
+    entry = corners()[corner]
+    return entry["temp"], entry["vdd"], entry["params"]["vdd_min"], entry["params"]["vdd_max"]
+
+
+def collect(out):
+    """Figures by kind and corner; a corner whose run or measurements fail goes to results["failed"]."""
     results = {"cap": {}, "trip": {}, "slope": {}, "ramp": {}, "vres03": {}, "leak": {}, "failed": {}}
-    failed = results["failed"]
-
-    def attempt(corner, errors, measure):
-        if corner in failed:
-            return
+    names = list(corners())
+    for corner in CORNERS:
         try:
-            measure()
+            found = measure_corner(run_folder(out, "core", corner, names), corner, *nominal(corner))
         except MeasureError as error:
-            runs = "; ".join(f"{name}: {text}" for name, text in errors.items() if corner in name)
-            failed[corner] = f"{error}" + (f" (failed runs: {runs})" if runs else "")
-
-    # phase 1: capacitors, trip sweeps and the ramps with SW held low
-    copy = no_cmp_load()
-    jobs = []
-    for corner in CORNERS:
-        temp0, vdd0, vdd_min, vdd_max = nominal(corner)
-        for temp in TEMPS:
-            jobs.append(_job(f"cap_{_tag(corner, temp)}", "core_cap", corner, temp))
-            jobs.append(_job(f"trip_{_tag(corner, temp)}_{vdd0}V", "core_trip", corner, temp))
-        for vdd in {vdd_min, vdd_max} - {vdd0}:
-            jobs.append(_job(f"trip_{_tag(corner, temp0)}_{vdd}V", "core_trip", corner, vdd=vdd))
-        jobs.append(_job(f"slope_{corner}", "core_ramp", corner, patch=SW_LOW))
-        jobs.append(_job(f"slope_nocmp_{corner}", "core_ramp", corner, patch={**SW_LOW, **copy}))
-    errors = simulate(jobs)
-
-    def phase1(corner):
-        temp0, vdd0, vdd_min, vdd_max = nominal(corner)
-        for temp in TEMPS:
-            results["cap"][corner, temp] = measure_cap(f"cap_{_tag(corner, temp)}")
-            results["trip"][corner, temp, vdd0] = measure_trip(f"trip_{_tag(corner, temp)}_{vdd0}V", vdd0)
-        for vdd in {vdd_min, vdd_max} - {vdd0}:
-            results["trip"][corner, temp0, vdd] = measure_trip(f"trip_{_tag(corner, temp0)}_{vdd}V", vdd)
-        results["slope"][corner] = {"with": measure_slope(f"slope_{corner}", vdd0),
-                                    "without": measure_slope(f"slope_nocmp_{corner}", vdd0)}
-
-    for corner in CORNERS:
-        attempt(corner, errors, lambda: phase1(corner))
-
-    # phase 2: ramps with reset and share pulses, RST low a little longer than the ramp
-    jobs = []
-    for corner in [c for c in CORNERS if c not in failed]:
-        s = results["slope"][corner]["with"]
-        tlow = {"tlow=24u": f"tlow={TLOW_MARGIN * s['vb'] / s['slope'] * 1e6:.2f}u"}
-        for temp in TEMPS:
-            jobs.append(_job(f"ramp_{_tag(corner, temp)}", "core_ramp", corner, temp, patch=tlow))
-        for case in VRES_CASES:
-            if case[0] == corner:
-                jobs.append(_job(f"vres03_{_tag(*case)}", "core_ramp", corner, case[1],
-                                 patch={**tlow, "trst=0.6u": "trst=0.3u"}))
-    errors = simulate(jobs)
-
-    def phase2(corner):
-        vdd0 = nominal(corner)[1]
-        for temp in TEMPS:
-            c1, c2 = results["cap"][corner, temp]
-            results["ramp"][corner, temp] = measure_ramp(f"ramp_{_tag(corner, temp)}", vdd0,
-                                                         results["trip"][corner, temp, vdd0], c1, c2)
-        for case in VRES_CASES:
-            if case[0] == corner:
-                results["vres03"][case] = measure_vres(f"vres03_{_tag(*case)}", vdd0)
-
-    for corner in CORNERS:
-        attempt(corner, errors, lambda: phase2(corner))
-
-    # phase 3: off-currents at the VB and mid-ramp VC2 of each ramp run
-    jobs = []
-    for corner in [c for c in CORNERS if c not in failed]:
-        for temp in TEMPS:
-            r = results["ramp"][corner, temp]
-            hold = {".param vhold=0.23 vc2start=5m": f".param vhold={r['vb']:.6g} vc2start={r['vc2_mid']:.6g}"}
-            jobs.append(_job(f"leak_{_tag(corner, temp)}", "core_leak", corner, temp, patch=hold))
-    errors = simulate(jobs)
-
-    def phase3(corner):
-        for temp in TEMPS:
-            results["leak"][corner, temp] = measure_leak(f"leak_{_tag(corner, temp)}")
-
-    for corner in CORNERS:
-        attempt(corner, errors, lambda: phase3(corner))
+            results["failed"][corner] = str(error)
+            continue
+        for kind, table in found.items():
+            if kind == "slope":
+                results["slope"][corner] = table
+                continue
+            for key, value in table.items():
+                results[kind][(corner, *key) if isinstance(key, tuple) else (corner, key)] = value
     return results
 
-
-# Figures and findings
 
 def _amps(value):
     if abs(value) < ABSTOL:
@@ -457,7 +400,7 @@ def tables(results):
                      f"{c1 * with_load['slope'] * 1e9:.2f}", f"{without['slope'] * 1e-3:.3f}",
                      f"{c1 * without['slope'] * 1e9:.2f}", f"{share * 1e9:.2f}",
                      f"{100 * share / (c1 * with_load['slope']):.1f}",
-                     f"slope_{corner}, slope_nocmp_{corner}"])
+                     "slope, slope_nocmp"])
     out.append(("ramp", "Ramp slope with SW held low",
                 ["Corner", "C1 (pF)", "VB (mV)", "Slope (V/ms)", "C1 x slope (nA)", "Slope without IB/4 (V/ms)",
                  "C1 x slope without (nA)", "IB/4 part (nA)", "IB/4 part (%)", "Runs"], rows))
@@ -469,7 +412,7 @@ def tables(results):
             r, trip = results["ramp"][corner, temp], results["trip"][corner, temp, vdd0]
             rows.append([corner, str(temp), f"{trip['vtrip'] * 1e3:.2f}", f"{r['slope'] * 1e-3:.3f}",
                          f"{r['ramp_time'] * 1e6:.3f}", f"{r['tcmp'] * 1e9:.0f}", f"{r['tcmp_spread'] * 1e9:.1f}",
-                         f"{r['tcmp_pct']:.2f}", f"ramp_{_tag(corner, temp)}, trip_{_tag(corner, temp)}_{vdd0}V"])
+                         f"{r['tcmp_pct']:.2f}", f"ramp_{temp}C, {trip_name(temp, vdd0)}"])
     out.append(("tcmp", "Comparator delay in a normal ramp",
                 ["Corner", "T (C)", "DC trip (mV)", "Slope (V/ms)", "Ramp time VB/slope (us)", "TCMP (ns)",
                  "TCMP spread (ns)", "TCMP (% of ramp)", "Runs"], rows))
@@ -481,7 +424,7 @@ def tables(results):
         rows.append([corner, str(temp), f"{np.median(results['vres03'][corner, temp]) * 1e6:.1f}",
                      f"{np.median(r['vres']) * 1e6:.1f}", _amps(leak["mrs"]), _amps(lcbc),
                      f"{100 * leak['mrs'] / lcbc:.3f}",
-                     f"vres03_{_tag(corner, temp)}, ramp_{_tag(corner, temp)}, leak_{_tag(corner, temp)}"])
+                     f"vres03_{temp}C, ramp_{temp}C, leak_{temp}C"])
     out.append(("vres", "Reset residue and reset switch off-current",
                 ["Corner", "T (C)", "VRES, 0.3 us (uV)", "VRES, 0.6 us (uV)", "MRS off at VB",
                  "LCBC current QLEAK/ramp", "MRS/LCBC (%)", "Runs"], rows))
@@ -497,7 +440,7 @@ def tables(results):
                          f"{offsets[vdd] * 1e3:.3f}", f"{trip['vx'] * 1e3:.0f}",
                          f"{(trip['vx'] - trip['vb'] - TRIP_HEADROOM) * 1e3:.0f}",
                          "" if vdd != vdd_max else f"{supply_shift(offsets) * 1e3:.3f}",
-                         f"trip_{_tag(corner, temp0)}_{vdd}V"])
+                         trip_name(temp0, vdd)])
     out.append(("trip", "Comparator DC trip against VB",
                 ["Corner", "VDD (V)", "VB (mV)", "Trip (mV)", "Trip - VB (mV)", "X at trip (mV)",
                  "X - (VB + 0.2 V) (mV)", "Supply shift (mV)", "Run"], rows))
@@ -509,7 +452,7 @@ def tables(results):
             c2 = results["cap"][corner, temp][1]
             rows.append([corner, str(temp), f"{c2 * 1e12:.4f}", f"{r['vc2_mid'] * 1e3:.2f}",
                          f"{r['vc2_rate'] * 1e-3:.3f}", f"{r['qleak'] * 1e15:.2f}", f"{r['share_pct']:.2f}",
-                         _amps(leak["mps"]), f"ramp_{_tag(corner, temp)}, leak_{_tag(corner, temp)}"])
+                         _amps(leak["mps"]), f"ramp_{temp}C, leak_{temp}C"])
     out.append(("lcbc", "LCBC share of the ramp",
                 ["Corner", "T (C)", "C2 (pF)", "VC2 mid-ramp (mV)", "dVC2/dt (V/ms)", "QLEAK (fC)",
                  "QLEAK/(C1 VB) (%)", "MPS off at VB", "Runs"], rows))
@@ -548,15 +491,6 @@ def findings(results):
     return found
 
 
-def _rst_table(header, rows):
-    table = [header] + rows
-    widths = [max(len(row[k]) for row in table) for k in range(len(header))]
-    rule = "  ".join("=" * w for w in widths)
-    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
-
 TEXT = {
     "ramp": "C1 is charged by the mirror at IB/2 and, until the comparator trips, by the comparator's own load "
             "current IB/4 through the common-gate input MCG. The slope is fitted where VC1 runs from 10 to 90 % "
@@ -589,9 +523,10 @@ TEXT = {
 
 def document(results, found):
     lines = ["Core review figures", "===================", "",
-             f"This file is generated by ``{TARGET}``. Every figure comes from the schematic netlists "
-             "(build/schematic) run at the corner named in its table, and each row names its run folder "
-             "under build/review/core.", "",
+             f"This file is generated by ``{TARGET}``, which runs the core bench of signoff/review.toml with "
+             "signoff sim at the three corners. The bench probes nets inside the core's cells, so every figure "
+             "comes from the schematic netlists (--schematic), and each row names its runs, which are folders of "
+             "build/review/core/spec/core/CORNER.", "",
              "The core runs from the real plavon_bias after a 5 us supply ramp through 10 ohm. As in the top, "
              "the bias takes its enable from the RUN output of a plavon_ctrl instance whose EN is pulled high "
              "through 10 kohm. RST and SW come from pulse sources through 10 kohm with 10 ns edges. RST is "
@@ -600,7 +535,7 @@ def document(results, found):
              "placed as in the top, and the plavon_ctrl instance loads CMP and the bias lines, with its RST, SW "
              "and CLK outputs left open.", ""]
     for key, title, header, rows in tables(results):
-        lines += [title, "-" * len(title), "", TEXT[key], ""] + _rst_table(header, rows) + [""]
+        lines += [title, "-" * len(title), "", TEXT[key], ""] + rst_table(header, rows) + [""]
     if results["failed"]:
         lines += ["Corners not measured", "--------------------", "",
                   "The target fails while any corner is listed here.", ""]
@@ -617,21 +552,22 @@ def document(results, found):
 
 
 def main(argv):
-    global REUSE
-    if argv not in ([], ["--reuse"]):
-        print("usage: python3 -m plavon.review_core [--reuse]", file=sys.stderr)
+    if argv == ["bench"]:
+        return bench_main()
+    if len(argv) > 1:
+        print("usage: python3 -m plavon.review_core [bench | OUT]", file=sys.stderr)
         return 2
-    REUSE = argv == ["--reuse"]
+    out = Path(argv[0]) if argv else OUT
     try:
-        results = collect()
+        results = collect(out)
         found = findings(results)
         text = document(results, found)
-    except (RunError, MeasureError) as error:
+    except MeasureError as error:
         print(f"review-core: {error}", file=sys.stderr)
         return 1
     for _, title, header, rows in tables(results):
         print(title)
-        print("\n".join(_rst_table(header, rows)))
+        print("\n".join(rst_table(header, rows)))
         print()
     for f in found:
         print("finding:", f)

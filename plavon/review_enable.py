@@ -1,24 +1,29 @@
-"""Enable and start-up runs of the whole circuit, checked and written to doc/review/enable_runs.rst."""
+"""Enable and start-up runs of the whole circuit, checked and written to doc/review/enable_runs.rst.
 
-import argparse
+python3 -m plavon.review_enable bench is the enable bench of signoff/review.toml, which places the EN edges of
+its later runs on the clock of its first. python3 -m plavon.review_enable post prints the clock of one plain
+enable deck, and python3 -m plavon.review_enable OUT checks every run in OUT and writes the document.
+"""
+
 import math
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from plavon import run as runner
+from plavon.bias_bench import BenchError
 from plavon.measure import MeasureError, average, edges, first_crossing, load_wrdata
+from plavon.review_runs import ROOT, command_deck, corners, environment, failed, rst_table, run_folder, simulate
 
-ROOT = runner.ROOT
 DECKS = ROOT / "benches" / "review"
 OUT = ROOT / "build" / "review" / "enable"
 DOC = ROOT / "doc" / "review" / "enable_runs.rst"
 TARGET = "make review-enable"
+RECORD = "enable.txt"
 VECTORS = ["time", "v(clk)", "v(en)", "v(xdut.vg)", "v(xdut.vc1)", "v(xdut.rst)", "v(xdut.run)", "i(vsup)"]
-JOBS = 2
+CORNERS = ["tt", "ss_1p08V_0C", "ff_1p32V_70C"]
 
 # limits, as fractions of the supply where not given in volts or seconds
 FULL_LOW, FULL_HIGH = 0.1, 0.9
@@ -328,20 +333,8 @@ class Plan:
     params: dict = field(default_factory=dict)
     stop: float = 0.0
     corner: str = "tt"
-
-
-def vgload_top():
-    """spice/plavon.spice with 1 pF of kit cparasitic added on VG inside plavon_units."""
-    text = (ROOT / "spice" / "plavon.spice").read_text()
-    includes = [".include plavon_wires.spice", ".include plavon_ready.spice"]
-    anchor = "xwires VSS VG"
-    if any(text.count(line) != 1 for line in includes) or text.count(anchor) != 1:
-        raise MeasureError("spice/plavon.spice: cannot find the wires and READY includes and the xwires line")
-    for line in includes:
-        text = text.replace(line, f".include {ROOT / 'spice' / line.split()[1]}")
-    text = text.replace(anchor, "xvgload VG VSS cparasitic c=1p\n" + anchor)
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "plavon_vgload.spice").write_text(text)
+    folder: Path = None
+    missing: str = ""
 
 
 def deck_patch(deck, params, stop):
@@ -363,23 +356,15 @@ def deck_patch(deck, params, stop):
     return patch
 
 
-def folder(plan):
-    return OUT / f"{plan.name}_{plan.corner}"
-
-
-def simulate(plan):
-    """Runs the plan's deck; returns the ngspice error text, empty on success."""
-    try:
-        runner.run(DECKS / plan.deck, folder(plan), plan.corner, patch=deck_patch(plan.deck, plan.params, plan.stop))
-    except (runner.RunError, MeasureError) as error:
-        return str(error)
-    return ""
-
-
-def evaluate(plan, error, vdd, ref):
+def evaluate(plan, vdd, ref):
+    if plan.missing:
+        result = Result(plan.name, plan.corner, plan.about)
+        result.failures.append(plan.missing)
+        return result
+    error = "; ".join(failed(Path(plan.folder) / "run.log")[:3])
     result = Result(plan.name, plan.corner, plan.about, error=error)
     try:
-        data = load_record(folder(plan) / "enable.txt")
+        data = load_record(Path(plan.folder) / RECORD)
     except MeasureError as problem:
         result.failures.append(str(problem))
         return result
@@ -392,16 +377,21 @@ def evaluate(plan, error, vdd, ref):
     return result
 
 
-LATER = [("glitch", "enable_glitch.sp", "EN low for 5 us while the bias settles (12 to 17 us)", check_glitch),
-         ("glitch_low", "enable_glitch.sp", "EN low for 5 us in the first CLK low phase", check_glitch),
-         ("high", "enable_high.sp", "EN falls in the middle of a CLK high phase, then rises", check_high),
-         ("low", "enable_low.sp", "EN falls in the middle of a CLK low phase, then rises", check_low),
-         ("late", "enable_late.sp", "EN low for 50 us from power-up, then high", check_late)]
+RUNS = {"power": ("enable_power.sp", "power-up with EN high, the reference", check_power),
+        "vgload": ("enable_vgload.sp", "power-up with EN high and 1 pF on VG", check_vgload),
+        "glitch": ("enable_glitch.sp", "EN low for 5 us while the bias settles (12 to 17 us)", check_glitch),
+        "glitch_low": ("enable_glitch.sp", "EN low for 5 us in the first CLK low phase", check_glitch),
+        "high": ("enable_high.sp", "EN falls in the middle of a CLK high phase, then rises", check_high),
+        "low": ("enable_low.sp", "EN falls in the middle of a CLK low phase, then rises", check_low),
+        "late": ("enable_late.sp", "EN low for 50 us from power-up, then high", check_late)}
+LATER = ["glitch", "glitch_low", "high", "low", "late"]
+# the runs whose EN edges the enable bench places on the reference's clock; the others are plain decks
+PLACED = ("glitch_low", "high", "low")
 
 
 def plans_after(ref):
     """The runs after the reference, with EN edges placed on its clock where a run needs them."""
-    plans = {name: Plan(name, deck, about, check) for name, deck, about, check in LATER}
+    plans = {name: Plan(name, *RUNS[name]) for name in LATER}
     if ref is None:
         return list(plans.values())
     rows, period = ref["pulses"], ref["period"]
@@ -420,8 +410,11 @@ def plans_after(ref):
 
 def clock_facts(result, plan, vdd):
     """The full-swing CLK and RST edges of a record that could not be judged."""
+    if plan.missing:
+        result.facts.append(f"No record to describe: {plan.missing}.")
+        return
     try:
-        data = load_record(folder(plan) / "enable.txt")
+        data = load_record(Path(plan.folder) / RECORD)
     except MeasureError as problem:
         result.facts.append(f"No record to describe: {problem}.")
         return
@@ -435,35 +428,90 @@ def clock_facts(result, plan, vdd):
                             f"{SUPPLY_UP * 1e6:.1f} us was {peak:.3f} V.")
 
 
-def run_all(corners):
-    vgload_top()
-    table = runner.corners()
-    power = Plan("power", "enable_power.sp", "power-up with EN high, the reference", check_power)
-    first = [power] + [Plan("vgload", "enable_vgload.sp", "power-up with EN high and 1 pF on VG", check_vgload,
-                            corner=c) for c in corners]
-    with ThreadPoolExecutor(JOBS) as pool:
-        errors = list(pool.map(simulate, first))
+def bench(folder, header, netlist, vdd):
+    """The reference power-up, then the runs whose EN edges follow its clock, one at a time.
+    A run that fails leaves its record for the writer and the bench goes on; the failures are returned."""
+    folder = Path(folder)
+    errors = []
+
+    def run(plan):
+        deck = command_deck(DECKS / plan.deck, header, netlist, deck_patch(plan.deck, plan.params, plan.stop))
+        try:
+            simulate(deck, folder / plan.name)
+        except BenchError as error:
+            errors.append(f"{plan.name}: {error}")
+
+    run(Plan("power", *RUNS["power"]))
+    ref = reference(load_record(folder / "power" / RECORD), vdd)
+    for plan in plans_after(ref):
+        if plan.name in PLACED:
+            run(plan)
+    return ref, errors
+
+
+def bench_main():
     try:
-        ref = reference(load_record(folder(power) / "enable.txt"), table["tt"]["vdd"])
+        folder, header, netlist, vdd = environment("DIR", "HEADER", "NETLIST", "VDD")
+        ref, errors = bench(folder, header, netlist, float(vdd))
+    except (BenchError, MeasureError) as error:
+        print(f"enable bench: {error}", file=sys.stderr)
+        return 1
+    print(f"period_us = {ref['period'] * 1e6:.6g}")
+    print(f"high_phase_us = {ref['width'] * 1e6:.6g}")
+    print(f"running_current_na = {ref['current'] * 1e9:.6g}")
+    for error in errors:
+        print(f"enable bench: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+def post_main():
+    """The clock of one plain enable deck, which needs no reference run."""
+    try:
+        data = load_record(Path(os.environ.get("SIGNOFF_DIR", ".")) / RECORD)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        clock = clock_after(data["time"], data["v(clk)"], vdd, SUPPLY_UP)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"enable: {error}", file=sys.stderr)
+        return 1
+    print(f"first_edge_us = {clock['first'] * 1e6:.6g}")
+    print(f"full_swing_cycles = {clock['cycles']}")
+    if clock["cycles"]:
+        print(f"longest_period_us = {clock['longest'] * 1e6:.6g}")
+    return 0
+
+
+def collect(out):
+    """Every run of the review, judged against the reference power-up at tt."""
+    def located(name, bench, corner="tt", sub=""):
+        plan = Plan(name, *RUNS[name], corner=corner)
+        try:
+            plan.folder = run_folder(out, bench, corner, list(corners())) / sub
+        except MeasureError as problem:
+            plan.missing = str(problem)
+        return plan
+
+    power = located("power", "enable", sub="power")
+    first = [power] + [located("vgload", "enable_vgload", corner) for corner in CORNERS]
+    later = [located(name, "enable", sub=name) if name in PLACED else located(name, f"enable_{name}")
+             for name in LATER]
+    vdd = {corner: corners()[corner]["vdd"] for corner in CORNERS}
+    try:
+        if power.missing:
+            raise MeasureError(power.missing)
+        ref = reference(load_record(power.folder / RECORD), vdd["tt"])
     except MeasureError as problem:
-        failed = Result(power.name, power.corner, power.about, error=errors[0])
-        failed.failures.append(str(problem))
-        clock_facts(failed, power, table["tt"]["vdd"])
+        log = [] if power.missing else failed(power.folder / "run.log")
+        lost = Result(power.name, power.corner, power.about, error="; ".join(log[:3]))
+        lost.failures.append(str(problem))
+        clock_facts(lost, power, vdd["tt"])
         unjudged = []
-        for plan, error in zip(first[1:], errors[1:]):
-            result = Result(plan.name, plan.corner, plan.about, error=error)
-            result.failures.append("not judged, because the reference run (power at tt) failed")
-            clock_facts(result, plan, table[plan.corner]["vdd"])
-            unjudged.append(result)
-        for plan in plans_after(None):
+        for plan in first[1:] + later:
             result = Result(plan.name, plan.corner, plan.about)
-            result.failures.append("not run, because the reference run (power at tt) failed")
+            result.failures.append("not judged, because the reference run (power at tt) failed")
+            clock_facts(result, plan, vdd[plan.corner])
             unjudged.append(result)
-        return [failed] + unjudged
-    later = plans_after(ref)
-    with ThreadPoolExecutor(JOBS) as pool:
-        errors += list(pool.map(simulate, later))
-    return [evaluate(plan, error, table[plan.corner]["vdd"], ref) for plan, error in zip(first + later, errors)]
+        return [lost] + unjudged
+    return [evaluate(plan, vdd[plan.corner], ref) for plan in first + later]
 
 
 # report
@@ -486,14 +534,6 @@ def print_table(results):
             print(f"{'':<34}{line}")
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(x)) for x in col) for col in zip(header, *rows)]
-    rule = "  ".join("=" * w for w in widths)
-    lines = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
-
 DESIGN = """\
 The bias takes its enable from RUN, which plavon_ctrl holds high while EN or CLK is high.
 A high phase that is under way when EN falls therefore runs to its normal end, and the bias,
@@ -504,7 +544,10 @@ resumes from a discharged C1.
 We check this on the whole circuit (schematic, with the estimated wire loads) in the runs below.
 Every run powers up the supply through 10 ohm with a 5 us ramp and 100 pF of decoupling, and drives
 EN through 10 kohm from a source with 10 ns edges. CLK drives a kit inverter input and 20 fF.
-Every figure comes from the schematic, made by ``make review-enable`` at the corner given."""
+Every figure comes from the schematic, made by ``make review-enable`` at the corner given. The target
+runs the enable benches of signoff/review.toml with signoff sim and --schematic: the enable bench
+makes the reference power-up and the runs whose EN edges it places on that clock, and enable_glitch,
+enable_late and enable_vgload are plain decks."""
 
 def pct(fraction):
     return f"{100 * fraction:.0f} %"
@@ -528,7 +571,7 @@ A run passes when all of the following hold, as they apply to it.
 - ngspice finishes the run without an error."""
 
 
-def write_doc(results, skipped):
+def write_doc(results):
     lines = [f".. Generated by {TARGET} from plavon/review_enable.py. Do not edit.", "",
              "Enable and start-up runs", "========================", "", DESIGN, "", "Results", "-------", ""]
     rows = []
@@ -537,8 +580,6 @@ def write_doc(results, skipped):
         rows.append((r.name, r.corner, "pass" if r.passed else "FAIL", first or "none"))
     lines += rst_table(("Run", "Corner", "Result", "Main figures"), rows)
     lines += [""]
-    if skipped:
-        lines += [f"Not run: {skipped}", ""]
     lines += ["Pass rules", "----------", "", RULES, ""]
     for r in results:
         title = f"{r.name} at {r.corner}"
@@ -560,15 +601,16 @@ def write_doc(results, skipped):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss_1p08V_0C", "ff_1p32V_70C"],
-                        choices=sorted(runner.corners()), help="corners of the VG load run")
-    args = parser.parse_args(argv)
-    all_corners = ["tt", "ss_1p08V_0C", "ff_1p32V_70C"]
-    skipped = ", ".join(f"vgload at {c}" for c in all_corners if c not in args.corners)
-    results = run_all(args.corners)
+    if argv == ["bench"]:
+        return bench_main()
+    if argv == ["post"]:
+        return post_main()
+    if len(argv) > 1:
+        print("usage: python3 -m plavon.review_enable [bench | post | OUT]", file=sys.stderr)
+        return 2
+    results = collect(Path(argv[0]) if argv else OUT)
     print_table(results)
-    write_doc(results, skipped)
+    write_doc(results)
     print(f"wrote {DOC.relative_to(ROOT)}")
     return 0 if all(r.passed for r in results) else 1
 

@@ -1,32 +1,31 @@
-"""Period jitter estimate from .noise at three corners: python3 -m plavon.review_jitter"""
+"""Period jitter estimate from .noise at three corners, from the jitter benches of signoff/review.toml.
+
+python3 -m plavon.review_jitter OUT writes doc/review/jitter.rst from the run folders that signoff sim left in
+OUT, and python3 -m plavon.review_jitter models and ramp are the post scripts of jitter_models and jitter_ramp.
+"""
 
 import math
+import os
 import re
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from plavon.measure import MeasureError, load_wrdata
-from plavon.review_core import _rst_table, check_settled, crossing, reset_windows, slope, tcmp
-from plavon.run import ROOT, RunError, corners, run
+from plavon.measure import (MeasureError, check_settled, crossing, load_wrdata, reset_windows, slope, tcmp)
+from plavon.review_runs import ROOT, corners, rst_table, run_folder
 
 CORNERS = ("tt", "ss_1p08V_0C", "ff_1p32V_70C")
-BENCHES = ROOT / "benches" / "review"
 OUT = ROOT / "build" / "review" / "jitter"
 DOC = ROOT / "doc" / "review" / "jitter.rst"
 TARGET = "make review-jitter"
-JOBS = 2
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 PERIOD = 1 / 32768
 
-# short ramps of core_ramp.sp with SW held low, the first of three skipped
+# the short ramps of jitter_ramp.sp start after this settling time, and the first of three is skipped
 SETTLE = 60e-6
-RAMP_PATCH = {".param t0=250u": f".param t0={SETTLE * 1e6:g}u", "ncycle=4": "ncycle=3",
-              "vsw sws swh pulse(0 {vdd} {t0+20n} 10n 10n {tsw} {tper})": "vsw sws swh 0"}
 RAMP_VECTORS = ["time", "v(vc1)", "v(cmp)", "v(rst)", "v(xbias.vb)"]
 VB_BAND = 0.02
 # slope fits, as fractions of the trip and of VB
@@ -187,27 +186,7 @@ def mos_ratio(inoise, current):
     return floor ** 2 / (2 * CHARGE * current)
 
 
-# Runs
-
-def simulate(corner_list):
-    """Runs the model check, the noise deck and the short ramps at each corner, JOBS at a time;
-    returns {run name: error} for the runs that failed."""
-    jobs = []
-    for corner in corner_list:
-        jobs += [(f"models_{corner}", "jitter_models", corner, None), (f"noise_{corner}", "jitter_noise", corner, None),
-                 (f"ramp_{corner}", "core_ramp", corner, RAMP_PATCH)]
-
-    def one(job):
-        name, deck, corner, patch = job
-        try:
-            run(BENCHES / f"{deck}.sp", OUT / name, corner, patch=patch)
-        except RunError as error:
-            return f"{name}: {error}"
-        return None
-
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return {job[0]: error for job, error in zip(jobs, pool.map(one, jobs)) if error}
-
+# Run folders
 
 def printed(log, name):
     """The value that a control block printed as 'name = number'."""
@@ -227,17 +206,16 @@ def check_solver(log):
         raise MeasureError(f"the analyses used {solvers or 'no named solver'}, not only SPARSE")
 
 
-def _log(name):
-    path = OUT / name / "run.log"
+def _log(folder):
+    path = Path(folder) / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     return path.read_text()
 
 
-def measure_models(corner):
-    folder = OUT / f"models_{corner}"
-    check_solver(_log(f"models_{corner}"))
-    temp = corners()[corner]["temp"]
+def measure_models(folder, temp):
+    folder = Path(folder)
+    check_solver(_log(folder))
     result = {}
     for device, current in MODEL_DEVICES.items():
         d = load_noise(folder / f"noise_{device}.txt", MODEL_COLUMNS)
@@ -246,14 +224,14 @@ def measure_models(corner):
         else:
             ratio, resistance = mos_ratio(d["inoise_spectrum"], current), None
         if ratio < SILENT:
-            raise MeasureError(f"{device} at {corner} makes {ratio:.3g} of its expected white noise")
+            raise MeasureError(f"{folder}: {device} makes {ratio:.3g} of its expected white noise")
         result[device] = {"ratio": ratio, "resistance": resistance, "low": float(d["inoise_spectrum"][0])}
     return result
 
 
-def measure_noise(corner):
-    vdd = corners()[corner]["vdd"]
-    log = _log(f"noise_{corner}")
+def measure_noise(folder, vdd):
+    folder = Path(folder)
+    log = _log(folder)
     check_solver(log)
     op = {name: printed(log, name) for name in ("trip_vc1", "trip_cmp", "trip_vb", "trip_x", "ramp_vc1",
                                                  "ramp_vb", "ramp_current", "reset_vc1")}
@@ -267,17 +245,15 @@ def measure_noise(corner):
         raise MeasureError(f"the ramp current {op['ramp_current']:.4g} A does not charge VC1")
     if abs(op["reset_vc1"]) > RESET_VC1:
         raise MeasureError(f"VC1 = {op['reset_vc1']:.4g} V with RST high, the switch is not on")
-    folder = OUT / f"noise_{corner}"
     trip = load_noise(folder / "noise_trip.txt", TRIP_COLUMNS)
     ramp = load_noise(folder / "noise_ramp.txt", RAMP_COLUMNS)
     reset = load_noise(folder / "noise_reset.txt", RESET_COLUMNS)
     return {"op": op, "trip": trip, "ramp": ramp, "reset": reset}
 
 
-def measure_ramp(corner, vtrip, vb_hold):
+def measure_ramp(folder, vdd, vtrip, vb_hold):
     """Slopes at mid-ramp and near the trip, ramp duration and TCMP of the short ramps."""
-    vdd = corners()[corner]["vdd"]
-    d = load_wrdata(str(OUT / f"ramp_{corner}" / "ramp.txt"), RAMP_VECTORS)
+    d = load_wrdata(str(Path(folder) / "ramp.txt"), RAMP_VECTORS)
     t, vc1 = d["time"], d["v(vc1)"]
     vb = check_settled(t, d["v(xbias.vb)"], SETTLE, t[-1], VB_BAND)
     mid, near, duration = [], [], []
@@ -293,11 +269,12 @@ def measure_ramp(corner, vtrip, vb_hold):
             "duration": float(np.mean(duration)), "tcmp": float(np.mean(delay))}
 
 
-def estimate(corner):
-    models = measure_models(corner)
-    noise = measure_noise(corner)
+def estimate(out, corner):
+    entry, names = corners()[corner], list(corners())
+    models = measure_models(run_folder(out, "jitter_models", corner, names), entry["temp"])
+    noise = measure_noise(run_folder(out, "jitter_noise", corner, names), entry["vdd"])
     op = noise["op"]
-    ramp = measure_ramp(corner, op["trip_vc1"], op["ramp_vb"])
+    ramp = measure_ramp(run_folder(out, "jitter_ramp", corner, names), entry["vdd"], op["trip_vc1"], op["ramp_vb"])
     trip, current, reset = noise["trip"], noise["ramp"], noise["reset"]
 
     cmp = comparator_noise(trip["frequency"], trip["inoise_spectrum"], trip["onoise_spectrum"])
@@ -319,15 +296,13 @@ def estimate(corner):
             "period_wide": period_jitter(list(wide.values()))}
 
 
-def collect(corner_list=CORNERS):
-    errors = simulate(corner_list)
+def collect(out, corner_list=CORNERS):
     results, failed = {}, {}
     for corner in corner_list:
         try:
-            results[corner] = estimate(corner)
+            results[corner] = estimate(out, corner)
         except MeasureError as error:
-            runs = "; ".join(text for name, text in errors.items() if name.endswith(corner))
-            failed[corner] = f"{error}" + (f" (failed runs: {runs})" if runs else "")
+            failed[corner] = str(error)
     return results, failed
 
 
@@ -432,7 +407,7 @@ TEXT = {
         "diode-connected MOS device is compared with the shot noise 2qI of its subthreshold current at the "
         "lowest point of its spectrum. The lv PMOS of the mirror's size has a flat floor above 2qI, which is "
         "what its model gives at this current. The last column is the flicker noise power at 1 Hz over the "
-        "floor. The runner stops if any ratio falls below 0.5.",
+        "floor. A corner fails if any ratio falls below 0.5.",
 }
 
 METHOD = [
@@ -452,7 +427,7 @@ METHOD = [
     "* Reset. With RST high and VC1 free, the noise of VC1 is integrated from 1 Hz to 10 GHz, which is the kT/C "
     "sample that MRS leaves on C1 as it opens. The share of C2 onto C1 that follows leaves a sample of its own, "
     "which is not estimated here.", "",
-    "The slopes and the ramp time come from a short transient of benches/review/core_ramp.sp with SW held low. "
+    "The slopes and the ramp time come from a short transient of benches/review/jitter_ramp.sp with SW held low. "
     f"The bias settles for {SETTLE * 1e6:.0f} us, then three ramps follow, of which the first is skipped. The "
     "noise runs need .option rshunt=1e12 for their DC solution, as the bias bench does.", "",
     "Note that the estimate leaves out flicker noise below 1 Hz, and that the noise of the bias reaches both the "
@@ -460,22 +435,24 @@ METHOD = [
     "correlated. The two ramps of a period are also taken as independent.", ""]
 
 
-def document(results, failed, cpu):
+def document(results, failed):
     lines = [f".. Generated by {TARGET} (python3 -m plavon.review_jitter), not edited by hand.", "",
              "Period jitter estimate", "======================", "",
              "The period jitter of Plavon is an estimate from ngspice's small-signal noise analysis (.noise), "
              "because ngspice has no periodic noise analysis and its devices make no noise in a transient. We take "
              "three independent timing errors in each ramp: the comparator's noise at its trip, the charge that "
              "the noise of the ramp current adds to C1 and the kT/C sample that the reset switch leaves on C1. "
-             "Each is a voltage at VC1, divided by the slope of the ramp near the trip. Every figure comes from "
-             "the schematic netlists in build/schematic, with plavon_bias and plavon_core run together at the "
-             "corner named in each table, and each corner's runs are in build/review/jitter. The extracted core "
-             "and the mismatch samples were not run.", ""]
+             "Each is a voltage at VC1, divided by the slope of the ramp near the trip. The runs are the benches "
+             "jitter_models, jitter_noise and jitter_ramp of signoff/review.toml, which signoff sim makes with "
+             "--schematic at the corner named in each table, because the comparator's figures are read inside "
+             "the core. Every figure therefore comes from the schematic netlists, with plavon_bias and "
+             "plavon_core run together, and each run is in build/review/jitter/spec/BENCH/CORNER. The extracted "
+             "core and the mismatch samples were not run.", ""]
     sections = {title: (header, rows) for title, header, rows in tables(results)}
 
     def section(title):
         header, rows = sections[title]
-        return [title, "-" * len(title), "", TEXT[title], ""] + _rst_table(header, rows) + [""]
+        return [title, "-" * len(title), "", TEXT[title], ""] + rst_table(header, rows) + [""]
 
     lines += section("Period jitter")
     if results:
@@ -486,24 +463,47 @@ def document(results, failed, cpu):
         lines += ["Corners not measured", "--------------------", "",
                   "The target fails while any corner is listed here.", ""]
         lines += [f"* {corner}: {reason}" for corner, reason in failed.items()] + [""]
-    lines += [f"The runs took {cpu:.0f} s of CPU time, one ngspice thread each, two at a time.", ""]
     return "\n".join(lines)
 
 
-def main(argv):
-    if argv:
-        print("usage: python3 -m plavon.review_jitter", file=sys.stderr)
+def post(bench):
+    """Figures of one run of jitter_models or jitter_ramp. The ramp's own VB stands in for the trip,
+    which only the noise run knows, so the slope is printed at mid-ramp alone."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        if bench == "models":
+            found = measure_models(folder, float(os.environ["SIGNOFF_TEMP"]))
+            figures = [(f"{device}_noise_ratio", entry["ratio"]) for device, entry in found.items()]
+        else:
+            d = load_wrdata(str(Path(folder) / "ramp.txt"), RAMP_VECTORS)
+            vb = check_settled(d["time"], d["v(xbias.vb)"], SETTLE, d["time"][-1], VB_BAND)
+            ramp = measure_ramp(folder, float(os.environ["SIGNOFF_VDD"]), vb, vb)
+            figures = [("vb_mv", vb * 1e3), ("slope_mid_v_per_ms", ramp["mid"] * 1e-3)]
+    except KeyError as missing:
+        print(f"jitter_{bench}: {missing} is not set; run it from signoff", file=sys.stderr)
         return 2
-    results, failed = collect()
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    except MeasureError as error:
+        print(f"jitter_{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv):
+    if argv in (["models"], ["ramp"]):
+        return post(argv[0])
+    if len(argv) > 1:
+        print("usage: python3 -m plavon.review_jitter [models | ramp | OUT]", file=sys.stderr)
+        return 2
+    results, failed = collect(Path(argv[0]) if argv else OUT)
     for title, header, rows in tables(results):
         print(title)
-        print("\n".join(_rst_table(header, rows)))
+        print("\n".join(rst_table(header, rows)))
         print()
     DOC.parent.mkdir(parents=True, exist_ok=True)
-    DOC.write_text(document(results, failed, cpu))
-    print(f"wrote {DOC.relative_to(ROOT)}; ngspice CPU time {cpu:.0f} s")
+    DOC.write_text(document(results, failed))
+    print(f"wrote {DOC.relative_to(ROOT)}")
     for corner, reason in failed.items():
         print(f"review-jitter: {corner} not measured: {reason}", file=sys.stderr)
     return 1 if failed else 0

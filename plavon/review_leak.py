@@ -1,17 +1,19 @@
-"""Drift with the LCBC leakage current scaled by 0.5 and 2, written to doc/review/leak_sensitivity.rst."""
+"""Drift with the LCBC leakage current scaled by 0.5 and 2, written to doc/review/leak_sensitivity.rst.
 
-import argparse
-import shutil
+python3 -m plavon.review_leak scale and python3 -m plavon.review_leak bench are the leak_scale and leak benches
+of signoff/review.toml; python3 -m plavon.review_leak OUT writes the document from their run folders in OUT.
+"""
+
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from plavon import post
-from plavon import run as runner
+from plavon.bias_bench import BenchError
 from plavon.measure import MeasureError, load_wrdata
+from plavon.review_runs import (ROOT, command_deck, corners, drift_bench, environment, rst_table, run_folder,
+                                simulate)
 
-ROOT = runner.ROOT
 OUT = ROOT / "build" / "review" / "leak"
-DRIFT_DECK = ROOT / "benches" / "drift.sp"
 SCALE_DECK = ROOT / "benches" / "review" / "leak_scale.sp"
 DOC = ROOT / "doc" / "review" / "leak_sensitivity.rst"
 TARGET = "make review-leak"
@@ -25,8 +27,8 @@ SCALE_TOLERANCE = 1e-6
 SHUNT_SHARE = 0.01
 
 
-class ReviewError(RuntimeError):
-    pass
+class ReviewError(BenchError):
+    """A netlist or a scale check that the review cannot use."""
 
 
 def scale_name(scale):
@@ -34,7 +36,7 @@ def scale_name(scale):
 
 
 def leakage_line(text):
-    """The one XMLK line of the built plavon_core netlist."""
+    """The one XMLK line of a netlist that holds plavon_core."""
     lines = [line for line in text.splitlines() if line.split()[:1] and line.split()[0].upper() == LEAKAGE_DEVICE]
     if len(lines) != 1:
         raise ReviewError(f"plavon_core: expected one {LEAKAGE_DEVICE} line, found {len(lines)}")
@@ -51,42 +53,23 @@ def with_multiplier(line, scale):
     return " ".join(fields)
 
 
-def scaled_netlists(scale):
-    """Copies of the built cell netlists with the leakage device's multiplier set to scale."""
-    folder = OUT / "netlists" / scale_name(scale)
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in runner.CELLS:
-        shutil.copy(ROOT / "build" / "schematic" / f"{cell}.spice", folder / f"{cell}.spice")
-    core = folder / "plavon_core.spice"
-    text = core.read_text()
-    line = leakage_line(text)
-    core.write_text(text.replace(line, with_multiplier(line, scale)))
-    return folder
-
-
 # scale check
 
-def scale_deck():
-    """The check deck with three copies of the leakage device, at m of 1, 0.5 and 2."""
-    line = leakage_line((ROOT / "build" / "schematic" / "plavon_core.spice").read_text())
+def scale_devices(netlist):
+    """Three copies of the leakage device for the check deck, at m of 1, 0.5 and 2."""
+    line = leakage_line(netlist)
     fields = line.split()
     sizes = " ".join(fields[6:])
     model = fields[5]
-    devices = [f"xunit drain_unit 0 source 0 {model} {sizes}",
-               f"xhalf drain_half 0 source 0 {model} {with_multiplier(line, 0.5).split(None, 6)[6]}",
-               f"xdouble drain_double 0 source 0 {model} {with_multiplier(line, 2).split(None, 6)[6]}"]
-    OUT.mkdir(parents=True, exist_ok=True)
-    deck = OUT / "leak_scale.sp"
-    deck.write_text(SCALE_DECK.read_text().replace("$DEVICES", "\n".join(devices)))
-    return deck
+    return "\n".join([f"xunit drain_unit 0 source 0 {model} {sizes}",
+                      f"xhalf drain_half 0 source 0 {model} {with_multiplier(line, 0.5).split(None, 6)[6]}",
+                      f"xdouble drain_double 0 source 0 {model} {with_multiplier(line, 2).split(None, 6)[6]}"])
 
 
-def check_scale(corner, simulate=True):
+def scale_errors(folder):
     """Worst error of the m=0.5 current against the one that m=1 and m=2 predict, and the largest
     share of the unscaled shunt in the off-current at m=1."""
-    folder = OUT / f"scale_{corner}"
-    if simulate:
-        runner.run(scale_deck(), folder, corner)
+    folder = Path(folder)
     worst, shunt_share = 0.0, 0.0
     for name in ("leak_scale_corner.txt", "leak_scale_70.txt"):
         d = load_wrdata(folder / name, ["v-sweep", "i(vsense_unit)", "i(vsense_half)", "i(vsense_double)"])
@@ -96,33 +79,61 @@ def check_scale(corner, simulate=True):
         own, shunt = double - unit, 2 * unit - double
         worst = max(worst, float(abs(half / (0.5 * own + shunt) - 1).max()))
         shunt_share = max(shunt_share, float(abs(shunt / unit).max()))
+    return worst, shunt_share
+
+
+def check_scale(folder):
+    """scale_errors of a check run, which must lie within the tolerances."""
+    worst, shunt_share = scale_errors(folder)
     if worst > SCALE_TOLERANCE or shunt_share > SHUNT_SHARE:
-        raise ReviewError(f"{corner}: m scales the off-current with an error of {worst:.2g} (limit "
+        raise ReviewError(f"{Path(folder).name}: m scales the off-current with an error of {worst:.2g} (limit "
                           f"{SCALE_TOLERANCE:g}), and the unscaled part is {shunt_share:.2g} of it "
                           f"(limit {SHUNT_SHARE:g})")
     return worst, shunt_share
 
 
-# drift runs
+# benches
 
-def one(job, simulate=True):
-    corner, scale = job
-    folder = OUT / f"{corner}_{scale_name(scale)}"
-    netlists = OUT / "netlists" / scale_name(scale)
+def scale_main():
     try:
-        if simulate:
-            runner.run(DRIFT_DECK, folder, corner, vdd=post.NOMINAL_VDD, netlists=netlists.relative_to(ROOT))
-        return dict(post.drift(str(folder))), ""
-    except (MeasureError, runner.RunError) as error:
+        folder, header, netlist = environment("DIR", "HEADER", "NETLIST")
+        deck = SCALE_DECK.read_text().replace("$DEVICES", scale_devices(Path(netlist).read_text()))
+        check = Path(folder) / "leak_scale.sp"
+        check.write_text(deck)
+        runs = Path(folder) / "check"
+        simulate(command_deck(check, header, netlist), runs)
+        worst, shunt_share = scale_errors(runs)
+    except (BenchError, MeasureError, ReviewError) as error:
+        print(f"leak_scale: {error}", file=sys.stderr)
+        return 1
+    print(f"scale_error = {worst:.6g}")
+    print(f"shunt_share = {shunt_share:.6g}")
+    return 0
+
+
+def bench_main():
+    try:
+        scale = float(environment("LEAK_SCALE")[0])
+    except (BenchError, ValueError) as error:
+        print(f"leak: {error}", file=sys.stderr)
+        return 1
+
+    def scaled(netlist):
+        line = leakage_line(netlist)
+        return netlist.replace(line, with_multiplier(line, scale))
+
+    return drift_bench(scaled, f"leak_{scale_name(scale)}")
+
+
+# document
+
+def drift_figures(out, corner, scale):
+    """The drift bench's figures with the leakage scaled, measured again from its record; or the failure."""
+    try:
+        folder = run_folder(out, "leak", corner, list(corners()), leak_scale=scale, vdd=post.NOMINAL_VDD)
+        return dict(post.drift(str(folder / "drift"))), ""
+    except MeasureError as error:
         return {}, str(error)
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * w for w in widths)
-    lines = [rule, "  ".join(str(h).rjust(w) for h, w in zip(header, widths)), rule]
-    lines += ["  ".join(str(x).rjust(w) for x, w in zip(row, widths)) for row in rows]
-    return lines + [rule]
 
 
 def write(results, checks):
@@ -157,8 +168,10 @@ def write(results, checks):
             "the off-current, so the drift runs below see 0.5 and 2 times the modelled leakage.", "",
             "Results", "-------", "",
             "Frequencies are in kHz and the drift is the largest deviation from 27 C in percent. The limit",
-            f"of the drift row is 2 %. Made by ``{TARGET}``, schematic.", ""]
-    text += rst_table(header, rows)
+            f"of the drift row is 2 %. Made by ``{TARGET}``, which runs the leak_scale bench and the leak bench",
+            "of signoff/review.toml with signoff sim at 1.2 V and leak_scale of 0.5, 1 and 2. The device is found",
+            "by its name in the schematic netlist, so the runs use the schematics (--schematic).", ""]
+    text += rst_table(header, rows, right=True)
     text.append("")
     if misses:
         text += ["The drift row is missed by " + "; ".join(misses) + ".", ""]
@@ -176,23 +189,21 @@ def write(results, checks):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-j", "--jobs", type=int, default=3, choices=[1, 2, 3])
-    parser.add_argument("--no-run", action="store_true", help="measure the records of the last run again")
-    args = parser.parse_args(argv)
-    simulate = not args.no_run
-
+    if argv == ["scale"]:
+        return scale_main()
+    if argv == ["bench"]:
+        return bench_main()
+    if len(argv) > 1:
+        print("usage: python3 -m plavon.review_leak [scale | bench | OUT]", file=sys.stderr)
+        return 2
+    out = Path(argv[0]) if argv else OUT
+    names = list(corners())
     try:
-        checks = {corner: check_scale(corner, simulate) for corner in CORNERS}
-        for scale in SCALES:
-            scaled_netlists(scale)
-    except (ReviewError, MeasureError, runner.RunError) as error:
+        checks = {corner: check_scale(run_folder(out, "leak_scale", corner, names) / "check") for corner in CORNERS}
+    except (ReviewError, MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
-
-    jobs = [(corner, scale) for corner in CORNERS for scale in SCALES]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: one(job, simulate), jobs)))
+    results = {(corner, scale): drift_figures(out, corner, scale) for corner in CORNERS for scale in SCALES}
     write(results, checks)
     print(DOC.read_text())
     return 1 if any(error for _, error in results.values()) else 0

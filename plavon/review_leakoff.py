@@ -1,39 +1,35 @@
-"""Drift with the leakage path held off, at the three corners, written to doc/review/leakoff_drift.rst."""
+"""Drift with the leakage path held off, at the three corners, written to doc/review/leakoff_drift.rst.
 
-import shutil
+python3 -m plavon.review_leakoff bench is the leakoff bench of signoff/review.toml, and
+python3 -m plavon.review_leakoff OUT writes the document from its run folders in OUT.
+"""
+
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from plavon import post
-from plavon import run as runner
+from plavon.bias_bench import BenchError
 from plavon.measure import MeasureError
+from plavon.review_runs import ROOT, corners, drift_bench, run_folder
 
-ROOT = runner.ROOT
-NETLISTS = ROOT / "build" / "leakoff"
 OUT = ROOT / "build" / "review" / "leakoff"
-DECK = ROOT / "benches" / "drift.sp"
 DOC = ROOT / "doc" / "review" / "leakoff_drift.rst"
 CORNERS = ["tt", "ss_1p08V_0C", "ff_1p32V_70C"]
 LEAKAGE_DEVICE = "XMLK "
 
 
-def held_off_netlists():
-    """The built cell netlists with the LCBC leakage device left out of plavon_core."""
-    NETLISTS.mkdir(parents=True, exist_ok=True)
-    for cell in runner.CELLS:
-        shutil.copy(ROOT / "build" / "schematic" / f"{cell}.spice", NETLISTS / f"{cell}.spice")
-    core = NETLISTS / "plavon_core.spice"
-    lines = core.read_text().splitlines(keepends=True)
+def held_off(netlist):
+    """The netlist with the LCBC leakage device left out of plavon_core."""
+    lines = netlist.splitlines(keepends=True)
     kept = [line for line in lines if not line.upper().startswith(LEAKAGE_DEVICE)]
     if len(lines) - len(kept) != 1:
-        raise MeasureError(f"{core}: expected one leakage device line, found {len(lines) - len(kept)}")
-    core.write_text("".join(kept))
+        raise BenchError(f"expected one leakage device line, found {len(lines) - len(kept)}")
+    return "".join(kept)
 
 
-def one(corner):
-    folder = OUT / corner
-    runner.run(DECK, folder, corner, vdd=post.NOMINAL_VDD, netlists=NETLISTS.relative_to(ROOT))
-    return dict(post.drift(str(folder)))
+def measure(out, corner):
+    folder = run_folder(out, "leakoff", corner, list(corners()), vdd=post.NOMINAL_VDD)
+    return dict(post.drift(str(folder / "drift")))
 
 
 def write(results):
@@ -57,18 +53,24 @@ Drift with the leakage path held off
 
 These runs take the LCBC leakage device out of plavon_core and run the drift testbench at 1.2 V
 at each corner, so the period shows what LCBC has to cancel. {direction}
-Frequencies are in kHz, and the drift is the largest deviation from 27 C in percent. Made by ``make review-leakoff``, schematic.
+Frequencies are in kHz, and the drift is the largest deviation from 27 C in percent. Made by ``make review-leakoff``,
+which runs the leakoff bench of signoff/review.toml with signoff sim at 1.2 V on the schematics (--schematic),
+where the device is found by its name.
 
 {chr(10).join(table)}
 """)
 
 
-def main():
-    held_off_netlists()
+def main(argv):
+    if argv == ["bench"]:
+        return drift_bench(held_off, "leakoff")
+    if len(argv) > 1:
+        print("usage: python3 -m plavon.review_leakoff [bench | OUT]", file=sys.stderr)
+        return 2
+    out = Path(argv[0]) if argv else OUT
     try:
-        with ThreadPoolExecutor(3) as pool:
-            results = dict(zip(CORNERS, pool.map(one, CORNERS)))
-    except (MeasureError, runner.RunError) as error:
+        results = {corner: measure(out, corner) for corner in CORNERS}
+    except MeasureError as error:
         print(error, file=sys.stderr)
         return 1
     write(results)
@@ -77,4 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

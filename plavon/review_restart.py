@@ -1,19 +1,21 @@
-"""Supply dips and ramps of the whole circuit with EN tied high, written to doc/review/restart_runs.rst."""
+"""Supply dips and ramps of the whole circuit with EN tied high, written to doc/review/restart_runs.rst.
 
-import argparse
+python3 -m plavon.review_restart post CASE is the post script of the restart_CASE benches of
+signoff/review.toml, and python3 -m plavon.review_restart OUT writes the document from their run folders in OUT.
+"""
+
+import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-
-import numpy as np
+from pathlib import Path
 
 from plavon import post
-from plavon import run as runner
 from plavon.measure import MeasureError, average, first_crossing, first_settled_edge, last_rise, load_wrdata
+from plavon.review_runs import ROOT, corners, rst_table, run_folder
 
-ROOT = runner.ROOT
-DECK = ROOT / "benches" / "review" / "restart.sp"
+DECKS = ROOT / "benches" / "review"
+CIRCUIT = DECKS / "restart_circuit.spice"
 TOP = ROOT / "spice" / "plavon.spice"
 OUT = ROOT / "build" / "review" / "restart"
 DOC = ROOT / "doc" / "review" / "restart_runs.rst"
@@ -22,7 +24,7 @@ TARGET = "make review-restart"
 CORNERS = ["ss_1p08V_0C", "ff_1p32V_70C"]
 US = 1e-6
 
-# the deck's instance of plavon_units, port by port; a port not listed gets a net of its own name
+# the decks' instance of plavon_units, port by port; a port not listed gets a net of its own name
 PORT_NETS = {"VDD_BIAS": "vdd_bias", "VDD_CORE": "vdd", "VDD_CTRL": "vdd", "VSS": "0", "EN": "en", "CLK": "clk"}
 PROBES = ["v(vdd)", "v(clk)", "i(vbias)", "v(xdut.vg)"]
 # nets recorded once the top has them
@@ -114,25 +116,13 @@ def instance_and_probes(text):
     return line, probes
 
 
-def deck_patch(case, vdd, probes, instance):
-    """Replacements for the deck's .param line, instance, save, tran and wrdata lines."""
-    body = DECK.read_text()
-
-    def line_of(start):
-        found = [line for line in body.splitlines() if line.startswith(start)]
-        if len(found) != 1:
-            raise MeasureError(f"{DECK}: expected one line starting {start!r}, found {len(found)}")
-        return found[0]
-
-    params = case.params(vdd)
-    tran = line_of("tran ").split()
-    tran[2] = f"{case.stop * 1e6:.0f}u"
-    vectors = " ".join(probes[1:] if probes[0] == "time" else probes)
-    return {line_of(".param ramp"): ".param " + " ".join(f"{k}={v:.6g}" for k, v in params.items()),
-            line_of("xdut "): instance,
-            line_of("save "): f"save {vectors}",
-            line_of("tran "): " ".join(tran),
-            line_of("wrdata "): f"wrdata {RECORD} {vectors}"}
+def check_circuit(text, circuit):
+    """The probes of the records, once the decks' instance is seen to follow the top."""
+    line, probes = instance_and_probes(text)
+    found = [" ".join(row.split()) for row in circuit.splitlines() if row.lower().startswith("xdut ")]
+    if found != [line]:
+        raise MeasureError(f"{CIRCUIT.name}: the instance {found} does not follow the top, which needs {line!r}")
+    return probes
 
 
 # measurement
@@ -186,23 +176,44 @@ def measure(data, case, vdd, result):
         result.failures.append(f"restart after {result.figures['restart_us']:.1f} us, limit {LIMIT_US} us")
 
 
-def folder(case, corner):
-    return OUT / f"{case.name}_{corner}"
+def bench(case):
+    return f"restart_{case.name}"
 
 
-def one(job, simulate=True):
-    case, corner = job
-    vdd = runner.corners()[corner]["vdd"]
+def evaluate(out, case, corner, probes):
     result = Result(case, corner)
     try:
-        instance, probes = instance_and_probes(TOP.read_text())
-        if simulate:
-            runner.run(DECK, folder(case, corner), corner, patch=deck_patch(case, vdd, probes, instance))
-        data = load_wrdata(folder(case, corner) / RECORD, ["time"] + probes)
-        measure(data, case, vdd, result)
-    except (MeasureError, runner.RunError) as error:
+        folder = run_folder(out, bench(case), corner, list(corners()))
+        data = load_wrdata(folder / RECORD, ["time"] + probes)
+        measure(data, case, corners()[corner]["vdd"], result)
+    except MeasureError as error:
         result.failures.append(str(error))
     return result
+
+
+def post_main(name):
+    """Figures of one case's run, for signoff's report; a miss is judged by the document's writer."""
+    case = next((c for c in CASES if c.name == name), None)
+    if case is None:
+        print(f"restart: no case {name}", file=sys.stderr)
+        return 2
+    try:
+        probes = check_circuit(TOP.read_text(), CIRCUIT.read_text())
+        data = load_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / RECORD, ["time"] + probes)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"restart: {error}", file=sys.stderr)
+        return 1
+    result = Result(case, os.environ.get("SIGNOFF_CORNER", ""))
+    try:
+        measure(data, case, vdd, result)
+    except MeasureError as error:
+        result.failures.append(str(error))
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+    for failure in result.failures:
+        print(f"restart, {case.name}: {failure}", file=sys.stderr)
+    return 0
 
 
 # report
@@ -211,19 +222,11 @@ def number(figures, key, digits):
     return f"{figures[key]:.{digits}f}" if key in figures else "-"
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * w for w in widths)
-    lines = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
-
 DESIGN = f"""\
 With EN tied high the bias takes its enable from RUN, so nothing but the supply starts the clock.
 The bias unit's start-up must bring the reference up after a power-up ramp of any speed and after
 a brown-out that leaves the loop collapsed while RUN stays high. These runs check that on the whole
-circuit (schematic, with the estimated wire loads) at the slow and fast corners.
+circuit (schematic, with the estimated wire loads) at the slow and fast corners, one deck a case.
 
 The supply comes from a source of 1 kohm with 100 pF of decoupling, EN is tied to VDD through 10 kohm
 and CLK drives a kit inverter input and 20 fF. The dips start at {DIP_START / US:.0f} us, after a 10 us
@@ -253,8 +256,9 @@ def write_doc(results):
     lines = [f".. Generated by {TARGET} from plavon/review_restart.py. Do not edit.", "",
              "Restart after supply ramps and dips", "===================================", "",
              DESIGN, "", "Results", "-------", "",
-             f"Every figure comes from the schematic, made by ``{TARGET}``. The restart is counted from the",
-             "time in the column Back, and the bottom columns apply to the dips alone.", ""]
+             f"Every figure comes from the schematic, made by ``{TARGET}``, which runs the restart benches of",
+             "signoff/review.toml with signoff sim and --schematic, like the other review runs. The",
+             "restart is counted from the time in the column Back, and the bottom columns apply to the dips alone.", ""]
     lines += rst_table(header, rows)
     lines.append("")
     extra = [r for r in results if any(k.endswith("_us") and k.split("_")[0].upper() in OPTIONAL_NETS
@@ -284,16 +288,18 @@ def write_doc(results):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-j", "--jobs", type=int, default=3, choices=[1, 2, 3])
-    parser.add_argument("--cases", nargs="+", default=[c.name for c in CASES],
-                        choices=[c.name for c in CASES])
-    parser.add_argument("--no-run", action="store_true", help="measure the records of the last run again")
-    args = parser.parse_args(argv)
-
-    jobs = [(case, corner) for corner in CORNERS for case in CASES if case.name in args.cases]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: one(job, not args.no_run), jobs))
+    if len(argv) == 2 and argv[0] == "post":
+        return post_main(argv[1])
+    if len(argv) > 1:
+        print("usage: python3 -m plavon.review_restart [post CASE | OUT]", file=sys.stderr)
+        return 2
+    out = Path(argv[0]) if argv else OUT
+    try:
+        probes = check_circuit(TOP.read_text(), CIRCUIT.read_text())
+    except MeasureError as error:
+        print(f"restart: {error}", file=sys.stderr)
+        return 1
+    results = [evaluate(out, case, corner, probes) for corner in CORNERS for case in CASES]
     write_doc(results)
     print(DOC.read_text())
     return 0 if all(r.passed for r in results) else 1

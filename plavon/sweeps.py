@@ -1,16 +1,16 @@
 """Model sweeps over temperature, supply and leakage at the three corners: python3 -m plavon.sweeps"""
 
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
 
-from plavon import run as runner
 from plavon.bias_bench import BenchError
 from plavon.measure import MeasureError
 from plavon.model_bench import run_model
 
-ROOT = runner.ROOT
+ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sweeps"
 CORNERS = ["tt", "ss_1p08V_0C", "ff_1p32V_70C"]
 NOMINAL_VDD = 1.2
@@ -19,7 +19,8 @@ TEMP_MIN, TEMP_MAX, TEMP_STEP = 0.0, 70.0, 1.0
 SUPPLY_TEMPS = (0, 27, 70)
 LEAK_SCALES = (1.0, 0.0, 0.5, 2.0)
 # one transistor run to set the model's CPU time against: the osc testbench at tt, schematic
-TRANSISTOR_DECK = ROOT / "benches" / "osc.sp"
+TRANSISTOR_RUN = ["signoff", "sim", "signoff/plavon.toml", "osc", "--corner", "tt", "--schematic",
+                  "--samples", "0", "-j", "1", "--out", "build/sweeps/transistor_osc"]
 
 
 def params(corner):
@@ -38,6 +39,13 @@ def timed(step):
     start = child_cpu()
     result = step()
     return result, child_cpu() - start
+
+
+def transistor_run():
+    with open(OUT / "transistor_osc.log", "w") as log:
+        done = subprocess.run(TRANSISTOR_RUN, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"{' '.join(TRANSISTOR_RUN)} exited {done.returncode}, see {OUT}/transistor_osc.log")
 
 
 def temperature_sweep(corner, scale, folder):
@@ -73,10 +81,10 @@ def main():
                 cpu.append((f"supply, {corner}, {temp} C", len(found), seconds))
 
         wall = time.monotonic()
-        _, seconds = timed(lambda: runner.run(TRANSISTOR_DECK, OUT / "transistor_osc", "tt"))
+        _, seconds = timed(transistor_run)
         cpu.append(("transistors: osc testbench, tt, 440 us, schematic", 1, seconds))
         wall = time.monotonic() - wall
-    except (BenchError, MeasureError, runner.RunError) as failure:
+    except (BenchError, MeasureError) as failure:
         print(f"sweeps: {failure}", file=sys.stderr)
         return 1
 

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from plavon import post
-from plavon.measure import (MeasureError, NotSettled, average, drift_pct, edges, frequency_khz,
-                            full_swing_cycles, load_periods, load_wrdata, periods, sens_pct_per_v,
-                            settle, worst_magnitude)
+from plavon.measure import (MeasureError, NotSettled, average, check_settled, crossing, drift_pct, edges,
+                            frequency_khz, full_swing_cycles, load_periods, load_wrdata, periods, reset_windows,
+                            sens_pct_per_v, settle, slope, tcmp, worst_magnitude)
 
 CASES = Path(__file__).parent / "cases"
 T = 30.5e-6  # period of the synthetic clock
@@ -184,3 +184,64 @@ def test_post_missing_env(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert post.main(["osc"]) != 0
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+# ramps of the timing core, shared by the core and jitter reviews
+
+def sawtooth(slope_v_per_s=2e4, delay=300e-9, vtrip=0.23, vdd=1.2, edge=10e-9):
+    """RST low from 10 to 30, 30.6 to 50.6 and 51.2 to 71.2 us; VC1 ramps at the slope from zero while RST
+    is low, and CMP falls delay after VC1 passes vtrip."""
+    lows = [(10e-6, 30e-6), (30.6e-6, 50.6e-6), (51.2e-6, 71.2e-6)]
+    t = np.arange(0, 75e-6, 5e-9)
+    rst, vc1, cmp = np.full(t.size, vdd), np.zeros(t.size), np.full(t.size, vdd)
+    for start, end in lows:
+        rst = np.minimum(rst, np.interp(t, [start, start + edge, end - edge, end], [vdd, 0, 0, vdd]))
+        low = (t > start + edge) & (t < end)
+        vc1[low] = slope_v_per_s * (t[low] - start - edge)
+        fall = start + edge + vtrip / slope_v_per_s + delay
+        cmp = np.where(low, np.interp(t, [fall - edge, fall + edge], [vdd, 0]), cmp)
+    return t, vc1, cmp, rst
+
+
+def test_crossing_both_directions():
+    t = np.linspace(0, 1, 101)
+    v = np.where(t < 0.5, t, 1 - t)
+    assert crossing(t, v, 0.3) == pytest.approx(0.3)
+    assert crossing(t, 1 - v, 0.7, rising=False) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        crossing(t, v, 0.6)
+
+
+def test_slope_known_and_window_too_short():
+    t = np.linspace(0, 10e-6, 1001)
+    assert slope(t, 0.1 - 3e4 * t, 2e-6, 8e-6) == pytest.approx(-3e4, rel=1e-9)
+    assert slope(t, 0.1 + 3e4 * t, 2e-6, 8e-6) == pytest.approx(3e4, rel=1e-9)
+    with pytest.raises(MeasureError):
+        slope(t, t, 2e-6, 2.01e-6)
+
+
+def test_reset_windows_and_tcmp():
+    t, vc1, cmp, rst = sawtooth()
+    windows = reset_windows(t, rst, 1.2)
+    assert [end - start for start, end in windows] == pytest.approx([20e-6 - 10e-9] * 2, abs=1e-10)
+    assert len(reset_windows(t, rst, 1.2, skip=0)) == 3
+    assert tcmp(t, vc1, cmp, rst, 1.2, 0.23, cmp_falls=True) == pytest.approx([300e-9] * 2, abs=2e-9)
+    # a ramp twice as fast with half the delay reads half the delay
+    t, vc1, cmp, rst = sawtooth(slope_v_per_s=4e4, delay=150e-9)
+    assert tcmp(t, vc1, cmp, rst, 1.2, 0.23, cmp_falls=True) == pytest.approx([150e-9] * 2, abs=2e-9)
+    with pytest.raises(MeasureError):
+        tcmp(t, vc1, cmp, rst, 1.2, 0.23, cmp_falls=False)
+    with pytest.raises(MeasureError):
+        reset_windows(t[t < 52e-6], rst[t < 52e-6], 1.2)
+
+
+def test_check_settled():
+    t = np.linspace(0, 1e-3, 1001)
+    vb = 0.23 + 1e-3 * np.sin(2e4 * t)
+    assert check_settled(t, vb, 1e-4, 9e-4, 0.005) == pytest.approx(0.23, abs=2e-4)
+    # the same excursion in either direction is too far for a band of 0.2 %
+    for sign in (1, -1):
+        with pytest.raises(MeasureError, match="not settled"):
+            check_settled(t, 0.23 + sign * 1e-3 * (t > 5e-4), 1e-4, 9e-4, 0.002)
+    with pytest.raises(MeasureError, match="off"):
+        check_settled(t, np.zeros_like(t), 1e-4, 9e-4, 0.005)

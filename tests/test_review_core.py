@@ -4,9 +4,8 @@ import numpy as np
 import pytest
 
 from plavon import review_core
-from plavon.measure import MeasureError
-from plavon.review_core import (capacitance, crossing, ramp_fits, reset_windows, share_pct, slope, supply_shift,
-                                tcmp, trip_point, vres)
+from plavon.measure import MeasureError, crossing, reset_windows, slope, tcmp
+from plavon.review_core import capacitance, ramp_fits, share_pct, supply_shift, trip_point, vres
 
 CASES = Path(__file__).parent / "cases" / "core_review"
 VDD = 1.2
@@ -126,14 +125,13 @@ def test_share_and_shift():
         supply_shift({1.2: 2e-3})
 
 
-def test_trip_files(monkeypatch):
-    monkeypatch.setattr(review_core, "OUT", CASES)
-    trip = review_core.measure_trip("trip_good", VDD)
+def test_trip_files():
+    trip = review_core.measure_trip(CASES / "trip_good", VDD)
     assert trip["vtrip"] == pytest.approx(0.2295, abs=1e-6)
     assert trip["cmp_falls"] is True
     for name in ("trip_flat", "trip_garbled", "no_such_run"):
         with pytest.raises(MeasureError):
-            review_core.measure_trip(name, VDD)
+            review_core.measure_trip(CASES / name, VDD)
 
 
 def test_unsettled_bias():
@@ -146,8 +144,9 @@ def test_unsettled_bias():
 
 
 def test_no_cmp_load(monkeypatch):
+    netlist = CASES / "netlist" / "build" / "schematic" / "plavon_core.spice"
     monkeypatch.setattr(review_core, "ROOT", CASES / "netlist")
-    patch = review_core.no_cmp_load()
+    patch = review_core.no_cmp_load(netlist)
     assert patch[review_core.CORE_LINE].splitlines() == [
         "xcmp vdd 0 vg pc vc1 rst cmp vdd plavon_cmp",
         "xtiming vdd 0 pb pc rst vc1 plavon_timing",
@@ -155,4 +154,13 @@ def test_no_cmp_load(monkeypatch):
     assert patch["v(xcore.xlcbc.vc2)"] == "v(xleak.vc2)"
     monkeypatch.setattr(review_core, "ROOT", CASES / "no_such_tree")
     with pytest.raises(MeasureError):
-        review_core.no_cmp_load()
+        review_core.no_cmp_load(CASES / "no_such_tree" / "plavon_core.spice")
+
+
+def test_corners_without_runs_are_not_measured(tmp_path):
+    (tmp_path / "spec" / "core" / "tt").mkdir(parents=True)
+    results = review_core.collect(tmp_path)
+    assert set(results["failed"]) == set(review_core.CORNERS)
+    assert "cap_0C" in results["failed"]["tt"]
+    assert "no run of core at ss_1p08V_0C" in results["failed"]["ss_1p08V_0C"]
+    assert review_core.tables(results)[0][3] == []

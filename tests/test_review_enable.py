@@ -166,10 +166,9 @@ def test_missing_and_garbled_records_fail(tmp_path):
         review.load_record(path)
 
 
-def test_evaluate_fails_on_a_missing_record(tmp_path, monkeypatch):
-    monkeypatch.setattr(review, "OUT", tmp_path)
-    plan = review.Plan("absent", "enable_late.sp", "no record", review.check_late)
-    result = review.evaluate(plan, "", VDD, REF)
+def test_evaluate_fails_on_a_missing_record(tmp_path):
+    plan = review.Plan("absent", "enable_late.sp", "no record", review.check_late, folder=tmp_path / "absent")
+    result = review.evaluate(plan, VDD, REF)
     assert not result.passed
 
 
@@ -184,3 +183,25 @@ def test_late_case_short_high_phase_after_enable(tmp_path):
 def test_known_widths_pass_after_enable(tmp_path):
     _, figures = checked(review.check_late, read_case("enable_late.txt", tmp_path))
     assert figures["after EN rose: shortest high phase"] == pytest.approx(14.0, abs=1e-3)
+
+
+def test_edges_placed_on_the_reference_clock():
+    rows = np.array([[10, 24], [40, 54], [70, 84]]) * US
+    plans = {plan.name: plan for plan in review.plans_after({"pulses": rows, "period": 30 * US})}
+    # EN falls in the middle of the last high phase and of the low phase before it
+    assert plans["high"].params["en_fall"] == pytest.approx(77 * US)
+    assert plans["low"].params["en_fall"] == pytest.approx(62 * US)
+    assert plans["high"].params["en_rise"] == pytest.approx(84 * US + review.OFF_TIME)
+    assert plans["glitch_low"].params["en_fall"] == pytest.approx(24 * US + review.GLITCH_DELAY)
+    assert plans["high"].stop == pytest.approx(plans["high"].params["en_rise"] + review.RESTART_PERIODS * 30 * US)
+    assert not plans["glitch"].params and not plans["late"].params
+    patch = review.deck_patch("enable_high.sp", plans["high"].params, plans["high"].stop)
+    assert ".param en_fall=77.000u en_rise=124.000u" in patch.values()
+
+
+def test_no_runs_leave_every_result_failed(tmp_path):
+    results = review.collect(tmp_path)
+    assert [r.name for r in results] == ["power", "vgload", "vgload", "vgload", "glitch", "glitch_low", "high",
+                                         "low", "late"]
+    assert not any(r.passed for r in results)
+    assert "not judged" in results[1].failures[0]

@@ -131,9 +131,8 @@ def test_solver():
             check_solver(log)
 
 
-def test_noise_files(monkeypatch):
-    monkeypatch.setattr(review_jitter, "OUT", CASES / "good")
-    noise = measure_noise("tt")
+def test_noise_files():
+    noise = measure_noise(CASES / "good" / "noise_tt", 1.2)
     assert near(noise["op"]["ramp_current"], 17.40710331433e-9)
     trip = noise["trip"]
     result = comparator_noise(trip["frequency"], trip["inoise_spectrum"], trip["onoise_spectrum"])
@@ -143,24 +142,28 @@ def test_noise_files(monkeypatch):
 
 
 @pytest.mark.parametrize("case", ["garbled", "klu", "no_such_case"])
-def test_noise_files_that_fail(monkeypatch, case):
-    monkeypatch.setattr(review_jitter, "OUT", CASES / case)
+def test_noise_files_that_fail(case):
     with pytest.raises(MeasureError):
-        measure_noise("tt")
+        measure_noise(CASES / case / "noise_tt", 1.2)
 
 
-def test_noise_file_missing(monkeypatch, tmp_path):
+def test_noise_file_missing(tmp_path):
     shutil.copytree(CASES / "good" / "noise_tt", tmp_path / "noise_tt")
     (tmp_path / "noise_tt" / "noise_reset.txt").unlink()
-    monkeypatch.setattr(review_jitter, "OUT", tmp_path)
     with pytest.raises(MeasureError):
-        measure_noise("tt")
+        measure_noise(tmp_path / "noise_tt", 1.2)
 
 
-def test_noise_density_not_positive(monkeypatch, tmp_path):
+def test_noise_density_not_positive(tmp_path):
     shutil.copytree(CASES / "good" / "noise_tt", tmp_path / "noise_tt")
     path = tmp_path / "noise_tt" / "noise_ramp.txt"
     path.write_text(path.read_text().replace(" 1e+04 1e-13", " 1e+04 0"))
-    monkeypatch.setattr(review_jitter, "OUT", tmp_path)
     with pytest.raises(MeasureError):
-        measure_noise("tt")
+        measure_noise(tmp_path / "noise_tt", 1.2)
+
+
+def test_corners_without_runs_are_not_measured(tmp_path):
+    results, failed = review_jitter.collect(tmp_path)
+    assert results == {}
+    assert set(failed) == set(review_jitter.CORNERS)
+    assert "jitter_models was not run" in failed["tt"]

@@ -3,7 +3,9 @@ import pytest
 
 from plavon import crossings
 from plavon import review_leak as leak
+from plavon import review_leakoff as leakoff
 from plavon import review_restart as restart
+from plavon import review_runs as runs
 from plavon.measure import MeasureError
 
 US = 1e-6
@@ -106,10 +108,9 @@ def test_restart_stopped_clock_is_a_miss():
     assert "restart_us" not in result.figures
 
 
-def test_restart_missing_record_is_a_miss(tmp_path, monkeypatch):
-    monkeypatch.setattr(restart, "OUT", tmp_path)
-    monkeypatch.setattr(restart.runner, "run", lambda *args, **kwargs: "")
-    result = restart.one((restart.CASES[0], "tt"))
+def test_restart_missing_record_is_a_miss(tmp_path):
+    (tmp_path / "spec" / "restart_ramp_10us" / "tt").mkdir(parents=True)
+    result = restart.evaluate(tmp_path, restart.CASES[0], "tt", restart.PROBES)
     assert not result.passed
     assert "no such file" in result.failures[0]
 
@@ -159,7 +160,7 @@ def test_crossings_garbled_value_is_a_miss(tmp_path):
 
 
 def test_crossings_limits_must_match(tmp_path, monkeypatch):
-    config = tmp_path / "crossings.toml"
+    config = tmp_path / "review.toml"
     config.write_text(crossings.CONFIG.read_text().replace("max = 2.0\nunit = \"%\"\nat = { vdd = 1.2 }",
                                                            "max = 2.5\nunit = \"%\"\nat = { vdd = 1.2 }"))
     monkeypatch.setattr(crossings, "CONFIG", config)
@@ -185,28 +186,25 @@ def write_scale(folder, unit, half, double):
                    comments="")
 
 
-def test_leak_scale_check_known_answer(tmp_path, monkeypatch):
-    monkeypatch.setattr(leak, "OUT", tmp_path)
+def test_leak_scale_check_known_answer(tmp_path):
     # own current 1e-10 at m=1 and a shunt of 1e-15, which m does not scale
     own, shunt = 1e-10, 1e-15
     write_scale(tmp_path / "scale_tt", own + shunt, 0.5 * own + shunt, 2 * own + shunt)
-    error, share = leak.check_scale("tt", simulate=False)
+    error, share = leak.check_scale(tmp_path / "scale_tt")
     assert error < 1e-12
     assert share == pytest.approx(shunt / (own + shunt), rel=1e-6)
 
 
 @pytest.mark.parametrize("half, double", [(0.55, 2.0), (0.5, 2.0 - 1e-3), (0.5, 2.2)])
-def test_leak_scale_check_fails_on_a_wrong_scale(tmp_path, monkeypatch, half, double):
-    monkeypatch.setattr(leak, "OUT", tmp_path)
+def test_leak_scale_check_fails_on_a_wrong_scale(tmp_path, half, double):
     write_scale(tmp_path / "scale_tt", 1e-10, half * 1e-10, double * 1e-10)
     with pytest.raises(leak.ReviewError):
-        leak.check_scale("tt", simulate=False)
+        leak.check_scale(tmp_path / "scale_tt")
 
 
-def test_leak_scale_check_missing_record_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(leak, "OUT", tmp_path)
+def test_leak_scale_check_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
-        leak.check_scale("tt", simulate=False)
+        leak.check_scale(tmp_path / "scale_tt")
 
 
 def test_biasok_last_rise_after_a_dip():
@@ -230,3 +228,102 @@ def test_biasok_low_at_the_end_fails():
     supply = np.full_like(t, 1.2)
     with pytest.raises(MeasureError):
         restart.last_rise(t, np.zeros_like(t), supply, 20e-6)
+
+
+# run folders, figures and decks of the review benches
+
+NAMES = ["tt", "ss_1p08V_0C", "ss_1p08V_0C_bcs"]
+
+
+def test_run_folders_by_corner_and_settings(tmp_path):
+    for name in ("tt_leak_scale_0.5_vdd_1.2", "tt_leak_scale_2.0_vdd_1.2", "ss_1p08V_0C_bcs", "ss_1p08V_0C"):
+        (tmp_path / "drift" / "spec" / "leak" / name).mkdir(parents=True)
+    found = runs.run_folder(tmp_path, "leak", "tt", NAMES, leak_scale=2, vdd=1.2)
+    assert found.name == "tt_leak_scale_2.0_vdd_1.2"
+    assert runs.run_folder(tmp_path, "leak", "ss_1p08V_0C", NAMES).name == "ss_1p08V_0C"
+    assert runs.run_folder(tmp_path, "leak", "ss_1p08V_0C_bcs", NAMES).name == "ss_1p08V_0C_bcs"
+    for at in ({"leak_scale": 1, "vdd": 1.2}, {"leak_scale": 2}, {}):
+        with pytest.raises(MeasureError):
+            runs.run_folder(tmp_path, "leak", "tt", NAMES, **at)
+    with pytest.raises(MeasureError, match="was not run"):
+        runs.run_folder(tmp_path, "core", "tt", NAMES)
+    # the same run in two calls' folders cannot be told apart
+    (tmp_path / "again" / "spec" / "leak" / "ss_1p08V_0C").mkdir(parents=True)
+    with pytest.raises(MeasureError, match="2 runs"):
+        runs.run_folder(tmp_path, "leak", "ss_1p08V_0C", NAMES)
+
+
+def test_settings_of_a_folder_name():
+    assert runs.settings("_leak_scale_0.5_vdd_1.2") == {"leak_scale": 0.5, "vdd": 1.2}
+    assert runs.settings("_temp_70.0") == {"temp": 70.0}
+    assert runs.settings("") == {}
+    assert runs.settings("_bcs") is None
+    assert runs.settings("_vdd_1.2x") is None
+
+
+def test_command_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include $ROOT/spice/plavon.spice\n.param tlow=24u\n.control\nrun\n.endc\n.end\n")
+    text = runs.command_deck(deck, "/h.spice", "/n.spice", {"tlow=24u": "tlow=30u"}, temp=70, vdd=1.08)
+    lines = text.splitlines()
+    assert lines[:3] == ["* title", ".include /h.spice", ".include /n.spice"]
+    assert f".include {runs.ROOT}/spice/plavon.spice" in lines
+    assert ".param tlow=30u" in lines
+    # the supply before the temperature, since reset sets the corner's temperature again
+    start = lines.index(".control")
+    assert lines[start + 1:start + 5] == ["alterparam vdd=1.08", "reset", "option temp=70", "run"]
+    assert "alterparam" not in runs.command_deck(deck, "/h.spice", "/n.spice")
+    with pytest.raises(runs.BenchError):
+        runs.command_deck(deck, "/h.spice", "/n.spice", {"tlow=25u": "tlow=30u"})
+
+
+def test_failed_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27\nError: timestep too small\n")
+    assert runs.failed(log) == ["Error: timestep too small"]
+    log.write_text("Doing analysis at TEMP = 27\n")
+    assert runs.failed(log) == []
+    assert runs.failed(tmp_path / "absent.log")
+
+
+def test_drift_bench_needs_the_drift_supply(tmp_path, monkeypatch, capsys):
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "h"), ("NETLIST", tmp_path / "n"),
+                        ("VDD", "1.08")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert runs.drift_bench(lambda text: text, "leakoff") == 1
+    assert "--at vdd=1.2" in capsys.readouterr().err
+
+
+def test_restart_decks_follow_the_top_and_the_cases():
+    probes = restart.check_circuit(restart.TOP.read_text(), restart.CIRCUIT.read_text())
+    assert probes[:len(restart.PROBES)] == restart.PROBES
+    for case in restart.CASES:
+        deck = (restart.DECKS / f"{restart.bench(case)}.sp").read_text().splitlines()
+        params = dict(word.split("=") for line in deck if line.startswith(".param ") for word in line.split()[1:])
+        expected = case.params(1.2)
+        for name, value in params.items():
+            if value == "{vdd}":
+                assert expected[name] == 1.2 and case.dip_level is None
+            else:
+                assert float(value.replace("m", "e-3").replace("u", "e-6")) == pytest.approx(expected[name])
+        assert set(params) == set(expected)
+        tran = next(line.split() for line in deck if line.startswith("tran "))
+        assert float(tran[2].replace("u", "e-6")) == pytest.approx(case.stop)
+        wrdata = next(line.split() for line in deck if line.startswith("wrdata "))
+        assert wrdata[1] == restart.RECORD and wrdata[2:] == probes
+
+
+def test_restart_circuit_that_no_longer_follows_the_top():
+    with pytest.raises(MeasureError):
+        restart.check_circuit(restart.TOP.read_text(), "xdut vdd vdd vdd 0 en clk plavon_units\n")
+
+
+def test_leak_check_devices_and_held_off_netlist():
+    devices = leak.scale_devices(CORE).splitlines()
+    assert [line.split()[0] for line in devices] == ["xunit", "xhalf", "xdouble"]
+    assert [line.split()[-5] for line in devices] == ["m=1", "m=0.5", "m=2"]
+    assert all(line.split()[5] == "sg13_lv_nmos" for line in devices)
+    kept = leakoff.held_off(CORE)
+    assert "XMLK" not in kept and "XMPS" in kept
+    with pytest.raises(runs.BenchError):
+        leakoff.held_off(kept)

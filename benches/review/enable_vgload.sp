@@ -1,8 +1,6 @@
 * Plavon enable review: power-up with EN high and 1 pF from VG to VSS
 
-* plavon.review_enable writes this top from spice/plavon.spice, with a kit cparasitic of 1 pF added on
-* VG inside plavon_units, so the probes keep their names (xdut.vg)
-.include $ROOT/build/review/enable/plavon_vgload.spice
+.include $ROOT/spice/plavon.spice
 .include $ROOT/benches/load.spice
 
 * supply, and EN from a driver on the same supply
@@ -15,6 +13,9 @@ ren drive en 10k
 xdut vdd vdd vdd 0 en clk biasok ready plavon_units
 xload clk vdd load
 xload_ready ready vdd load
+
+* a kit cparasitic on VG inside the top, reached by its flattened name so the probes keep theirs
+xvgload xdut.vg 0 cparasitic c=1p
 
 .control
 set num_threads=1

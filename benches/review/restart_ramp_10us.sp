@@ -1,0 +1,20 @@
+* Plavon restart review: power-up with a 10 us supply ramp, EN tied high
+
+.include $ROOT/spice/plavon.spice
+.include $ROOT/benches/load.spice
+.include $ROOT/benches/review/restart_circuit.spice
+
+* the dip starts past the end of the record
+.param ramp=10u dip_start=610u dip_level={vdd} dip_length=200u dip_edge=3u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* ngspice takes steps of a few ps at a CLK edge, which the 9 digits of wrdata cannot tell apart at 1 ms
+set numdgt=12
+save v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok)
+tran 10n 310u 0 200n
+wrdata restart.txt v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok)
+.endc
+.end
