@@ -22,13 +22,14 @@ class TableError(RuntimeError):
 def run_key(relative):
     """(stage, bench, run) of a run folder below a configuration's folder, or None.
 
-    Runs of the specification sit at spec/BENCH/RUN, those of a fault at the same place below the
-    fault's own folder."""
+    Runs of the specification sit at spec/BENCH/RUN, those of a fault at the same place below
+    faults/NAME/run."""
     parts = Path(relative).parts
     for index in range(len(parts) - 2):
         if parts[index] == "spec":
-            stage = "/".join(parts[:index]) or "spec"
-            return stage, parts[index + 1], parts[index + 2]
+            # a fault's copy runs in faults/NAME/run
+            prefix = parts[:index - 1] if index and parts[index - 1] == "run" else parts[:index]
+            return "/".join(prefix) or "spec", parts[index + 1], parts[index + 2]
     return None
 
 

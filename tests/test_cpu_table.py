@@ -22,7 +22,7 @@ def make_reports(root, seconds=(600.0, 120.0, 60.0)):
 
 def test_run_key_spec_and_fault():
     assert cpu_table.run_key("spec/osc/tt") == ("spec", "osc", "tt")
-    assert cpu_table.run_key("faults/c1_half_units_model/spec/model/tt") == \
+    assert cpu_table.run_key("faults/c1_half_units_model/run/spec/model/tt") == \
         ("faults/c1_half_units_model", "model", "tt")
     assert cpu_table.run_key("cells/plavon_core") is None
 
@@ -37,7 +37,7 @@ def test_logs_sum_samples_and_faults(tmp_path):
     make_run(tmp_path, "plavon", "spec/mismatch/tt_vdd_1.2_sample_1", 30.0)
     make_run(tmp_path, "plavon", "spec/mismatch/tt_vdd_1.2_sample_2", 90.0)
     make_run(tmp_path, "plavon", "spec/osc/tt", 300.0)
-    make_run(tmp_path, "plavon", "faults/drop/spec/bias/tt", 60.0, log="command.log")
+    make_run(tmp_path, "plavon", "faults/drop/run/spec/bias/tt", 60.0, log="command.log")
     make_run(tmp_path, "plavon_core", "spec/osc/tt", 120.0)
     make_run(tmp_path, "crossing_rows", "spec/supply/ss", 240.0)
     cpu = cpu_table.from_logs(tmp_path / "build" / "signoff")

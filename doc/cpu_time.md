@@ -2,6 +2,20 @@
 
 Every bench of the three signoff configurations is timed in CI, so that the sum of CPU time, which a machine with fewer cores pays in full, is known run by run. Each deck ends with a line `cpu seconds: N` in its run.log, written by benches/cpu_time.sh from the ngspice process's own user and system time, and each command bench (bias, model, logic, flow) prints the same line for itself and every simulator it ran. `make cpu-table RUN_ROOT=DIR` reads these lines from the run folders of a checkout where `make test` ran and writes the table below (python3 -m plavon.cpu_table). A run folder whose log has no such line stops the table. The post scripts, signoff's own extraction and netlisting, and the builds of the fault copies are not counted.
 
+## What was cut
+
+The first whole run summed about 350 CPU-minutes (design review, finding 26), and each cut below keeps every figure that a row needs. The section after the tables holds each row's figure before and after, against a tenth of its margin.
+
+| Cut | Why the figure stays |
+|---|---|
+| The mismatch row runs the mismatch bench at 0, 27 and 70 C, the temperatures that the specification names for it, instead of the drift bench's four temperatures at 20 samples | the row's own conditions; the drift rows keep 50 C |
+| The drift, supply and mismatch records end at 260, 260 and 220 us instead of 320 us | in every drift record of the run before, the periods agree within 0.02 % from the second one on, and a record cut after five periods moved the settled frequency by at most 41 ppm; 260 us holds six periods at the slowest case (ss at 1.08 V), 220 us seven at tt |
+| The READY gates leave the model bench's transistor comparison and the core configuration's frequency bench (benches/clock.sp) | the gates only watch CLK, and the osc bench read the same frequency with and without them; the osc bench keeps them for the power row and the startup bench for ready_cycle |
+| The 1 ms start-up record ends 200 us after the supply reaches 1.08 V instead of at 1.35 ms | READY rises while the supply ramps, and the first settled edge comes 6 to 25 us after 1.08 V, so five slow periods follow it |
+| Trapezoidal integration at the same tolerances (reltol 1e-5, abstol and chgtol 1e-15) | a quarter fewer time points, settled period within 0.01 % of the gear run at the three corners (doc/tolerance_study.rst); looser tolerances stopped on a collapsed time step |
+| The C1 fault is planted once, through the model bench at tt, instead of also through the osc bench at three corners | the specification asks for two circuit faults, one moving a figure of the model; the start-up fault runs the short bias bench |
+| The two small configurations run on one core each beside the whole circuit's | they hold three short runs each and no longer crowd the cores |
+
 ## Before the cuts
 
 <!-- cpu table before: written by python3 -m plavon.cpu_table -->
