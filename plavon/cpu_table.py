@@ -93,13 +93,14 @@ def from_samples(path, signoff_root):
 
 
 def wall_seconds(signoff_root):
-    """{config: seconds} of each configuration's signoff run, from its report."""
+    """{config: seconds} of each configuration's signoff run, the sum of its checks' times in its report."""
     walls = {}
     for config in CONFIGS:
         report = signoff_root / config / "report.json"
         try:
-            walls[config] = float(json.loads(report.read_text())["seconds"])
-        except (OSError, ValueError, KeyError, TypeError) as error:
+            checks = json.loads(report.read_text())["checks"]
+            walls[config] = sum(float(check["seconds"]) for check in checks.values())
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
             raise TableError(f"{report}: no run time ({error})") from None
     return walls
 

@@ -17,7 +17,8 @@ def make_reports(root, seconds=(600.0, 120.0, 60.0)):
     for config, value in zip(cpu_table.CONFIGS, seconds):
         folder = root / "build" / "signoff" / config
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "report.json").write_text(json.dumps({"status": "pass", "seconds": value}))
+        checks = {"lock": {"seconds": 0.0}, "spec": {"seconds": value - 20.0}, "faults": {"seconds": 20.0}}
+        (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": checks}))
 
 
 def test_run_key_spec_and_fault():

@@ -19,6 +19,55 @@ The first whole run summed about 350 CPU-minutes (design review, finding 26), an
 ## Before the cuts
 
 <!-- cpu table before: written by python3 -m plavon.cpu_table -->
+CPU time of each run, of the CI run of e9c2a93 (the circuit and benches before the cuts, under the lock of before), sampled from /proc every 2 s by the method of plavon/cpu_sample.py (doc/cpu_before_sampled.tsv), with the tolerance study and up to three other runs sharing the machine (load about 18 on 8 cores). Processes that work in the project's root, the flow's OpenROAD and Yosys and the logic bench's Icarus, were not sampled, so the flow line holds only its Python and the logic bench and its fault are missing. The whole .ci/run took 103 minutes. A line sums the runs of one bench at one corner, mismatch
+samples included.
+
+| Configuration | Stage | Bench | Corner | Runs | CPU s |
+|---|---|---|---|---|---|
+| plavon | spec | bias | ff_1p32V_70C | 1 | 105 |
+| plavon | spec | bias | ss_1p08V_0C | 1 | 64 |
+| plavon | spec | bias | tt | 1 | 75 |
+| plavon | spec | drift | ff_1p32V_70C_vdd_1.2 | 1 | 519 |
+| plavon | spec | drift | ss_1p08V_0C_vdd_1.2 | 1 | 387 |
+| plavon | spec | drift | tt_vdd_1.2 | 21 | 8876 |
+| plavon | spec | flow | tt | 1 | 20 |
+| plavon | spec | model | ff_1p32V_70C | 1 | 935 |
+| plavon | spec | model | ss_1p08V_0C | 1 | 829 |
+| plavon | spec | model | tt | 1 | 863 |
+| plavon | spec | osc | ff_1p32V_70C | 1 | 516 |
+| plavon | spec | osc | ss_1p08V_0C | 1 | 415 |
+| plavon | spec | osc | tt | 1 | 484 |
+| plavon | spec | startup | ff_1p32V_70C | 1 | 1263 |
+| plavon | spec | startup | ss_1p08V_0C | 1 | 841 |
+| plavon | spec | startup | tt | 1 | 1076 |
+| plavon | spec | supply | ff_1p32V_70C_temp_0 | 1 | 362 |
+| plavon | spec | supply | ff_1p32V_70C_temp_27 | 1 | 351 |
+| plavon | spec | supply | ff_1p32V_70C_temp_70 | 1 | 332 |
+| plavon | spec | supply | ss_1p08V_0C_temp_0 | 1 | 265 |
+| plavon | spec | supply | ss_1p08V_0C_temp_27 | 1 | 253 |
+| plavon | spec | supply | ss_1p08V_0C_temp_70 | 1 | 235 |
+| plavon | spec | supply | tt_temp_0 | 1 | 314 |
+| plavon | spec | supply | tt_temp_27 | 1 | 295 |
+| plavon | spec | supply | tt_temp_70 | 1 | 281 |
+| plavon | faults/c1_half_units | osc | ff_1p32V_70C | 1 | 748 |
+| plavon | faults/c1_half_units | osc | ss_1p08V_0C | 1 | 592 |
+| plavon | faults/c1_half_units | osc | tt | 1 | 676 |
+| plavon | faults/c1_half_units_model | model | tt | 1 | 1296 |
+| plavon | faults/startup_drain_sg | bias | ff_1p32V_70C | 1 | 86 |
+| plavon | faults/startup_drain_sg | bias | ss_1p08V_0C | 1 | 66 |
+| plavon | faults/startup_drain_sg | bias | tt | 1 | 76 |
+| plavon_core | spec | osc | ff_1p32V_70C | 1 | 523 |
+| plavon_core | spec | osc | ss_1p08V_0C | 1 | 419 |
+| plavon_core | spec | osc | tt | 1 | 485 |
+| crossing_rows | spec | supply | ss_1p08V_0C_bcs_temp_0 | 1 | 446 |
+
+| Configuration | Specification, CPU min | Faults, CPU min | Wall time of its signoff run, min |
+|---|---|---|---|
+| plavon | 332.6 | 59.0 | 103.0 |
+| plavon_core | 23.8 | 0.0 | 18.0 |
+| crossing_rows | 7.4 | 0.0 | 13.8 |
+
+Sum of every run: 422.8 CPU-minutes in 56 runs.
 <!-- end of cpu table before -->
 
 ## After the cuts
