@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was reviewed by working concrete cases through it: headroom, start-up and stability at the worst corner, the logic's sequences, and the CPU time of the longest run. A second reading of the plan and the specification added three cases on enable, READY and the rule checks. Each case that held is kept below with its severity, the fix or the reason for none, and what covers it now. Figures of the signoff run come from the whole circuit with plavon_core extracted from its layout, those of the review targets from the schematic with the estimated wire loads, all on the present circuit, and each names the run that made it. The generated review documents hold the full tables (Core review figures, Enable and start-up runs, Drift with the leakage path held off).
+Before any design work the plan was reviewed by working concrete cases through it: headroom, start-up and stability at the worst corner, the logic's sequences, and the CPU time of the longest run. A second reading of the plan and the specification added three cases on enable, READY and the rule checks. Each case that held is kept below with its severity, the fix or the reason for none, and what covers it now. Figures of the signoff run come from the whole circuit with plavon_core extracted from its layout, those of the review targets from the schematic with the estimated wire loads, all on the present circuit, and each names the run that made it. The generated review documents hold the full tables (Core review figures, Enable and start-up runs, Drift with the leakage path held off). A review of the drawn circuit and of the plan for the trim, the supply monitor and CI time, and a second reading of both, added findings 21 to 33. Most of their fixes belong to parts that are not built yet, and for those the table names the part that will bring the cover.
 
 Findings of the plan's review
 -----------------------------
@@ -54,7 +54,7 @@ Findings of the plan's review
      - A minimum-size gate on the slow CMP edge draws a crowbar current close to the whole control budget.
      - moderate
      - The first stage is a Schmitt trigger starved from IB, like every gate of the control.
-     - power row (127.7 nW at tt, signoff run); unit currents in osc: bias 60.4, core 17.9 and control 28.1 nA at tt
+     - power row (142.7 nW at tt with the READY gates, signoff run of 60b5311); unit currents in osc: bias 60.4, core 17.9 and control with the READY gates 40.5 nA at tt
    * - 9
      - The reference device's drain follows VDD while the comparator's sits at the inverter threshold, so drain-induced barrier lowering moves VB against the trip point.
      - serious
@@ -74,7 +74,7 @@ Findings of the plan's review
      - At loose tolerances successive periods agree closely on a wrong value, so a settling test passes.
      - serious
      - reltol 1e-5, abstol 1e-15 and chgtol 1e-15 under [spice], and a settling test that needs agreement to the end of the record.
-     - tests/test_measure.py rejects a recorded false plateau; bench CPU times in the README
+     - tests/test_measure.py rejects a recorded false plateau; the bench CPU times at these tolerances in the development notes (doc/development.md) and the CPU table (doc/cpu_time.md)
    * - 13
      - The reference loop's return ratio rises towards 1 above the corner of the resistor's own capacitance, so a DC figure misses a peak.
      - moderate
@@ -158,3 +158,98 @@ The landed netlists, benches and results were read as at a design review, and th
      - moderate
      - A preset of C2 was tried and does not help, because the supply ramp charges C2 before the first ramp. The power-up clear makes the first ramp a full one, and the record now holds at least 10 settled cycles at every corner and crossing with the core extracted (10 at ss, 1.08 V, 0 C in CI; 10 to 15 at the crossings in ``make crossings``).
      - function row at every corner and crossing
+
+Review of the drawn circuit and of the plan for trim, supply monitor and CI time
+---------------------------------------------------------------------------------
+
+The landed circuit, with every locked row met and SIGNOFF PASS on all three configurations, was read as at a design review, together with its review runs, the pending list and the plan for the composite resistor, the supply monitor, the trim and CI time. The fixes below are the plan's. Where the part that carries a fix is not built yet, the last column names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The drift is not taken out at first order. With the leakage path held off the frequency moves +0.9 % at 0 C and -1.8 % at 70 C at tt, nearly linearly below 40 C, where LCBC does almost nothing, so 0.88 % is left at tt against the 0.5 % of the stretch row.
+     - serious
+     - A small rhigh part in series with the rppd gives R the negative coefficient that the rest of the period needs, and LCBC is resized for what remains at the hot end.
+     - not built yet: the composite resistor, with ``make review-leakoff`` recorded again on the new circuit. Today the drift_typ_stretch row reads 0.88 % at tt (signoff run of 60b5311), and signoff/pending lists the miss as stretch_drift_typ
+   * - 22
+     - At ff the ramp time VB/slope rises 4.7 % from 0 to 70 C against 1.7 % at tt. The resistor cannot do that, so the ramp current falls at hot ff (charge lost from C1, or mirror current), and LCBC has been cancelling it. This is why the leakage path takes back 2.75 points at ff and why the ff drift is the most sensitive to the leakage itself (0.41 to 1.25 % at 0.5 and 2 times).
+     - serious
+     - The loss is to be found (reset switch off-current, junction leakage on VC1, mirror output conductance when hot) and removed before the resistor and LCBC are sized.
+     - not built yet: the search for the hot-ff loss, ahead of the composite resistor, with a recorded figure of the ramp slope against VB/R at 0 and 70 C at ff, before and after
+   * - 23
+     - A composite that nulls the whole slope at tt does not hold over process. The corner files move rhigh by ±25 % and rppd by ±10 %, and the statistical models draw them further apart (sigma 8.3 % against 3.3 %), so the rhigh fraction spreads by about ±27 % and the slope by up to ±85 ppm/K, 0.37 % over 27 to 70 C.
+     - serious
+     - The composite nulls about half of the slope and LCBC cancels the rest. The crossings gain two resistor-ratio cases, with rhigh's sheet resistance 27 % above and below its typical ratio to rppd.
+     - not built yet: the composite resistor, with the two ratio cases in ``make crossings`` (the six crossings of today are corners of signoff/review.toml)
+   * - 24
+     - A supply monitor window of 0.85 to 1.04 V cannot be met by a replica stack at every corner. A monitor that pulls the start-up sense node low while the loop runs turns the injectors on, pushes several times IB into VG and raises its own threshold, which can hold BIASOK low.
+     - serious
+     - VOK is set by what it guards: falling at least 20 mV above the supply where the period has moved 1 %, and rising at most at 1.06 V at ss, 0 C with bcs passives at the code with the most IB, with no lower floor. The monitor gates BIASOK after the start-up sense.
+     - not built yet: the supply monitor, with its bench rows at the locked corners and at ss with bcs passives, and its planted fault
+   * - 25
+     - The trim's range and step were open. The untrimmed frequency at 27 C and 1.2 V spans about -20 to +26 % over the corners, crossings and mismatch, so R must reach 0.80 to 1.26 of its design value. Which way R moves with the code, and at which code the part is untrimmed, must be fixed once for the circuit, the model and the benches.
+     - serious
+     - R rises with the code. The switches short segments at the grounded end of R and are on while their bit is 0. Finding 33 widened the range to eight bits, R = R0·(0.76 + 0.0024·code), untrimmed at code 100.
+     - not built yet: the trim, with the project rows trim_error at every corner and trim_carry at tt
+   * - 26
+     - Reordering the rows cannot bring CI near 30 minutes. The first whole run summed about 350 CPU-minutes (mismatch 107, startup 60, supply 42, model 29, faults 48, the other configurations 30), at least 44 minutes on 8 cores if perfectly packed, and the trim, the monitor and the drawn bias and control add about 80 more. CI's limit is 120 minutes, and a CI machine may have fewer cores.
+     - serious
+     - CPU is cut where the figure allows: mismatch at the three temperatures that the specification names, READY gates only in the osc and startup benches, separate start-up ramps, a tolerance study, and trim and fault runs at tt alone where one corner serves. Each bench's CPU time goes into a table.
+     - the CPU table in doc/cpu_time.md and bench_cpu_time in signoff/pending
+   * - 27
+     - Some planned figures are weak. A monitor judged by BIASOK alone passes when BIASOK merely follows a collapsing supply down. A model that holds the leakage charge a ramp fixed gets a trimmed part's hot-end share wrong (21 % more at R × 1.21, since the charge is ILEAK times the ramp time). Nothing on transistors checks a trimmed part's drift.
+     - serious
+     - The monitor's figures are judged against VDD. The model integrates ILEAK over each ramp and scales TRST with R, and one transistor drift run at the trimmed code at ff is compared with the model.
+     - not built yet: the supply monitor for the monitor rows judged against VDD, and the trim for the model part (trimmed_accuracy and the trimmed drift run at ff)
+   * - 28
+     - READY is no proof of a valid clock. On a 1 ms ramp BIASOK rose at 0.43 V and READY at 0.70 V with the period 10 % short, and BIASOK stayed high through a dip to 0.3 V.
+     - serious
+     - The supply monitor goes into BIASOK, so READY falls on a brown-out and rises only inside the supply range.
+     - not built yet: the supply monitor, with the startup bench's ready_period_error_pct on both ramps and the monitor bench. Until then signoff/pending lists review_ready_slow_ramp and review_biasok_brownout, and the datasheet's integration notes ask the always-on domain to hold EN low until its supply is valid
+   * - 29
+     - The trim switches' on-resistance moves by about 60 % between 1.08 and 1.32 V. If the on-resistances in the string summed to 0.25 % of R, they would add about 0.6 %/V of supply sensitivity, more than the 0.5 %/V of the stretch row, and most at code 0, where every switch is on.
+     - moderate
+     - The on-resistances together stay below 0.05 % of R at ss, 1.08 V, 0 C.
+     - not built yet: the trim, with a recorded supply run at code 0 at ss
+   * - 30
+     - The review runs carry a runner of their own (plavon/run.py copies signoff's corner header), and about 2,300 of the 4,200 lines of Python are review runners, more than the circuit.
+     - moderate
+     - The review runs become benches of a review configuration run by ``signoff sim``, with short scripts that turn their figures into doc/review/.
+     - the review configuration signoff/review.toml; plavon/run.py removed
+
+Second reading of the drawn circuit and of the plan
+---------------------------------------------------
+
+A further reading of the landed netlists, the failure notes and the plan for the monitor, the composite resistor and the trim gave three more findings. The plan now carries their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A supply monitor inside BIASOK stops the clock. In plavon_ctrl BIASOK holds the reset and clears the flip-flop, so with VDD below the falling VOK the clock stops at once. A high phase is cut short (the runt that EN's stop was built to avoid), a part whose rising VOK came out above 1.08 V has no clock at all, and the monitor bench cannot see the period below VOK, which its margin figure needs.
+     - serious
+     - plavon_bias puts out two levels. IBOK (IB is up) holds the reset and clears the flip-flop in plavon_ctrl, and BIASOK (IBOK and VDD above VOK) goes only to plavon_ready. CLK runs on through a dip while READY falls.
+     - not built yet: the supply monitor, with the monitor bench's vok_margin_mv read from the period in the same run and the startup bench's ready_period_error_pct
+   * - 32
+     - Trim switches sized only for their on-resistance leak at ff, 70 C. A thin-oxide switch of 300 to 700 ohm at ss, cold, leaks about 0.5 to 1.3 nA at ff, 70 C across the MSB segment, 3 to 6 % of IB bypassing a quarter of R. R then falls about 1 % at 70 C at the top codes, a drift that moves with the code, where the fast parts are trimmed.
+     - serious
+     - The switches are thick-oxide NMOS, as the reset and pass switches are, and their off-currents together move R by at most 0.1 % at ff, 1.32 V, 70 C and code 255.
+     - not built yet: the trim, with transistor drift runs at ff at the trimmed code and at code 255, each against the model, which has no switch leakage
+   * - 33
+     - The trim range has no margin and is centred on an extraction artefact. Magic adds about 6 fF of TopMetal1-to-Metal5 capacitance inside every MIM unit (36 fF on C1), which the MIM's top plate shields on silicon, and the units were shrunk so that the extracted core sits at 32.6 kHz. On silicon typical parts would run about 3.5 % fast, and the fastest would need R × 1.30, beyond a range that ends at 1.26. The schematic runs 8.9 % faster than the extracted core at tt.
+     - serious
+     - Eight bits, R = R0·(0.76 + 0.0024·code), untrimmed at code 100. This leaves at least 4 points beyond the spread at the slow end and the whole difference between schematic and extracted core beyond it at the fast end, with a largest step of 0.32 %. A one-unit extraction records the MIM overlap capacitance, and signoff/pending keeps it as a row starting 'tool:' with the offset on the extracted frequency at tt.
+     - not built yet: the trim, with trim_error at the three corners, and the one-unit MIM extraction with its 'tool:' row in signoff/pending

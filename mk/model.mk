@@ -1,7 +1,8 @@
 # real-number model: its parameter files, its sweeps and the datasheet curves
 MODEL_CORNERS := tt ss_1p08V_0C ff_1p32V_70C
 MODEL_RUN := build/signoff/plavon.sim.model/spec/model
-# a checkout where make test has run, for the transistor points and the results table
+# a checkout where make test has run, for the transistor points and the results tables of the
+# datasheet and the README, which both come from doc/results.csv
 RUN_ROOT ?= .
 
 .PHONY: model-params sweeps datasheet

@@ -52,36 +52,36 @@ Every result below was simulated with CLK driving one sg13g2_inv_1 input and 20 
 
 ## Results
 
-The table is written by `make datasheet` from the named signoff run. Transistor rows simulate the whole circuit with plavon_core extracted from its layout by Magic (devices and their capacitance) and plavon_bias, plavon_ctrl and the READY gates from their netlists with estimated wire loads between the units. The drift row's limit is ±2 %, printed here as the largest deviation from 27 C.
+The table is written by `make datasheet` through the values file doc/results.csv, which also gives the README's table. Transistor rows simulate the whole circuit with plavon_core extracted from its layout by Magic (devices and their capacitance) and plavon_bias, plavon_ctrl and the READY gates from their netlists with estimated wire loads between the units. The Configuration column names the signoff configuration of the row: plavon holds the specification's rows, plavon_core the drawn core alone, and crossing_rows the crossing that failed on the first circuit (ss transistors with bcs passives, 0 C, shown under ss_1p08V_0C). The drift row's limit is ±2 %, printed here as the largest deviation from 27 C.
 
 <!-- results table: written by make datasheet -->
 
-Figures from the signoff run of 60b5311. Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies or mismatch samples).
+Figures from the signoff run of 60b5311 (signoff/plavon.toml, signoff/plavon_core.toml, signoff/crossing_rows.toml). Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies, ramps or mismatch samples).
 
-| Row | Limit | Unit | ss_1p08V_0C | tt | ff_1p32V_70C | Simulated |
-|---|---|---|---|---|---|---|
-| ready_cycle | at least 8, at most 8 | cycles | 8 | 8 | 8 | extracted core |
-| model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.64 |  | model, fitted to the extracted core |
-| function_typ | at least 8 | cycles |  | 12 |  | extracted core |
-| function | at least 8 | cycles | 10 | 12 | 15 | extracted core |
-| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.65 | extracted core |
-| drift | at most 2 | % | 1.412 | 0.8754 | 0.9634 | extracted core |
-| drift_mismatch | at most 2.5 | % |  | 1.094 |  | extracted core |
-| drift_typ_stretch (stretch) | at most 0.5 | % |  | 0.8754 |  | extracted core |
-| supply | at most 2 | %/V | 0.8538 | 0.413 | 0.576 | extracted core |
-| supply_typ_stretch (stretch) | at most 0.5 | %/V |  | 0.2542 |  | extracted core |
-| power | at most 250 | nW |  | 142.7 |  | extracted core |
-| startup | at most 1000 | us | 14.98 | 24.81 | 5.849 | extracted core |
-| bias_startup | at most 500 | us | 21 | 16.1 | 18.54 | extracted core |
-| bias_loop_gain | at most 0.8 |  | 0.4366 | 0.4447 | 0.4601 | extracted core |
-| model_period | at most 2 | % | 0.02847 | 0.03846 | 0.1232 | model, fitted to the extracted core |
-| logic_failures | at most 0 |  |  | 0 |  | RTL in Icarus |
-| logic_unknown_outputs | at most 0 |  |  | 0 |  | RTL in Icarus |
-| flow_violations | at most 0 |  |  | 0 |  | routed in OpenROAD |
-| flow_slack_slow | at least 0 | ns |  | 0.4392 |  | routed in OpenROAD |
-| flow_slack_fast | at least 0 | ns |  | 0.1833 |  | routed in OpenROAD |
-| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.65 | extracted core alone |
-| supply_ss_bcs | at most 2 | %/V | 1.004 |  |  | extracted core |
+| Row | Limit | Unit | ss_1p08V_0C | tt | ff_1p32V_70C | Simulated | Configuration |
+|---|---|---|---|---|---|---|---|
+| ready_cycle | at least 8, at most 8 | cycles | 8 | 8 | 8 | extracted core | plavon |
+| model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.64 |  | model, fitted to the extracted core | plavon |
+| function_typ | at least 8 | cycles |  | 12 |  | extracted core | plavon |
+| function | at least 8 | cycles | 10 | 12 | 15 | extracted core | plavon |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.65 | extracted core | plavon |
+| drift | at most 2 | % | 1.412 | 0.8754 | 0.9634 | extracted core | plavon |
+| drift_mismatch | at most 2.5 | % |  | 1.094 |  | extracted core | plavon |
+| drift_typ_stretch (stretch) | at most 0.5 | % |  | 0.8754 |  | extracted core | plavon |
+| supply | at most 2 | %/V | 0.8538 | 0.413 | 0.576 | extracted core | plavon |
+| supply_typ_stretch (stretch) | at most 0.5 | %/V |  | 0.2542 |  | extracted core | plavon |
+| power | at most 250 | nW |  | 142.7 |  | extracted core | plavon |
+| startup | at most 1000 | us | 14.98 | 24.81 | 5.849 | extracted core | plavon |
+| bias_startup | at most 500 | us | 21 | 16.1 | 18.54 | extracted core | plavon |
+| bias_loop_gain | at most 0.8 |  | 0.4366 | 0.4447 | 0.4601 | extracted core | plavon |
+| model_period | at most 2 | % | 0.02847 | 0.03846 | 0.1232 | model, fitted to the extracted core | plavon |
+| logic_failures | at most 0 |  |  | 0 |  | RTL in Icarus | plavon |
+| logic_unknown_outputs | at most 0 |  |  | 0 |  | RTL in Icarus | plavon |
+| flow_violations | at most 0 |  |  | 0 |  | routed in OpenROAD | plavon |
+| flow_slack_slow | at least 0 | ns |  | 0.4392 |  | routed in OpenROAD | plavon |
+| flow_slack_fast | at least 0 | ns |  | 0.1833 |  | routed in OpenROAD | plavon |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.65 | extracted core | plavon_core |
+| supply_ss_bcs | at most 2 | %/V | 1.004 |  |  | extracted core | crossing_rows |
 
 <!-- end of results table -->
 

@@ -1,0 +1,36 @@
+# Plavon development notes
+
+These notes keep how the design and its CI time got where they are, with the attempts that did not work. The design failures met on the way have notes of their own in doc/failures/, and the present CPU time of each bench is in the CPU table (doc/cpu_time.md).
+
+## Extracted core and capacitor size
+
+Once plavon_core was drawn and every row simulated its extracted netlist, the whole circuit ran 7.6 to 9.1 % slower than its schematic (29.58, 35.52 and 43.63 kHz on the schematic at ss, tt and ff on 229533a, against 27.34, 32.63 and 39.65 kHz extracted). Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts from TopMetal1 to Metal5 across every MIM unit. We shrank the capacitor units from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt.
+
+## READY gates in the top
+
+dbfe280 placed the gate netlist of plavon_ready in the top. It has more transistors than the oscillator itself and slows a whole-circuit transient by about 2.5 times. At tt the osc bench took 323 s of CPU against 126 s before, and the startup bench, whose records then ran on until READY had risen at ss, took 927 s against 271 s. The power at tt went from 127.7 to 142.5 nW at the same 32.627 kHz. Since the gates only watch CLK, EN and BIASOK, 21fd94c moved the drift and supply benches, which hold 23 and 9 transients, to plavon_osc, the oscillator without the gates.
+
+## Bench CPU times as first measured
+
+Before the CPU table, we measured each bench at tt on one ngspice thread with `signoff sim signoff/plavon.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, core extracted, with other runs sharing the 8 cores (one thread a core). The times include the kit's model load of a few seconds for each deck. The osc and startup figures are for the top with the READY gates (on dbfe280, which added them), the others for the circuit without them (drift and bias on 21fd94c, supply on 229533a, before the gates).
+
+| Bench | Transients | CPU time | A transient |
+|---|---|---|---|
+| osc | one of 440 us, READY gates in | 323 s | 323 s |
+| drift | four of 320 us, at 0, 27, 50 and 70 C | 321 s | 80 s |
+| supply | three of 320 us (1.08, 1.2 and 1.32 V) at each of 0, 27 and 70 C | 838 s | 93 s |
+| startup | on dbfe280, one of 180 us after a 10 us ramp and one of 1.16 ms with a 1 ms ramp, READY gates in | 927 s | |
+| bias | one of 200 us and two AC runs in each of two core states | 71 s | |
+| model | trip sweeps, loop and share runs at 0, 27, 50 and 70 C and both supply ends, one osc run, the model | 575 s (4.1 min wall, three runs at a time) | |
+| logic | the READY testbench in Icarus | under 1 s | |
+| flow | the stock OpenROAD flow and two timing runs | 70 s (about 60 s wall) | |
+
+The startup deck that followed runs 320 us and 1.35 ms, with steps of at most 100 ns on the slow ramp, and was not timed alone. The whole-circuit transients took 80 to 323 s each, above the 60 s we aimed at. The extracted core adds its wiring capacitance and nodes, the tight tolerances that settling needs stay (reltol 1e-5, abstol 1e-15, chgtol 1e-15), and the READY gates more than double the devices of a run that holds them. signoff/pending lists this as bench_cpu_time.
+
+## CI time
+
+The whole of `.ci/run` took 29 minutes on 8 cores on a clean clone of 27f587d, before the model and the READY logic. With them it took 69 minutes on f00ebb8 (signoff/plavon.toml spec 47 minutes, faults 22 minutes). In that run the startup run at ss stopped on its time step, and the flow bench could not start under make -j (design failure notes "Start-up run stops on the slow ramp at the slow corner" and "Flow stops under make -j").
+
+On a clean clone of 60b5311, with both mended, it took 74 minutes on 8 cores, the time of signoff/plavon.toml (spec 55 minutes, faults 19 minutes), with signoff/plavon_core.toml and signoff/crossing_rows.toml (about 13 minutes each) alongside. All three configurations ended SIGNOFF PASS. The three startup transients, 17 to 23 minutes each, began 32 minutes into the spec stage, after the osc, drift and supply runs, and in its last 7 minutes at most three cores were busy (times read from the run folders).
+
+We then moved the startup and model benches to the head of signoff/plavon.toml (a1f35df), hoping to start their long runs first. It did not start them sooner. In the CI run of a1f35df, stopped after 10 minutes, the osc and drift runs again started first, in the order of the specification's rows, which the locked limits hold, so 7eecb95 restored the bench order. Getting near 30 minutes needs fewer devices or shorter records in the runs that hold the READY gates, and signoff/pending lists it. The cuts made since then (the mismatch bench at three temperatures, shorter records, the READY gates only where a row needs them, trapezoidal integration after a tolerance study, and the C1 fault planted once) are listed with the present CPU table in doc/cpu_time.md, and the tolerance study has its own record (doc/tolerance_study.rst).

@@ -1,0 +1,66 @@
+# Plavon verification
+
+Plavon is judged by `signoff`, the project's sign-off, on three configurations that `make test` runs side by side after pytest. Every transistor run simulates plavon_core as Magic extracted it from its layout, and plavon_bias, plavon_ctrl and, where a row needs them, the READY gates from their netlists with the estimated wire loads between the units. The osc bench keeps the gates for the power row and the startup bench for ready_cycle, and the other benches simulate plavon_osc, the oscillator without them. Only a last line of SIGNOFF PASS is signed off.
+
+## Configurations
+
+| Configuration | What it judges |
+|---|---|
+| signoff/plavon.toml | Every row of the specification at the three locked corners, the project's rows (ready_cycle, model_frequency, the READY testbench and the flow), mismatch at tt, and three planted faults (the start-up switch's drain, C1 with half its units seen through the model, READY on the seventh cycle) |
+| signoff/plavon_core.toml | The drawn core against the kit's DRC and LVS, the frequency row on the oscillator without the READY gates (benches/clock.sp), and one planted layout fault |
+| signoff/crossing_rows.toml | The crossing that failed on the first circuit, as a row of its own: supply sensitivity at ss transistors with bcs passives, 1.08 to 1.32 V, 0 C |
+
+signoff's table labels each row of signoff/plavon.toml "met on the schematic", and its notes name the units that have no extracted layout. The netlists in its run folders hold plavon_core as Magic extracted it. signoff/pending lists what is still open outside signoff's checks (review cases of the design review, the missed stretch drift and the CI time), and `make test` prints it after the three verdicts.
+
+## The signoff run of 60b5311
+
+The present figures of the README and the datasheet come from one CI run on a clean clone of 60b5311. Every check of signoff/plavon.toml passed, and it ended SIGNOFF PASS, as did the other two configurations.
+
+The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.25 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit draws 60.4 nA, the core 17.9 nA and the control with the READY gates 40.5 nA (osc bench, same run).
+
+The four planted faults of signoff/plavon.toml at that commit were caught (the present configuration plants the C1 fault once, through the model, as the CPU table in doc/cpu_time.md explains):
+
+- C1 tiled with half its units, patched into the schematic and the layout, fails the frequency row at all three corners and, as a second entry, the model's own frequency row at tt.
+- plavon_bias with its start-up switch MSW drained into the sense node instead of the injectors fails the bias_startup row, because at ss, 1.08 V, 0 C the reference does not start.
+- READY on the seventh cycle fails the READY testbench.
+
+signoff/plavon_core.toml reads the same frequencies as signoff/plavon.toml and catches the layout fault that leaves out C2's top-plate vias. signoff/crossing_rows.toml reads 1.004 %/V against at most 2 %/V, where the first circuit read 2.36 %/V. Both ended SIGNOFF PASS.
+
+## Review runs
+
+The review runs of the design review are not part of CI. They are benches of signoff/review.toml, run by `signoff sim` on the schematics (the crossings on the extracted core), and each target turns its figures into a record in doc/review/. `make review` runs every target and names the ones that failed, and the design review (doc/design_review.rst) has the summary.
+
+| Target | What it runs |
+|---|---|
+| `make review-core` | the core's own figures: ramp slope, TCMP, VRES, trip point and LCBC share |
+| `make review-enable` | EN falling in each CLK phase and rising again, and VG loaded with 1 pF |
+| `make review-leakoff` | the drift with the leakage path held off |
+| `make review-leak` | the drift with the leakage device's current scaled by 0.5 and 2 |
+| `make review-restart` | supply dips and ramps with EN tied high |
+| `make review-jitter` | the period jitter estimated from .noise |
+| `make crossings` | the osc, drift, supply, startup and bias benches at the six crossings, which are corners of signoff/review.toml, core extracted |
+
+Their results as recorded on the present circuit before the review runs moved into signoff/review.toml (doc/review/ holds the latest record of each):
+
+- `make crossings` runs the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C) and writes doc/review/crossings.rst. Every row is met. The worst drift is 1.71 % at sf, the worst supply sensitivity 1.004 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
+- `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.49 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
+- `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic). The clock restarts in every case, 3.8 to 16.3 us after the supply is back.
+- `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 1.83 %, 1.65 % and 3.46 % drift at tt, ss and ff. The same schematic with LCBC reads 0.61 %, 0.92 % and 0.41 % (`make review-leak` at the modelled leakage).
+- `make review-jitter` estimates the period jitter from .noise, since ngspice has no periodic noise analysis (schematic). It reads 35.5 ns rms at tt (1163 ppm of 1/32.768 kHz), 37.8 ns at ss and 36.8 ns at ff, most of it from the noise of the ramp current. doc/review/jitter.rst has the terms and what was left out.
+
+The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 82f406e, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the runs.
+
+## Results tables
+
+`make datasheet RUN_ROOT=DIR` writes the results tables of the README and the datasheet, and the datasheet's curves, from a checkout DIR in which `make test` has run. It first runs `make sweeps` in this tree for the model curves. plavon/datasheet.py then reads, from DIR:
+
+- signoff/plavon.toml, signoff/plavon_core.toml and signoff/crossing_rows.toml with their included limits, for each row's limits, unit and bench
+- build/signoff/CONFIG/spec/values.csv of each configuration, which signoff leaves with every value of every row
+- the cells.spice of each bench's run folders, to tell an extracted core from a schematic
+- the post.log of the drift and supply runs, the startup record at tt and the post.log of every mismatch sample, for the curves
+
+For every row and corner it keeps the value with the least margin to the row's limits, and for a row with samples the sample that gave it. These go into doc/results.csv with the run's commit, and both tables are then written from that file alone, each between its pair of markers. The run is named by its commit, and a checkout whose tracked files differ from its commit is refused, since its run would be no commit's. A missing file, a row without values, an unreadable value or a run folder without its netlist stops the generator with an error, and neither table is written.
+
+The mismatch row's samples come from the mismatch bench (figure mismatch.drift_pct, 20 samples at tt and 0, 27 and 70 C) where the run holds its folders (build/signoff/plavon/spec/mismatch/), and from the drift bench's samples in a run from before that bench.
+
+`python3 -m plavon.datasheet --tables` writes the two tables again from doc/results.csv alone, for a change of their layout, and tests/test_datasheet.py checks that the committed tables are those of doc/results.csv. The values of the signoff run of 60b5311 were typed into doc/results.csv from the tables that run gave, since its run folders are no longer kept.
