@@ -73,8 +73,8 @@ Findings of the plan's review
    * - 12
      - At loose tolerances successive periods agree closely on a wrong value, so a settling test passes.
      - serious
-     - reltol 1e-5, abstol 1e-15 and chgtol 1e-15 under [spice], and a settling test that needs agreement to the end of the record.
-     - tests/test_measure.py rejects a recorded false plateau; the bench CPU times at these tolerances in the development notes (doc/development.md) and the CPU table (doc/cpu_time.md)
+     - reltol 1e-5, abstol 1e-15 and chgtol 1e-15 under [spice], with trapezoidal integration since the tolerance study (doc/tolerance_study.rst), and a settling test that needs agreement to the end of the record.
+     - tests/test_measure.py rejects a recorded false plateau, and tests/test_settle_options.py settles recorded osc periods at the present options; the bench CPU times in the development notes (doc/development.md) and the CPU table (doc/cpu_time.md)
    * - 13
      - The reference loop's return ratio rises towards 1 above the corner of the resistor's own capacitance, so a DC figure misses a peak.
      - moderate
@@ -201,7 +201,7 @@ The landed circuit, with every locked row met and SIGNOFF PASS on all three conf
    * - 26
      - Reordering the rows cannot bring CI near 30 minutes. The first whole run summed about 350 CPU-minutes (mismatch 107, startup 60, supply 42, model 29, faults 48, the other configurations 30), at least 44 minutes on 8 cores if perfectly packed, and the trim, the monitor and the drawn bias and control add about 80 more. CI's limit is 120 minutes, and a CI machine may have fewer cores.
      - serious
-     - CPU is cut where the figure allows: mismatch at the three temperatures that the specification names, READY gates only in the osc and startup benches, separate start-up ramps, a tolerance study, and trim and fault runs at tt alone where one corner serves. Each bench's CPU time goes into a table.
+     - CPU is cut where the figure allows: mismatch at the three temperatures that the specification names, READY gates only in the osc and startup benches, shorter records where the periods settle early, a start-up record that ends once its figures are known, trapezoidal integration from a tolerance study, and the C1 fault planted once, through the model at tt. The two start-up ramps stay in one run, since the locked startup row makes one run a corner. Each bench's CPU time goes into a table.
      - the CPU table in doc/cpu_time.md and bench_cpu_time in signoff/pending
    * - 27
      - Some planned figures are weak. A monitor judged by BIASOK alone passes when BIASOK merely follows a collapsing supply down. A model that holds the leakage charge a ramp fixed gets a trimmed part's hot-end share wrong (21 % more at R × 1.21, since the charge is ILEAK times the ramp time). Nothing on transistors checks a trimmed part's drift.

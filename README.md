@@ -38,17 +38,17 @@ The figures come from `signoff run signoff/plavon.toml` in `.ci/run` on a clean 
 
 <!-- results table: written by make datasheet -->
 
-Figures from the signoff run of 60b5311, configuration signoff/plavon.toml. Each cell holds the worst value at that corner over the row's conditions.
+Figures from the signoff run of acf98d4, configuration signoff/plavon.toml. Each cell holds the worst value at that corner over the row's conditions.
 
 | Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C | Simulated |
 |---|---|---|---|---|---|
 | Settled full-swing cycles in 440 us | at least 8 | 10 | 12 | 15 | extracted core |
-| Frequency | 21.30 to 44.24 kHz | 27.34 kHz | 32.63 kHz | 39.65 kHz | extracted core |
+| Frequency | 21.30 to 44.24 kHz | 27.34 kHz | 32.63 kHz | 39.64 kHz | extracted core |
 | Power (the row holds at tt) | at most 250 nW |  | 142.7 nW |  | extracted core |
-| Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.41 % | 0.88 % | 0.96 % | extracted core |
-| Worst drift of 20 mismatch samples, tt | within ±2.5 % |  | 1.09 % (sample 5) |  | extracted core |
-| Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 0.85 %/V | 0.41 %/V | 0.58 %/V | extracted core |
-| First settled clock edge after 1.08 V, later of two ramps | at most 1000 us | 15.0 us | 24.8 us | 5.8 us | extracted core |
+| Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.42 % | 0.88 % | 0.96 % | extracted core |
+| Worst drift of 20 mismatch samples, tt | within ±2.5 % |  | 1.10 % (sample 5) |  | extracted core |
+| Supply sensitivity, worst of 0, 27 and 70 C | at most 2 %/V | 0.86 %/V | 0.42 %/V | 0.58 %/V | extracted core |
+| First settled clock edge after 1.08 V, later of two ramps | at most 1000 us | 15.0 us | 24.9 us | 5.9 us | extracted core |
 | READY's CLK edge after BIASOK, both ramps (project row) | exactly 8 | 8 | 8 | 8 | extracted core |
 | Reference start-up within 1 % | at most 500 us | 21.0 us | 16.1 us | 18.5 us | extracted core |
 | Reference return ratio, DC to 10 MHz | at most 0.8 | 0.44 | 0.44 | 0.46 | extracted core |

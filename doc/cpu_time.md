@@ -16,6 +16,18 @@ The first whole run summed about 350 CPU-minutes (design review, finding 26), an
 | The C1 fault is planted once, through the model bench at tt, instead of also through the osc bench at three corners | the specification asks for two circuit faults, one moving a figure of the model; the start-up fault runs the short bias bench |
 | The two small configurations run on one core each beside the whole circuit's | they hold three short runs each and no longer crowd the cores |
 
+## Where it stands
+
+The CI run after the cuts took 29.4 minutes on 8 cores, inside the 35 minutes aimed at, and its bench runs summed 188.5 CPU-minutes, above the 150 aimed at. A two-core machine would need about 95 minutes for the runs alone, inside CI's 120 minutes but not by much, so bench_cpu_time stays in signoff/pending. The table before the cuts was sampled with the tolerance study and other runs sharing the machine (load about 18 on 8 cores), and a loaded machine reads higher CPU times: the osc bench at tt took 484 s there and 282 s after the cuts with the same READY gates and record, of which about a quarter is the integration method. So the fall from 423 to 188.5 CPU-minutes overstates what the cuts did alone.
+
+What remains is set by four benches. The mismatch row takes 53 CPU-minutes in 60 transients of 220 us, the startup bench 32 in three runs that hold the READY gates, the supply bench 27 in 27 transients and the model bench 25. Every one of their records is now within a period or two of the shortest that its settling test accepts, and the READY gates cost about 2.5 times the oscillator's own devices for each time point.
+
+Three attempts are recorded:
+
+1. The startup and model benches were moved to the head of signoff/plavon.toml (a1f35df), so that their long runs would start first. signoff starts the runs in the order of the locked rows, so nothing changed; the lock now holds the rows in that order.
+2. Looser simulator tolerances (doc/tolerance_study.rst). chgtol and abstol of 1e-14 and reltol of 1e-4 stopped most osc runs on a collapsed time step, reltol 3e-5 moved the settled period at ff by 121 ppm, and reltol 2e-5 with trapezoidal integration stopped at ff. Of the sets tried, reltol 2e-5 with gear and reltol 1e-5 with trapezoidal integration passed, and the second is in use.
+3. The cuts listed above, in the CI run of acf98d4, which gave the table after the cuts with no row figure moving by more than a tenth of its margin.
+
 ## Before the cuts
 
 <!-- cpu table before: written by python3 -m plavon.cpu_table -->
@@ -73,9 +85,132 @@ Sum of every run: 422.8 CPU-minutes in 56 runs.
 ## After the cuts
 
 <!-- cpu table after: written by python3 -m plavon.cpu_table -->
+CPU time of each run, of the CI run of acf98d4 (the cuts of this page, trapezoidal integration), from the cpu lines of the run logs, with nothing else running on the 8 cores. The whole .ci/run took 29.4 minutes. A line sums the runs of one bench at one corner, mismatch
+samples included.
+
+| Configuration | Stage | Bench | Corner | Runs | CPU s |
+|---|---|---|---|---|---|
+| plavon | spec | bias | ff_1p32V_70C | 1 | 74 |
+| plavon | spec | bias | ss_1p08V_0C | 1 | 72 |
+| plavon | spec | bias | tt | 1 | 74 |
+| plavon | spec | drift | ff_1p32V_70C_vdd_1.2 | 1 | 265 |
+| plavon | spec | drift | ss_1p08V_0C_vdd_1.2 | 1 | 200 |
+| plavon | spec | drift | tt_vdd_1.2 | 1 | 234 |
+| plavon | spec | flow | tt | 1 | 64 |
+| plavon | spec | logic | tt | 1 | 0 |
+| plavon | spec | mismatch | tt_vdd_1.2 | 20 | 3192 |
+| plavon | spec | model | ff_1p32V_70C | 1 | 459 |
+| plavon | spec | model | ss_1p08V_0C | 1 | 630 |
+| plavon | spec | model | tt | 1 | 412 |
+| plavon | spec | osc | ff_1p32V_70C | 1 | 305 |
+| plavon | spec | osc | ss_1p08V_0C | 1 | 263 |
+| plavon | spec | osc | tt | 1 | 282 |
+| plavon | spec | startup | ff_1p32V_70C | 1 | 739 |
+| plavon | spec | startup | ss_1p08V_0C | 1 | 535 |
+| plavon | spec | startup | tt | 1 | 635 |
+| plavon | spec | supply | ff_1p32V_70C_temp_0 | 1 | 228 |
+| plavon | spec | supply | ff_1p32V_70C_temp_27 | 1 | 221 |
+| plavon | spec | supply | ff_1p32V_70C_temp_70 | 1 | 203 |
+| plavon | spec | supply | ss_1p08V_0C_temp_0 | 1 | 162 |
+| plavon | spec | supply | ss_1p08V_0C_temp_27 | 1 | 137 |
+| plavon | spec | supply | ss_1p08V_0C_temp_70 | 1 | 152 |
+| plavon | spec | supply | tt_temp_0 | 1 | 181 |
+| plavon | spec | supply | tt_temp_27 | 1 | 172 |
+| plavon | spec | supply | tt_temp_70 | 1 | 177 |
+| plavon | faults/c1_half_units_model | model | tt | 1 | 595 |
+| plavon | faults/ready_seventh_cycle | logic | tt | 1 | 0 |
+| plavon | faults/startup_drain_sg | bias | ff_1p32V_70C | 1 | 67 |
+| plavon | faults/startup_drain_sg | bias | ss_1p08V_0C | 1 | 77 |
+| plavon | faults/startup_drain_sg | bias | tt | 1 | 65 |
+| plavon_core | spec | osc | ff_1p32V_70C | 1 | 75 |
+| plavon_core | spec | osc | ss_1p08V_0C | 1 | 52 |
+| plavon_core | spec | osc | tt | 1 | 66 |
+| crossing_rows | spec | supply | ss_1p08V_0C_bcs_temp_0 | 1 | 246 |
+
+| Configuration | Specification, CPU min | Faults, CPU min | Wall time of its signoff run, min |
+|---|---|---|---|
+| plavon | 167.8 | 13.4 | 28.8 |
+| plavon_core | 3.2 | 0.0 | 7.5 |
+| crossing_rows | 4.1 | 0.0 | 6.1 |
+
+Sum of every run: 188.5 CPU-minutes in 55 runs.
 <!-- end of cpu table after -->
 
 ## Figures before and after
 
 <!-- figure moves: written by python3 -m plavon.figure_moves -->
+Each row figure of the CI run of e9c2a93 (before) against the CI run of acf98d4 (after). A figure may move by a
+tenth of its distance from its nearest limit before the cuts.
+
+| Configuration | Row | Where | Before | After | Move | Allowed | Within |
+|---|---|---|---|---|---|---|---|
+| plavon | bias_loop_gain | ff_1p32V_70C | 0.460061 | 0.460061 | 0 | 0.034 | yes |
+| plavon | bias_loop_gain | ss_1p08V_0C | 0.436598 | 0.436598 | 0 | 0.0363 | yes |
+| plavon | bias_loop_gain | tt | 0.444694 | 0.444694 | 0 | 0.0355 | yes |
+| plavon | bias_startup | ff_1p32V_70C | 18.537 | 18.5342 | 0.0028 | 48.1 | yes |
+| plavon | bias_startup | ss_1p08V_0C | 21.0021 | 21.0447 | 0.0426 | 47.9 | yes |
+| plavon | bias_startup | tt | 16.1048 | 16.111 | 0.0062 | 48.4 | yes |
+| plavon | drift | ff_1p32V_70C vdd=1.2 | 0.96339 | 0.962557 | 0.000833 | 0.104 | yes |
+| plavon | drift | ss_1p08V_0C vdd=1.2 | 1.41201 | 1.41719 | 0.00518 | 0.0588 | yes |
+| plavon | drift | tt vdd=1.2 | 0.875404 | 0.877182 | 0.00178 | 0.112 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 1 | 0.70685 | 0.70927 | 0.00242 | 0.179 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 10 | 0.983443 | 0.985791 | 0.00235 | 0.152 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 11 | 0.862255 | 0.863753 | 0.0015 | 0.164 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 12 | 0.931421 | 0.934432 | 0.00301 | 0.157 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 13 | 0.911639 | 0.913542 | 0.0019 | 0.159 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 14 | 0.921143 | 0.923311 | 0.00217 | 0.158 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 15 | 0.833107 | 0.835344 | 0.00224 | 0.167 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 16 | 0.604253 | 0.605599 | 0.00135 | 0.19 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 17 | 0.83808 | 0.840027 | 0.00195 | 0.166 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 18 | 0.976387 | 0.978462 | 0.00208 | 0.152 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 19 | 0.484501 | 0.486068 | 0.00157 | 0.202 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 2 | 1.01128 | 1.0132 | 0.00192 | 0.149 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 20 | 0.840188 | 0.842607 | 0.00242 | 0.166 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 3 | 0.864055 | 0.865384 | 0.00133 | 0.164 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 4 | 0.972894 | 0.974238 | 0.00134 | 0.153 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 5 | 1.09434 | 1.09633 | 0.00198 | 0.141 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 6 | 0.656573 | 0.65865 | 0.00208 | 0.184 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 7 | 0.910262 | 0.913067 | 0.0028 | 0.159 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 8 | 0.846162 | 0.849678 | 0.00352 | 0.165 | yes |
+| plavon | drift_mismatch | tt vdd=1.2 sample 9 | 0.876937 | 0.877936 | 0.000999 | 0.162 | yes |
+| plavon | drift_typ_stretch | tt vdd=1.2 | 0.875404 | 0.877182 | 0.00178 | 0.0375 | yes |
+| plavon | flow_slack_fast | tt | 0.1833 | 0.1833 | 0 | 0.0183 | yes |
+| plavon | flow_slack_slow | tt | 0.4392 | 0.4392 | 0 | 0.0439 | yes |
+| plavon | flow_violations | tt | 0 | 0 | 0 | 0 | yes |
+| plavon | frequency | ff_1p32V_70C | 39.6457 | 39.6443 | 0.00133 | 0.459 | yes |
+| plavon | frequency | ss_1p08V_0C | 27.3353 | 27.3355 | 0.000122 | 0.604 | yes |
+| plavon | frequency | tt | 32.6271 | 32.6259 | 0.00124 | 1.13 | yes |
+| plavon | function | ff_1p32V_70C | 15 | 15 | 0 | 0.7 | yes |
+| plavon | function | ss_1p08V_0C | 10 | 10 | 0 | 0.2 | yes |
+| plavon | function | tt | 12 | 12 | 0 | 0.4 | yes |
+| plavon | function_typ | tt | 12 | 12 | 0 | 0.4 | yes |
+| plavon | logic_failures | tt | 0 | 0 | 0 | 0 | yes |
+| plavon | logic_unknown_outputs | tt | 0 | 0 | 0 | 0 | yes |
+| plavon | model_frequency | tt | 32.6397 | 32.6387 | 0.001 | 1.13 | yes |
+| plavon | model_period | ff_1p32V_70C | 0.123208 | 0.124568 | 0.00136 | 0.188 | yes |
+| plavon | model_period | ss_1p08V_0C | 0.0284675 | 0.0257456 | 0.00272 | 0.197 | yes |
+| plavon | model_period | tt | 0.038461 | 0.0395147 | 0.00105 | 0.196 | yes |
+| plavon | power | tt | 142.688 | 142.706 | 0.0174 | 10.7 | yes |
+| plavon | ready_cycle | ff_1p32V_70C | 8 | 8 | 0 | 0 | yes |
+| plavon | ready_cycle | ss_1p08V_0C | 8 | 8 | 0 | 0 | yes |
+| plavon | ready_cycle | tt | 8 | 8 | 0 | 0 | yes |
+| plavon | startup | ff_1p32V_70C | 5.84882 | 5.85333 | 0.0045 | 99.4 | yes |
+| plavon | startup | ss_1p08V_0C | 14.9779 | 14.9739 | 0.00407 | 98.5 | yes |
+| plavon | startup | tt | 24.8078 | 24.8857 | 0.0779 | 97.5 | yes |
+| plavon | supply | ff_1p32V_70C temp=0 | 0.575992 | 0.581549 | 0.00556 | 0.142 | yes |
+| plavon | supply | ff_1p32V_70C temp=27 | 0.509752 | 0.512059 | 0.00231 | 0.149 | yes |
+| plavon | supply | ff_1p32V_70C temp=70 | 0.432131 | 0.439317 | 0.00719 | 0.157 | yes |
+| plavon | supply | ss_1p08V_0C temp=0 | 0.853807 | 0.859065 | 0.00526 | 0.115 | yes |
+| plavon | supply | ss_1p08V_0C temp=27 | 0.614687 | 0.613665 | 0.00102 | 0.139 | yes |
+| plavon | supply | ss_1p08V_0C temp=70 | 0.269925 | 0.274877 | 0.00495 | 0.173 | yes |
+| plavon | supply | tt temp=0 | 0.413012 | 0.415586 | 0.00257 | 0.159 | yes |
+| plavon | supply | tt temp=27 | 0.254192 | 0.257972 | 0.00378 | 0.175 | yes |
+| plavon | supply | tt temp=70 | 0.200609 | 0.206115 | 0.00551 | 0.18 | yes |
+| plavon | supply_typ_stretch | tt temp=27 | 0.254192 | 0.257972 | 0.00378 | 0.0246 | yes |
+| plavon_core | frequency | ff_1p32V_70C | 39.6457 | 39.6447 | 0.000954 | 0.459 | yes |
+| plavon_core | frequency | ss_1p08V_0C | 27.3353 | 27.3365 | 0.00111 | 0.604 | yes |
+| plavon_core | frequency | tt | 32.6271 | 32.6258 | 0.00136 | 1.13 | yes |
+| crossing_rows | supply_ss_bcs | ss_1p08V_0C_bcs temp=0 | 1.00403 | 1.00801 | 0.00398 | 0.0996 | yes |
+
+0 of 67 figures moved by more than that.
 <!-- end of figure moves -->

@@ -33,4 +33,6 @@ The whole of `.ci/run` took 29 minutes on 8 cores on a clean clone of 27f587d, b
 
 On a clean clone of 60b5311, with both mended, it took 74 minutes on 8 cores, the time of signoff/plavon.toml (spec 55 minutes, faults 19 minutes), with signoff/plavon_core.toml and signoff/crossing_rows.toml (about 13 minutes each) alongside. All three configurations ended SIGNOFF PASS. The three startup transients, 17 to 23 minutes each, began 32 minutes into the spec stage, after the osc, drift and supply runs, and in its last 7 minutes at most three cores were busy (times read from the run folders).
 
-We then moved the startup and model benches to the head of signoff/plavon.toml (a1f35df), hoping to start their long runs first. It did not start them sooner. In the CI run of a1f35df, stopped after 10 minutes, the osc and drift runs again started first, in the order of the specification's rows, which the locked limits hold, so 7eecb95 restored the bench order. Getting near 30 minutes needs fewer devices or shorter records in the runs that hold the READY gates, and signoff/pending lists it. The cuts made since then (the mismatch bench at three temperatures, shorter records, the READY gates only where a row needs them, trapezoidal integration after a tolerance study, and the C1 fault planted once) are listed with the present CPU table in doc/cpu_time.md, and the tolerance study has its own record (doc/tolerance_study.rst).
+We then moved the startup and model benches to the head of signoff/plavon.toml (a1f35df), hoping to start their long runs first. It did not start them sooner. In the CI run of a1f35df, stopped after 10 minutes, the osc and drift runs again started first, in the order of the specification's rows, which the locked limits hold, so 7eecb95 restored the bench order. Getting near 30 minutes needs fewer devices or shorter records in the runs that hold the READY gates, and signoff/pending lists it.
+
+The lock was then copied again with its rows in the order of their longest runs, and the cuts in the CPU table (doc/cpu_time.md) followed: the mismatch row on a bench of its own at three temperatures, shorter records where the periods settle from the second one, the READY gates only where a row needs them, the C1 fault planted once, and trapezoidal integration from a tolerance study (doc/tolerance_study.rst). On a clean clone of acf98d4 `.ci/run` then took 29.4 minutes on 8 cores, and its bench runs summed 188.5 CPU-minutes.

@@ -10,7 +10,7 @@ plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the k
 
 | Frequency, whole circuit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
-| Core extracted (CI, signoff run of 60b5311, signoff/plavon.toml and signoff/plavon_core.toml) | 27.34 kHz | 32.63 kHz | 39.65 kHz |
+| Core extracted (CI, signoff run of acf98d4, signoff/plavon.toml) | 27.34 kHz | 32.63 kHz | 39.64 kHz |
 | Schematic (`signoff sim signoff/plavon.toml osc --schematic`, on 229533a) | 29.58 kHz | 35.52 kHz | 43.63 kHz |
 
 The extracted core runs 7.6 to 9.1 % slower than its schematic. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts from TopMetal1 to Metal5 across every MIM unit, on top of the cap_cmim devices. The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
@@ -27,32 +27,32 @@ The model bench of signoff/plavon.toml (plavon/model_bench.py, with the fits in 
 - A loop run of the three units from power-up, with SW held low, gives the ramp slope (so tau_RC counts the comparator's current), TCMP, TRST and VRES.
 - A share run drives RST and SW from sources with the loop's timing. It gives C1 from a test current of 2 nA, C2 from a ramp with SW held closed, and the leakage charge from what six shares in a row take off the ramp, extrapolated to the settled share.
 
-These runs go at 0, 27, 50 and 70 C and at both supply ends. The bench then runs the model and the whole circuit (the osc testbench) at the corner and prints the period error. The parameter files in model/ were written by the bench (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
+These runs go at 0, 27, 50 and 70 C and at both supply ends. The bench then runs the model and the whole circuit without the READY gates (benches/clock.sp, 260 us) at the corner and prints the period error. The parameter files in model/ were written by the bench in the CI run of acf98d4 (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
 
-The model bench's figures at each corner's own supply and temperature, from the CI run of 60b5311 (model fitted to the extracted core):
+The model bench's figures at each corner's own supply and temperature, from the CI run of acf98d4 (model fitted to the extracted core, whole circuit without the READY gates, trapezoidal integration):
 
 | Figure | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
-| Frequency, transistors | 27.335 kHz | 32.627 kHz | 39.646 kHz |
-| Frequency, model | 27.343 kHz | 32.640 kHz | 39.597 kHz |
+| Frequency, transistors | 27.337 kHz | 32.626 kHz | 39.645 kHz |
+| Frequency, model | 27.344 kHz | 32.639 kHz | 39.595 kHz |
 | Period error, model against transistors | -0.03 % | -0.04 % | +0.12 % |
 | VB | 248.5 mV | 229.3 mV | 195.9 mV |
 | tau_RC | 16.84 us | 14.06 us | 11.84 us |
-| TCMP | 1289 ns | 1139 ns | 1051 ns |
+| TCMP | 1290 ns | 1139 ns | 1053 ns |
 | TRST | 88 ns | 76 ns | 120 ns |
-| VRES (the reset switch's charge as it opens) | -1.20 mV | -1.67 mV | -1.65 mV |
+| VRES (the reset switch's charge as it opens) | -1.20 mV | -1.67 mV | -1.69 mV |
 | Leakage charge a ramp | 0.16 fC | 1.06 fC | 10.3 fC |
-| Worst ratio of successive share gains | 0.58 | 0.56 | 0.36 |
+| Worst ratio of successive share gains | 0.58 | 0.56 | 0.35 |
 
 The model's own frequency is held to the frequency row's range at tt by the project's row model_frequency, so that the planted C1 fault, whose transistors run at 59.4 kHz, fails it at 59.7 kHz through the model (model bench on the faulty copy at tt, outside signoff). signoff/plavon.toml now plants the C1 fault through the model bench alone (c1_half_units_model).
 
-`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison (`signoff sim signoff/plavon.toml osc --corner tt --schematic`). CPU times from one run of `make sweeps` on 60b5311, with no other run on the machine:
+`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison (`signoff sim signoff/plavon.toml osc --corner tt --schematic`). CPU times from one run of `make sweeps` on the parameters of the CI run of acf98d4, with the review runs sharing the machine:
 
 | Run | Points | CPU time |
 |---|---|---|
-| Model, temperature sweep at one corner and leakage scale | 71 | 0.16 to 0.19 s |
-| Model, supply sweep at one corner and temperature | 25 | 0.06 to 0.09 s |
-| Transistors, osc testbench at tt (schematic, 440 us, READY gates in) | 1 | 366 s |
+| Model, temperature sweep at one corner and leakage scale | 71 | 0.18 to 0.27 s |
+| Model, supply sweep at one corner and temperature | 25 | 0.07 to 0.11 s |
+| Transistors, osc testbench at tt (schematic, 440 us, READY gates in, trapezoidal integration) | 1 | 282 s |
 
 The datasheet plots the sweeps with transistor points.
 

@@ -12,19 +12,19 @@ Plavon is judged by `signoff`, the project's sign-off, on three configurations t
 
 signoff's table labels each row of signoff/plavon.toml "met on the schematic", and its notes name the units that have no extracted layout. The netlists in its run folders hold plavon_core as Magic extracted it. signoff/pending lists what is still open outside signoff's checks (review cases of the design review, the missed stretch drift and the CI time), and `make test` prints it after the three verdicts.
 
-## The signoff run of 60b5311
+## The signoff run of acf98d4
 
-The present figures of the README and the datasheet come from one CI run on a clean clone of 60b5311. Every check of signoff/plavon.toml passed, and it ended SIGNOFF PASS, as did the other two configurations.
+The present figures of the README and the datasheet come from one CI run of `.ci/run` on a clean clone of acf98d4, with an empty HOME, which took 29.4 minutes on 8 cores. All three configurations ended SIGNOFF PASS. Every row figure lies within a tenth of its margin of the run before the CPU cuts (doc/cpu_time.md).
 
-The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.25 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit draws 60.4 nA, the core 17.9 nA and the control with the READY gates 40.5 nA (osc bench, same run).
+The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.26 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit draws 60.4 nA, the core 17.9 nA and the control with the READY gates 40.6 nA (osc bench, same run).
 
-The four planted faults of signoff/plavon.toml at that commit were caught (the present configuration plants the C1 fault once, through the model, as the CPU table in doc/cpu_time.md explains):
+The three planted faults of signoff/plavon.toml were caught:
 
-- C1 tiled with half its units, patched into the schematic and the layout, fails the frequency row at all three corners and, as a second entry, the model's own frequency row at tt.
+- C1 tiled with half its units, patched into the schematic and the layout, fails the model's own frequency row at tt through the model bench, whose fitted C1 and ramp halve with it. Up to e9c2a93 the same patch was also planted through the frequency row at all three corners, which it failed as well.
 - plavon_bias with its start-up switch MSW drained into the sense node instead of the injectors fails the bias_startup row, because at ss, 1.08 V, 0 C the reference does not start.
 - READY on the seventh cycle fails the READY testbench.
 
-signoff/plavon_core.toml reads the same frequencies as signoff/plavon.toml and catches the layout fault that leaves out C2's top-plate vias. signoff/crossing_rows.toml reads 1.004 %/V against at most 2 %/V, where the first circuit read 2.36 %/V. Both ended SIGNOFF PASS.
+signoff/plavon_core.toml reads the same frequencies as signoff/plavon.toml on the oscillator without the READY gates and catches the layout fault that leaves out C2's top-plate vias. signoff/crossing_rows.toml reads 1.008 %/V against at most 2 %/V, where the first circuit read 2.36 %/V.
 
 ## Review runs
 
@@ -63,4 +63,4 @@ For every row and corner it keeps the value with the least margin to the row's l
 
 The mismatch row's samples come from the mismatch bench (figure mismatch.drift_pct, 20 samples at tt and 0, 27 and 70 C) where the run holds its folders (build/signoff/plavon/spec/mismatch/), and from the drift bench's samples in a run from before that bench.
 
-`python3 -m plavon.datasheet --tables` writes the two tables again from doc/results.csv alone, for a change of their layout, and tests/test_datasheet.py checks that the committed tables are those of doc/results.csv. The values of the signoff run of 60b5311 were typed into doc/results.csv from the tables that run gave, since its run folders are no longer kept.
+`python3 -m plavon.datasheet --tables` writes the two tables again from doc/results.csv alone, for a change of their layout, and tests/test_datasheet.py checks that the committed tables are those of doc/results.csv.
