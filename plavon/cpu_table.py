@@ -141,14 +141,18 @@ def markers(section):
             f"<!-- end of cpu table {section} -->")
 
 
-def write(doc, section, text):
-    start, end = markers(section)
+def write_between(doc, start, end, text):
+    """Replaces what stands between the one pair of markers start and end in doc."""
     content = doc.read_text()
     if content.count(start) != 1 or content.count(end) != 1:
-        raise TableError(f"{doc}: needs one pair of markers for the {section} table")
+        raise TableError(f"{doc}: needs one pair of markers {start} and {end}")
     head, rest = content.split(start)
     _, tail = rest.split(end)
     doc.write_text(f"{head}{start}\n{text}\n{end}{tail}")
+
+
+def write(doc, section, text):
+    write_between(doc, *markers(section), text)
 
 
 def main(argv):

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from plavon.cpu_table import TableError, write_between
+
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "cpu_time.md"
 CONFIGS = ("plavon", "plavon_core", "crossing_rows")
@@ -84,15 +86,6 @@ def table(compared, before_label, after_label):
     return "\n".join(lines), outside
 
 
-def write(doc, text):
-    content = doc.read_text()
-    if content.count(START) != 1 or content.count(END) != 1:
-        raise MoveError(f"{doc}: needs one pair of figure-move markers")
-    head, rest = content.split(START)
-    _, tail = rest.split(END)
-    doc.write_text(f"{head}{START}\n{text}\n{END}{tail}")
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("before", type=Path, help="checkout of the run before the cuts")
@@ -104,8 +97,8 @@ def main(argv):
         compared = {config: compare(values(args.before, config), values(args.after, config), limits(config))
                     for config in CONFIGS}
         text, outside = table(compared, *args.labels)
-        write(args.doc, text)
-    except (MoveError, OSError) as error:
+        write_between(args.doc, START, END, text)
+    except (MoveError, TableError, OSError) as error:
         print(f"figure moves: {error}", file=sys.stderr)
         return 1
     print(text)

@@ -4,7 +4,7 @@ Every bench of the three signoff configurations is timed in CI, so that the sum 
 
 ## What was cut
 
-The first whole run summed about 350 CPU-minutes (design review, finding 26), and each cut below keeps every figure that a row needs. The section after the tables holds each row's figure before and after, against a tenth of its margin.
+The first whole run summed about 350 CPU-minutes (design review, finding 26), and each cut below keeps every figure that a row needs. The section after the tables holds each row's figure before and after, against a tenth of its margin (`make figure-moves BEFORE_ROOT=DIR RUN_ROOT=DIR`, python3 -m plavon.figure_moves).
 
 | Cut | Why the figure stays |
 |---|---|
