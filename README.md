@@ -96,7 +96,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run in whic
 | [doc/design_review.rst](doc/design_review.rst) | Findings of the design review and what covers each |
 | [doc/implementation.md](doc/implementation.md) | Core layout, real-number model, READY logic flow and the files of the project |
 | [doc/verification.md](doc/verification.md) | Signoff configurations, planted faults, review runs and how the results tables are written |
-| [doc/cpu_time.md](doc/cpu_time.md) | CPU time of each bench |
+| [doc/cpu_time.md](doc/cpu_time.md) | CPU time of each bench before and after the cuts, and each row figure before and after |
+| [doc/tolerance_study.rst](doc/tolerance_study.rst) | The simulator options that every bench runs with, and the looser sets that failed |
 | [doc/development.md](doc/development.md) | How the design and CI time got where they are, with the attempts that did not work |
 | doc/failures/ | Notes on design failures met on the way |
 | doc/review/ | Records of the review runs |
