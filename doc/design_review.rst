@@ -69,7 +69,7 @@ Findings of the plan's review
      - The direction of the uncompensated drift was assumed, and LCBC can only shorten the period as temperature rises.
      - serious
      - The drift with the leakage path held off was run at ss, tt and ff before the leakage device was sized. The frequency falls as temperature rises at every corner, which LCBC can correct.
-     - ``make review-leakoff``: 1.83, 1.65 and 3.46 % at tt, ss and ff, with the frequency falling as temperature rises
+     - ``make review-leakoff``: 1.83, 1.66 and 3.47 % at tt, ss and ff, with the frequency falling as temperature rises
    * - 12
      - At loose tolerances successive periods agree closely on a wrong value, so a settling test passes.
      - serious
@@ -137,7 +137,7 @@ The landed netlists, benches and results were read as at a design review, and th
      - plavon_bias alone with EN high from power-up stayed off at ss, 0 C, because only the leakage of a node re-armed its start-up.
      - serious
      - The start-up compares a cascoded copy of IB with a weak device on PC and injects until IB is up, whatever EN or the supply did. Its state comes out as BIASOK. A second operating point of the reference and a false BIASOK during a fast ramp, both met on the way, are mended (design failure notes).
-     - bias_startup row, whose bench now ties the bias's own EN high from power-up; ``make review-restart`` at ss_1p08V_0C and ff_1p32V_70C on the schematic: both ramps and the dips to 0.5 and 0.3 V restart the clock within 3.8 to 16.3 us of the supply's return, period unchanged (Restart after supply ramps and dips); BIASOK through the 0.3 V dip is listed in signoff/pending
+     - bias_startup row, whose bench now ties the bias's own EN high from power-up; ``make review-restart`` at ss_1p08V_0C and ff_1p32V_70C on the schematic: both ramps and the dips to 0.5 and 0.3 V restart the clock within 3.8 to 16.4 us of the supply's return, period unchanged (Restart after supply ramps and dips); BIASOK through the 0.3 V dip is listed in signoff/pending
    * - 17
      - The supply row missed at ss transistors with bcs passives, 0 C: 2.36 %/V.
      - serious
@@ -147,7 +147,7 @@ The landed netlists, benches and results were read as at a design review, and th
      - The drift at ff rested on a modelled off-current, and half that leakage would have put it near 2.2 % by hand estimate.
      - serious (risk)
      - With the new comparator the frequency fell with temperature at every corner, so the leakage device grew from 1.5/8 to 1.95/8 um. With the leakage scaled by 0.5 and 2 on the schematic the drift stays inside 2 % at tt, ss and ff; the worst run is ff with half the leakage, 1.25 %.
-     - ``make review-leak`` on the schematic: 0.49 to 0.72 % at tt, 0.76 to 1.16 % at ss, 0.41 to 1.25 % at ff (Drift against the leakage current); drift row at every corner
+     - ``make review-leak`` on the schematic: 0.50 to 0.72 % at tt, 0.76 to 1.16 % at ss, 0.41 to 1.25 % at ff (Drift against the leakage current); drift row at every corner
    * - 19
      - The leaf schematics were grids of unwired symbols typed out of device tables, so the topology could not be read in xschem.
      - moderate

@@ -40,13 +40,13 @@ The review runs of the design review are not part of CI. They are benches of sig
 | `make review-jitter` | the period jitter estimated from .noise |
 | `make crossings` | the osc, drift, supply, startup and bias benches at the six crossings, which are corners of signoff/review.toml, core extracted |
 
-Their results as recorded on the present circuit before the review runs moved into signoff/review.toml (doc/review/ holds the latest record of each):
+Their results, rerun once through signoff/review.toml (doc/review/rerun.rst compares each with its record from before the move):
 
 - `make crossings` runs the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C) and writes doc/review/crossings.rst. Every row is met. The worst drift is 1.71 % at sf, the worst supply sensitivity 1.004 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
-- `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.49 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
-- `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic). The clock restarts in every case, 3.8 to 16.3 us after the supply is back.
-- `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 1.83 %, 1.65 % and 3.46 % drift at tt, ss and ff. The same schematic with LCBC reads 0.61 %, 0.92 % and 0.41 % (`make review-leak` at the modelled leakage).
-- `make review-jitter` estimates the period jitter from .noise, since ngspice has no periodic noise analysis (schematic). It reads 35.5 ns rms at tt (1163 ppm of 1/32.768 kHz), 37.8 ns at ss and 36.8 ns at ff, most of it from the noise of the ramp current. doc/review/jitter.rst has the terms and what was left out.
+- `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.50 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
+- `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic). The clock restarts in every case, 3.8 to 16.4 us after the supply is back.
+- `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 1.83 %, 1.66 % and 3.47 % drift at tt, ss and ff. The same schematic with LCBC reads 0.61 %, 0.93 % and 0.41 % (`make review-leak` at the modelled leakage).
+- `make review-jitter` estimates the period jitter from .noise, since ngspice has no periodic noise analysis (schematic). It reads 35.5 ns rms at tt (1164 ppm of 1/32.768 kHz), 37.8 ns at ss and 36.8 ns at ff, most of it from the noise of the ramp current. doc/review/jitter.rst has the terms and what was left out.
 
 The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 82f406e, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the runs.
 
