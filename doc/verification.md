@@ -42,7 +42,7 @@ The review runs of the design review are not part of CI. They are benches of sig
 
 Their results, rerun once through signoff/review.toml (doc/review/rerun.rst compares each with its record from before the move):
 
-- `make crossings` runs the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C) and writes doc/review/crossings.rst. Every row is met. The worst drift is 1.71 % at sf, the worst supply sensitivity 1.004 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
+- `make crossings` runs the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C) and writes doc/review/crossings.rst. Every row is met. The worst drift is 1.71 % at sf, the worst supply sensitivity 1.008 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
 - `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.50 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
 - `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic). The clock restarts in every case, 3.8 to 16.4 us after the supply is back.
 - `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 1.83 %, 1.66 % and 3.47 % drift at tt, ss and ff. The same schematic with LCBC reads 0.61 %, 0.93 % and 0.41 % (`make review-leak` at the modelled leakage).
