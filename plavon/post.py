@@ -36,12 +36,16 @@ def _env_volts(var):
         raise MeasureError(f"{var}={s!r} is not a number") from None
 
 
-def _clk_khz(name, vdd, folder=None):
+def _settled_periods(name, vdd, folder=None):
     d = load_wrdata(_path(name, folder), ["time", "v(clk)"])
     try:
-        return frequency_khz(settle(periods(d["time"], d["v(clk)"], vdd), skip=SETTLE_SKIP))
+        return settle(periods(d["time"], d["v(clk)"], vdd), skip=SETTLE_SKIP)
     except MeasureError as e:
         raise type(e)(f"{name}: {e}") from None
+
+
+def _clk_khz(name, vdd, folder=None):
+    return frequency_khz(_settled_periods(name, vdd, folder))
 
 
 def osc():
@@ -68,12 +72,7 @@ def osc():
 
 
 def clock(folder=None):
-    vdd = _env_volts("SIGNOFF_VDD")
-    d = load_wrdata(_path(CLOCK_FILE, folder), ["time", "v(clk)"])
-    try:
-        p = settle(periods(d["time"], d["v(clk)"], vdd), skip=SETTLE_SKIP)
-    except MeasureError as e:
-        raise type(e)(f"{CLOCK_FILE}: {e}") from None
+    p = _settled_periods(CLOCK_FILE, _env_volts("SIGNOFF_VDD"), folder)
     return [("full_swing_cycles", len(p)), ("freq_khz", frequency_khz(p))]
 
 

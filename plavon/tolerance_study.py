@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from plavon.cpu_table import CPU_LINE
 from plavon.measure import MeasureError, load_wrdata, periods, settle
 from plavon.post import SETTLE_SKIP
 
@@ -19,7 +20,8 @@ DOC = ROOT / "doc" / "tolerance_study.rst"
 CORNERS = ("tt", "ss_1p08V_0C", "ff_1p32V_70C")
 VDD = {"tt": 1.2, "ss_1p08V_0C": 1.08, "ff_1p32V_70C": 1.32}
 REFERENCE = "tight"
-# the bar: every settled period within this share of the tight run's mean settled period
+# the bar: the mean settled period, and each settled period against its namesake, within this
+# share of the tight run's
 PERIOD_BAR = 1e-4
 
 # option sets, tightest first
@@ -36,7 +38,6 @@ SETS = {
 }
 
 STOPPED = re.compile(r"Timestep too small; time = \S+")
-CPU_LINE = re.compile(r"^cpu seconds: ([\d.]+)\s*$", re.M)
 
 
 def config_copy(label):
@@ -70,24 +71,21 @@ def run_folder(label, corner):
     return matches[0]
 
 
-def cpu_seconds(folder):
-    """The run's CPU seconds, or None for a log from before the decks printed them."""
+def settled(label, corner):
+    """Time points, periods, settled count and CPU seconds (None for a log from before the decks
+    printed them) of one run."""
+    folder = run_folder(label, corner)
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no such file")
-    found = CPU_LINE.findall(log.read_text(errors="replace"))
-    return float(found[-1]) if found else None
-
-
-def settled(label, corner):
-    folder = run_folder(label, corner)
-    stopped = STOPPED.search((folder / "run.log").read_text(errors="replace")) if (folder / "run.log").is_file() else None
+    text = log.read_text(errors="replace")
+    stopped = STOPPED.search(text)
     if stopped:
         raise MeasureError(f"the run stopped, {stopped[0]}")
     record = load_wrdata(folder / "osc.txt", ["time", "v(clk)"])
     sequence = periods(record["time"], record["v(clk)"], VDD[corner])
-    settle(sequence, skip=SETTLE_SKIP)
-    return len(record["time"]), sequence, cpu_seconds(folder)
+    cpu = CPU_LINE.findall(text)
+    return len(record["time"]), sequence, settled_count(sequence), float(cpu[-1]) if cpu else None
 
 
 def compare(reference, candidate):
@@ -95,7 +93,7 @@ def compare(reference, candidate):
     run's period of the same number, both as shares of the tight run's. The sequences count from the
     first period of the record, so a period is compared with its namesake."""
     reference, candidate = np.asarray(reference, float), np.asarray(candidate, float)
-    settled_from = max(reference.size - reference_settled(reference), candidate.size - reference_settled(candidate))
+    settled_from = max(reference.size - settled_count(reference), candidate.size - settled_count(candidate))
     count = min(reference.size, candidate.size)
     if count <= settled_from:
         raise MeasureError("no settled period in both records")
@@ -105,22 +103,22 @@ def compare(reference, candidate):
     return worst, mean
 
 
-def reference_settled(sequence):
+def settled_count(sequence):
     return settle(sequence, skip=SETTLE_SKIP).size
 
 
 def table(labels):
     rows = []
     for corner in CORNERS:
-        _, ref, _ = settled(REFERENCE, corner)
+        _, ref, _, _ = settled(REFERENCE, corner)
         for label in labels:
             try:
-                points, values, cpu = settled(label, corner)
+                points, values, count, cpu = settled(label, corner)
             except MeasureError as error:
                 rows.append((label, corner, None, None, None, None, None, str(error)))
                 continue
             worst, mean = compare(ref, values)
-            rows.append((label, corner, reference_settled(values), mean, worst, points, cpu, ""))
+            rows.append((label, corner, count, mean, worst, points, cpu, ""))
     return rows
 
 
