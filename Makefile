@@ -48,7 +48,7 @@ signoff-plavon_core signoff-crossing_rows: SIGNOFF_JOBS = 1
 $(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/$*.toml
 
-# plavon_ctrl takes its gates from the symbols in cells/, so every leaf depends on all of them
+# plavon_ctrl takes its gates and plavon_bias its monitor from the symbols in cells/, so every leaf depends on all of them
 DRAWN := $(wildcard cells/*.sch cells/*.sym)
 
 build/leaf/%.spice: cells/%.sch $(DRAWN)

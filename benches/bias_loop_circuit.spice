@@ -23,11 +23,11 @@ vhold hold_source 0 {(1 - core_state) * vc1_hold}
 rhold hold_source vc1 1meg
 .param vc1_hold=0.08
 
-xbias vdd_bias 0 run vg pb pc biasok plavon_bias
+xbias vdd_bias 0 run vg pb pc ibok biasok plavon_bias
 xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
-xctrl vdd 0 en vg cmp rst_ctrl sw_ctrl clk run biasok plavon_ctrl
+xctrl vdd 0 en vg cmp rst_ctrl sw_ctrl clk run ibok plavon_ctrl
 * The READY logic is left out, as it only loads BIASOK and CLK. Its wire load is tied to ground.
-xwires 0 vg pb pc rst_ctrl sw_ctrl vc1 cmp run clk biasok 0 plavon_wires
+xwires 0 vg pb pc rst_ctrl sw_ctrl vc1 cmp run ibok clk biasok 0 plavon_wires
 xload clk vdd load
 
 * voltage injection first, then current injection

@@ -18,10 +18,10 @@ ren vdd en 10k
 
 * The units are wired as in plavon_osc, except that the bias's EN is tied high from power-up
 * rather than taken from RUN, so the start-up cannot lean on RUN lagging the supply.
-xbias vdd_bias 0 vdd_bias vg pb pc biasok plavon_bias
+xbias vdd_bias 0 vdd_bias vg pb pc ibok biasok plavon_bias
 xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
-xctrl vdd 0 en vg cmp rst sw clk run biasok plavon_ctrl
-xwires 0 vg pb pc rst sw vc1 cmp run clk biasok 0 plavon_wires
+xctrl vdd 0 en vg cmp rst sw clk run ibok plavon_ctrl
+xwires 0 vg pb pc rst sw vc1 cmp run ibok clk biasok 0 plavon_wires
 xload clk vdd load
 
 * With the default trtol of 7 and steps of 200 ns or more, the time step collapses at node vdd at

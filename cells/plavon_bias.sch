@@ -51,7 +51,7 @@ T {a few nA with PC near VDD,
 far less once PC is up} -1270 0 0 0 0.2 0.2 {}
 T {MOS capacitor, holds SG low
 through a fast supply ramp} -1050 -90 0 0 0.2 0.2 {}
-T {BIASOK buffer} -830 -330 0 0 0.2 0.2 {}
+T {IBOK buffer} -830 -330 0 0 0.2 0.2 {}
 N -480 -400 -280 -400 {lab=VDD}
 N -280 -400 -120 -400 {lab=VDD}
 N -120 -400 40 -400 {lab=VDD}
@@ -245,16 +245,17 @@ N -760 -250 -740 -250 {lab=OKB}
 N -760 -160 -740 -160 {lab=OKB}
 N -720 -400 -720 -280 {lab=VDD}
 N -720 -130 -720 100 {lab=VSS}
-N -720 -220 -720 -205 {lab=BIASOK}
-N -720 -205 -720 -190 {lab=BIASOK}
-N -720 -205 -660 -205 {lab=BIASOK}
+N -720 -220 -720 -205 {lab=IBOK}
+N -720 -205 -720 -190 {lab=IBOK}
+N -720 -205 -660 -205 {lab=IBOK}
 C {iopin.sym} -2480 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -2480 100 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -2480 -205 0 0 {name=p3 lab=EN}
 C {opin.sym} 1800 -250 0 0 {name=p4 lab=VG}
 C {opin.sym} 1800 -205 0 0 {name=p5 lab=PB}
 C {opin.sym} 1800 -160 0 0 {name=p6 lab=PC}
-C {opin.sym} 1800 -115 0 0 {name=p7 lab=BIASOK}
+C {opin.sym} 1800 -115 0 0 {name=p7 lab=IBOK}
+C {opin.sym} 1800 -70 0 0 {name=p8 lab=BIASOK}
 C {lab_pin.sym} -2260 -205 0 1 {name=l1 lab=ENB}
 C {lab_wire.sym} -1810 -295 0 0 {name=l2 lab=NST}
 C {lab_wire.sym} -1960 -205 0 0 {name=l3 lab=NST1}
@@ -409,7 +410,16 @@ C {lab_pin.sym} -720 -160 0 1 {name=l115 lab=VSS}
 C {lab_wire.sym} -1200 -295 0 0 {name=l116 lab=MU}
 C {lab_wire.sym} -1000 -205 0 0 {name=l117 lab=SG}
 C {lab_wire.sym} -800 -205 0 0 {name=l118 lab=OKB}
-C {lab_pin.sym} -660 -205 0 1 {name=l119 lab=BIASOK}
+C {lab_pin.sym} -660 -205 0 1 {name=l119 lab=IBOK}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -250 0 0 {name=MC3 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1100 -250 0 1 {name=l120 lab=VDD}
 C {lab_pin.sym} 1060 -250 0 0 {name=l121 lab=PC}
+T {supply monitor: BIASOK is IBOK gated by VDD above VOK, after the
+start-up sense, so it never pulls SG; off with EN through VG and PB} -1000 200 0 0 0.25 0.25 {}
+C {plavon_monitor.sym} -800 320 0 0 {name=xMON}
+C {lab_pin.sym} -800 250 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} -800 390 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} -880 300 0 0 {name=l202 lab=VG}
+C {lab_pin.sym} -880 320 0 0 {name=l203 lab=PB}
+C {lab_pin.sym} -880 340 0 0 {name=l204 lab=IBOK}
+C {lab_pin.sym} -720 320 0 1 {name=l205 lab=BIASOK}

@@ -17,7 +17,7 @@ T {PS to ground while stopped} -1330 -700 0 0 0.2 0.2 {}
 T {run request, held until CLK has fallen} -1200 -980 0 0 0.3 0.3 {}
 T {RUN must rise before the bias, and so PS, exists:
 not starved, long for the slow RUNB edge} -860 -930 0 0 0.2 0.2 {}
-T {held reset, a NAND of RUN and BIASOK: it follows RUN rather than RUNB,
+T {held reset, a NAND of RUN and IBOK: it follows RUN rather than RUNB,
 so it rises only once RUN has shut the one-shot pull-downs and cannot clock
 the flip-flop on its way in, and it is held while the bias is not up.
 Not starved, like the RUN driver.} -320 -730 0 0 0.2 0.2 {}
@@ -45,8 +45,8 @@ flip-flop's clear lets go and the first CLK edge follows a full ramp} 260 230 0 
 T {not starved, like
 the RUN driver} 470 20 0 0 0.2 0.2 {}
 T {empties M while
-BIASOK is low} 600 130 0 0 0.2 0.2 {}
-T {BIASOK low clears the flip-flop, so the first CLK edge comes after a full ramp} -1440 700 0 0 0.2 0.2 {}
+IBOK is low} 600 130 0 0 0.2 0.2 {}
+T {IBOK low clears the flip-flop, so the first CLK edge comes after a full ramp} -1440 700 0 0 0.2 0.2 {}
 N -1580 -870 -1580 -840 {lab=PSD}
 N -1580 -780 -1580 -770 {lab=PS}
 N -1580 -770 -1580 -755 {lab=PS}
@@ -160,11 +160,11 @@ N -300 350 -280 350 {lab=CLKB}
 N -240 280 -240 300 {lab=CLK}
 N -240 300 -240 320 {lab=CLK}
 N -240 300 -100 300 {lab=CLK}
-N 260 105 320 105 {lab=BIASOK}
-N 320 60 320 105 {lab=BIASOK}
-N 320 105 320 150 {lab=BIASOK}
-N 320 60 340 60 {lab=BIASOK}
-N 320 150 340 150 {lab=BIASOK}
+N 260 105 320 105 {lab=IBOK}
+N 320 60 320 105 {lab=IBOK}
+N 320 105 320 150 {lab=IBOK}
+N 320 60 340 60 {lab=IBOK}
+N 320 150 340 150 {lab=IBOK}
 N 380 90 380 105 {lab=OKN}
 N 380 105 380 120 {lab=OKN}
 N 380 105 480 105 {lab=OKN}
@@ -180,7 +180,7 @@ C {opin.sym} -100 -400 0 0 {name=p6 lab=RST}
 C {opin.sym} 720 -100 0 0 {name=p7 lab=SW}
 C {opin.sym} -100 300 0 0 {name=p8 lab=CLK}
 C {opin.sym} -780 -640 0 0 {name=p9 lab=RUN}
-C {ipin.sym} 260 105 0 0 {name=p10 lab=BIASOK}
+C {ipin.sym} 260 105 0 0 {name=p10 lab=IBOK}
 C {lab_pin.sym} -1340 -755 0 1 {name=l1 lab=PS}
 C {lab_wire.sym} -1580 -855 0 0 {name=l2 lab=PSD}
 C {lab_wire.sym} -900 -760 0 0 {name=l3 lab=RUNB}
@@ -339,7 +339,7 @@ C {plavon_source4.sym} -1300 480 0 0 {name=xF2_S}
 C {lab_pin.sym} -1300 440 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} -1340 480 0 0 {name=l114 lab=PS}
 C {lab_pin.sym} -1360 600 0 0 {name=l115 lab=MLOW}
-C {lab_pin.sym} -1360 560 0 0 {name=l200 lab=BIASOK}
+C {lab_pin.sym} -1360 560 0 0 {name=l200 lab=IBOK}
 C {plavon_nand3.sym} -1000 300 0 0 {name=xF3}
 C {lab_pin.sym} -1020 240 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} -1000 360 0 1 {name=l117 lab=VSS}
@@ -355,7 +355,7 @@ C {plavon_source4.sym} -1000 480 0 0 {name=xF4_S}
 C {lab_pin.sym} -1000 440 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} -1040 480 0 0 {name=l125 lab=PS}
 C {lab_pin.sym} -1060 600 0 0 {name=l126 lab=QB}
-C {lab_pin.sym} -1060 560 0 0 {name=l201 lab=BIASOK}
+C {lab_pin.sym} -1060 560 0 0 {name=l201 lab=IBOK}
 C {lab_pin.sym} -940 600 0 1 {name=l127 lab=F4}
 C {plavon_nand2.sym} -700 300 0 0 {name=xF5}
 C {lab_pin.sym} -720 240 0 0 {name=l128 lab=VDD}
@@ -372,16 +372,16 @@ C {plavon_source4.sym} -700 480 0 0 {name=xF6_S}
 C {lab_pin.sym} -700 440 0 1 {name=l136 lab=VDD}
 C {lab_pin.sym} -740 480 0 0 {name=l137 lab=PS}
 C {lab_pin.sym} -760 600 0 0 {name=l138 lab=F3}
-C {lab_pin.sym} -760 560 0 0 {name=l202 lab=BIASOK}
+C {lab_pin.sym} -760 560 0 0 {name=l202 lab=IBOK}
 C {lab_pin.sym} -640 600 0 1 {name=l139 lab=QB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -810 0 0 {name=GRL_P1 model=sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -400 -810 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} -400 -840 0 1 {name=l204 lab=VDD}
-C {lab_pin.sym} -440 -810 0 0 {name=l205 lab=BIASOK}
+C {lab_pin.sym} -440 -810 0 0 {name=l205 lab=IBOK}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 -620 0 0 {name=GRL_N1 model=sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 -620 0 1 {name=l206 lab=VSS}
 C {lab_pin.sym} -580 -590 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} -620 -620 0 0 {name=l208 lab=BIASOK}
+C {lab_pin.sym} -620 -620 0 0 {name=l208 lab=IBOK}
 C {lab_wire.sym} -580 -665 0 0 {name=l209 lab=GRL_X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 60 0 0 {name=GOK_P model=sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ng=1 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 60 0 1 {name=l210 lab=VDD}

@@ -192,7 +192,7 @@ The landed circuit, with every locked row met and SIGNOFF PASS on all three conf
      - A supply monitor window of 0.85 to 1.04 V cannot be met by a replica stack at every corner. A monitor that pulls the start-up sense node low while the loop runs turns the injectors on, pushes several times IB into VG and raises its own threshold, which can hold BIASOK low.
      - serious
      - VOK is set by what it guards: falling at least 20 mV above the supply where the period has moved 1 %, and rising at most at 1.06 V at ss, 0 C with bcs passives at the code with the most IB, with no lower floor. The monitor gates BIASOK after the start-up sense.
-     - not built yet: the supply monitor, with its bench rows at the locked corners and at ss with bcs passives, and its planted fault
+     - the monitor bench's rows vok_margin, vok_hysteresis, vok_delay and monitor_current at the three corners (signoff/plavon.toml) and vok_rise and vok_margin_bcs at ss with bcs passives, 0 C (signoff/crossing_rows.toml), with figures in the results tables; the planted fault monitor_output_enable, caught by vok_margin_bcs; the rising VOK over 20 mismatch samples at that crossing (``make review-monitor``, doc/review/monitor_mismatch.rst). The monitor (plavon_monitor) gates IBOK into BIASOK after the start-up sense and does not touch SG. Not covered yet: the code with the most IB, which comes with the trim
    * - 25
      - The trim's range and step were open. The untrimmed frequency at 27 C and 1.2 V spans about -20 to +26 % over the corners, crossings and mismatch, so R must reach 0.80 to 1.26 of its design value. Which way R moves with the code, and at which code the part is untrimmed, must be fixed once for the circuit, the model and the benches.
      - serious
@@ -207,12 +207,12 @@ The landed circuit, with every locked row met and SIGNOFF PASS on all three conf
      - Some planned figures are weak. A monitor judged by BIASOK alone passes when BIASOK merely follows a collapsing supply down. A model that holds the leakage charge a ramp fixed gets a trimmed part's hot-end share wrong (21 % more at R × 1.21, since the charge is ILEAK times the ramp time). Nothing on transistors checks a trimmed part's drift.
      - serious
      - The monitor's figures are judged against VDD. The model integrates ILEAK over each ramp and scales TRST with R, and one transistor drift run at the trimmed code at ff is compared with the model.
-     - not built yet: the supply monitor for the monitor rows judged against VDD, and the trim for the model part (trimmed_accuracy and the trimmed drift run at ff)
+     - the monitor bench (plavon/monitor.py, with tests), which counts BIASOK as low only below half the supply, so a BIASOK that follows the supply down stays high, and whose fault case (BIASOK tied to IBOK) fails vok_margin_bcs. Not built yet: the trim for the model part (trimmed_accuracy and the trimmed drift run at ff)
    * - 28
      - READY is no proof of a valid clock. On a 1 ms ramp BIASOK rose at 0.43 V and READY at 0.70 V with the period 10 % short, and BIASOK stayed high through a dip to 0.3 V.
      - serious
      - The supply monitor goes into BIASOK, so READY falls on a brown-out and rises only inside the supply range.
-     - not built yet: the supply monitor, with the startup bench's ready_period_error_pct on both ramps and the monitor bench. Until then signoff/pending lists review_ready_slow_ramp and review_biasok_brownout, and the datasheet's integration notes ask the always-on domain to hold EN low until its supply is valid
+     - the project row ready_period (startup bench, every CLK period after READY's rise within 1 % of the settled one, both ramps, three corners) and the monitor bench; ``make review-restart`` (doc/review/restart_runs.rst) records BIASOK and READY falling in the dips to 0.5 and 0.3 V
    * - 29
      - The trim switches' on-resistance moves by about 60 % between 1.08 and 1.32 V. If the on-resistances in the string summed to 0.25 % of R, they would add about 0.6 %/V of supply sensitivity, more than the 0.5 %/V of the stretch row, and most at code 0, where every switch is on.
      - moderate
@@ -242,7 +242,7 @@ A further reading of the landed netlists, the failure notes and the plan for the
      - A supply monitor inside BIASOK stops the clock. In plavon_ctrl BIASOK holds the reset and clears the flip-flop, so with VDD below the falling VOK the clock stops at once. A high phase is cut short (the runt that EN's stop was built to avoid), a part whose rising VOK came out above 1.08 V has no clock at all, and the monitor bench cannot see the period below VOK, which its margin figure needs.
      - serious
      - plavon_bias puts out two levels. IBOK (IB is up) holds the reset and clears the flip-flop in plavon_ctrl, and BIASOK (IBOK and VDD above VOK) goes only to plavon_ready. CLK runs on through a dip while READY falls.
-     - not built yet: the supply monitor, with the monitor bench's vok_margin_mv read from the period in the same run and the startup bench's ready_period_error_pct
+     - plavon_bias puts out IBOK (to plavon_ctrl) and BIASOK (to plavon_ready); the monitor bench reads vok_margin_mv from the period on the same sweep, with the clock running below VOK; the ready_period row
    * - 32
      - Trim switches sized only for their on-resistance leak at ff, 70 C. A thin-oxide switch of 300 to 700 ohm at ss, cold, leaks about 0.5 to 1.3 nA at ff, 70 C across the MSB segment, 3 to 6 % of IB bypassing a quarter of R. R then falls about 1 % at 70 C at the top codes, a drift that moves with the code, where the fast parts are trimmed.
      - serious

@@ -3,7 +3,7 @@ REVIEW_CONFIG := signoff/review.toml
 REVIEW_CORNERS := tt,ss_1p08V_0C,ff_1p32V_70C
 # the reviews run on the schematics, since most of them probe inside the core's cells; three runs at a time
 REVIEW_SIM = $(SIGNOFF) sim $(REVIEW_CONFIG) --schematic --samples 0 -j 3
-REVIEW_TARGETS := review-core review-enable review-leak review-leakoff review-restart review-jitter crossings
+REVIEW_TARGETS := review-core review-enable review-leak review-leakoff review-restart review-monitor review-jitter crossings
 
 # A review whose runs fail or miss a bound exits non-zero, so every target runs and the failed ones
 # are named at the end. Each target clears its own folder first, so that its writer never reads the

@@ -3,9 +3,12 @@
 import os
 import sys
 
+import numpy as np
+
+from plavon import monitor as monitor_figures
 from plavon.measure import (MeasureError, average, drift_pct, edges, first_crossing,
-                            first_settled_edge, frequency_khz, full_swing_cycles, load_wrdata,
-                            periods, ready_cycle, settle, sens_pct_per_v)
+                            first_settled_edge, frequency_khz, full_swing_cycles, last_rise, load_wrdata,
+                            logic_edges, periods, ready_cycle, settle, sens_pct_per_v)
 
 OSC_FILE = "osc.txt"
 CLOCK_FILE = "clock.txt"
@@ -13,6 +16,7 @@ DRIFT_FILES = {0: "drift_0.txt", 27: "drift_27.txt", 50: "drift_50.txt", 70: "dr
 MISMATCH_FILES = {0: "mismatch_0.txt", 27: "mismatch_27.txt", 70: "mismatch_70.txt"}
 SUPPLY_FILES = {"lo": "supply_lo.txt", "nom": "supply_nom.txt", "hi": "supply_hi.txt"}
 STARTUP_FILES = {"ramp_10us": "startup_10us.txt", "ramp_1ms": "startup_1ms.txt"}
+MONITOR_FILE = "monitor.txt"
 
 NOMINAL_VDD = 1.2      # supply of the drift bench and of supply_nom.txt
 MIN_VDD = 1.08         # startup: the supply is up, and the CLK thresholds are taken at it
@@ -120,6 +124,24 @@ def ready_edges(d, name):
         raise MeasureError(f"{name}: {e}") from None
 
 
+def ready_period_error_pct(d, name):
+    """Largest deviation, in %, of any CLK period that starts at or after READY's rise from the
+    settled period at the end of the record."""
+    t, supply = d["time"], d["v(vdd)"]
+    try:
+        ready_up = last_rise(t, d["v(ready)"], supply, t[-1])
+        clock = logic_edges(t, d["v(clk)"], supply)
+        settled = settle(np.diff(clock), skip=SETTLE_SKIP)
+    except MeasureError as e:
+        raise MeasureError(f"{name}: {e}") from None
+    # READY rises just after the CLK edge that it counts, so the edge before it starts the first period
+    first = max(int(np.searchsorted(clock, ready_up)) - 1, 0)
+    after = np.diff(clock[first:])
+    if after.size < 2:
+        raise MeasureError(f"{name}: {after.size} CLK periods after READY rose at {ready_up * 1e6:.1f} us, need 2")
+    return float(np.max(np.abs(after / np.mean(settled) - 1)) * 100)
+
+
 def startup(folder=None):
     vdd = _env_volts("SIGNOFF_VDD")
     records = {ramp: (load_wrdata(_path(name, folder), STARTUP_VECTORS), name) for ramp, name in STARTUP_FILES.items()}
@@ -127,13 +149,26 @@ def startup(folder=None):
     cycles = {ramp: ready_edges(d, name) for ramp, (d, name) in records.items()}
     # the ramp whose count lies farthest from READY_EDGES, early or late
     worst = max(cycles.values(), key=lambda count: abs(count - READY_EDGES))
+    errors = {ramp: ready_period_error_pct(d, name) for ramp, (d, name) in records.items()}
     return [(f"first_edge_{ramp}_us", value) for ramp, value in times.items()] + \
         [("first_edge_us", max(times.values()))] + \
         [(f"ready_cycle_{ramp}", count) for ramp, count in cycles.items()] + \
-        [("ready_cycle", worst)]
+        [("ready_cycle", worst)] + \
+        [(f"ready_period_error_{ramp}_pct", value) for ramp, value in errors.items()] + \
+        [("ready_period_error_pct", max(errors.values()))]
 
 
-BENCHES = {"osc": osc, "clock": clock, "drift": drift, "mismatch": mismatch, "supply": supply, "startup": startup}
+def monitor(folder=None):
+    """The monitor bench's figures. A figure that the record cannot give is left out, with its reason
+    on stderr, so that its row has no value and fails."""
+    figures, missing = monitor_figures.post(_path(MONITOR_FILE, folder))
+    for reason in missing:
+        print(f"monitor: {reason}", file=sys.stderr)
+    return figures
+
+
+BENCHES = {"osc": osc, "clock": clock, "drift": drift, "mismatch": mismatch, "supply": supply, "startup": startup,
+           "monitor": monitor}
 
 
 def _fmt(x):

@@ -28,7 +28,8 @@ US = 1e-6
 PORT_NETS = {"VDD_BIAS": "vdd_bias", "VDD_CORE": "vdd", "VDD_CTRL": "vdd", "VSS": "0", "EN": "en", "CLK": "clk"}
 PROBES = ["v(vdd)", "v(clk)", "i(vbias)", "v(xdut.vg)"]
 # nets recorded once the top has them
-OPTIONAL_NETS = ["BIASOK"]
+OPTIONAL_NETS = ["BIASOK", "READY"]
+FLOOR = 0.3   # logic levels are undefined below this supply
 
 # case timing
 DIP_START = 200 * US
@@ -155,6 +156,14 @@ def measure(data, case, vdd, result):
     # BIASOK may rise while the supply is still on its way back, so its figure can be negative
     for name in OPTIONAL_NETS:
         key = f"v(xdut.{name.lower()})" if f"v(xdut.{name.lower()})" in data else f"v({name.lower()})"
+        if key in data and case.dip_level is not None:
+            # low is judged against the supply, so a level that follows the supply down stays high
+            low = (t > DIP_START) & (t < DIP_START + DIP_EDGE + DIP_LENGTH) & (supply > FLOOR) & \
+                (data[key] < 0.5 * supply)
+            if low.any():
+                i = int(low.argmax())
+                result.figures[f"{name.lower()}_fall_us"] = (t[i] - DIP_START) / US
+                result.figures[f"{name.lower()}_fall_v"] = float(supply[i])
         if key in data:
             try:
                 up = last_rise(t, data[key], supply, t_back + LIMIT_US * US)
@@ -274,6 +283,18 @@ def write_doc(results):
                 side = "after" if when >= 0 else "before"
                 lines += [f"In {r.case.name} at {r.corner}, {name} rose {abs(when):.1f} us {side} the supply "
                           "was back.", ""]
+    for r in results:
+        if r.case.dip_level is None:
+            continue
+        for name in OPTIONAL_NETS:
+            key = f"{name.lower()}_fall_us"
+            if key in r.figures:
+                lines += [f"In {r.case.name} at {r.corner}, {name} fell below half the supply "
+                          f"{r.figures[key]:.1f} us after the dip began, with the supply at "
+                          f"{r.figures[name.lower() + '_fall_v']:.3f} V.", ""]
+            elif f"{name.lower()}_us" in r.figures:
+                lines += [f"In {r.case.name} at {r.corner}, {name} did not fall below half the supply "
+                          f"while the supply stood above {FLOOR:g} V in the dip.", ""]
     for r in results:
         if "period_before_us" in r.figures and "period_us" in r.figures:
             change = 100 * (r.figures["period_us"] / r.figures["period_before_us"] - 1)

@@ -10,19 +10,19 @@ xunits VDD VDD VDD VSS EN CLK BIASOK READY plavon_units
 .ends plavon
 
 .subckt plavon_units VDD_BIAS VDD_CORE VDD_CTRL VSS EN CLK BIASOK READY
-xbias VDD_BIAS VSS RUN VG PB PC BIASOK plavon_bias
+xbias VDD_BIAS VSS RUN VG PB PC IBOK BIASOK plavon_bias
 xcore VDD_CORE VSS VG PB PC RST SW VC1 CMP plavon_core
-xctrl VDD_CTRL VSS EN VG CMP RST SW CLK RUN BIASOK plavon_ctrl
+xctrl VDD_CTRL VSS EN VG CMP RST SW CLK RUN IBOK plavon_ctrl
 xready BIASOK CLK EN READY VDD_CTRL VSS plavon_ready
-xwires VSS VG PB PC RST SW VC1 CMP RUN CLK BIASOK READY plavon_wires
+xwires VSS VG PB PC RST SW VC1 CMP RUN IBOK CLK BIASOK READY plavon_wires
 .ends plavon_units
 
 * plavon_units without the READY gates, for the drift and supply benches. The gates only watch CLK,
 * EN and BIASOK and add more devices than the oscillator has, so these long benches leave them out.
 .subckt plavon_osc VDD_BIAS VDD_CORE VDD_CTRL VSS EN CLK BIASOK
-xbias VDD_BIAS VSS RUN VG PB PC BIASOK plavon_bias
+xbias VDD_BIAS VSS RUN VG PB PC IBOK BIASOK plavon_bias
 xcore VDD_CORE VSS VG PB PC RST SW VC1 CMP plavon_core
-xctrl VDD_CTRL VSS EN VG CMP RST SW CLK RUN BIASOK plavon_ctrl
-xwires VSS VG PB PC RST SW VC1 CMP RUN CLK BIASOK VSS plavon_wires
+xctrl VDD_CTRL VSS EN VG CMP RST SW CLK RUN IBOK plavon_ctrl
+xwires VSS VG PB PC RST SW VC1 CMP RUN IBOK CLK BIASOK VSS plavon_wires
 .ends plavon_osc
 

@@ -221,3 +221,31 @@ def test_post_startup_missing_or_garbled(tmp_path, monkeypatch, capsys, content)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["startup"]) != 0
     assert post.STARTUP_FILES["ramp_1ms"] in capsys.readouterr().err
+
+
+# periods after READY
+
+def test_ready_period_error_known_answer(tmp_path, monkeypatch, capsys):
+    clean = load_wrdata(read_case("clean.txt", tmp_path), post.STARTUP_VECTORS)
+    assert post.ready_period_error_pct(clean, "clean") == pytest.approx(0.0, abs=1e-3)
+    # the period from the ninth rising edge, the first after READY's rise, is 2 % long
+    long = load_wrdata(read_case("ready_long_period.txt", tmp_path), post.STARTUP_VECTORS)
+    assert post.ready_period_error_pct(long, "long") == pytest.approx(2.0, abs=0.01)
+    assert post_startup(tmp_path, monkeypatch, "clean.txt", "ready_long_period.txt") == 0
+    got = figures(capsys.readouterr().out)
+    assert got["ready_period_error_ramp_10us_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert got["ready_period_error_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_ready_period_error_fails_without_settled_periods_after_a_move(tmp_path):
+    """A record that ends one period after a moved period has no settled period to hold it against."""
+    d = load_wrdata(read_case("clean.txt", tmp_path), post.STARTUP_VECTORS)
+    t = d["time"]
+    ready_up = float(t[np.argmax(d["v(ready)"] > 0.6)])
+    rises = t[1:][(d["v(clk)"][1:] > 0.6) & (d["v(clk)"][:-1] <= 0.6)]
+    edge = rises[rises < ready_up][-1]
+    # stretch the period that starts at READY's edge by 1 %
+    a, b = edge, rises[rises > ready_up][0]
+    stretched = dict(d, time=t + 0.3e-6 * np.clip((t - a) / (b - a), 0.0, 1.0))
+    with pytest.raises(MeasureError, match="agree"):
+        post.ready_period_error_pct(stretched, "stretched")

@@ -15,10 +15,10 @@ ren vdd en 10k
 vsw sws 0 0
 rsw sws sw 10k
 
-xbias vdd 0 run vg pb pc biasok plavon_bias
+xbias vdd 0 run vg pb pc ibok biasok plavon_bias
 xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
-xctrl vdd 0 en vg cmp rst swc clk run biasok plavon_ctrl
-xwires 0 vg pb pc rst swc vc1 cmp run clk biasok 0 plavon_wires
+xctrl vdd 0 en vg cmp rst swc clk run ibok plavon_ctrl
+xwires 0 vg pb pc rst swc vc1 cmp run ibok clk biasok 0 plavon_wires
 xload clk vdd load
 
 .control

@@ -13,9 +13,9 @@ $SOURCES
 rrst rsts rst 10k
 rsw sws sw 10k
 
-xbias vdd 0 en vg pb pc biasok plavon_bias
+xbias vdd 0 en vg pb pc ibok biasok plavon_bias
 xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
-xwires 0 vg pb pc rst sw vc1 cmp en 0 biasok 0 plavon_wires
+xwires 0 vg pb pc rst sw vc1 cmp en ibok 0 biasok 0 plavon_wires
 
 .control
 set num_threads=1

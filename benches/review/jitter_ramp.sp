@@ -20,10 +20,10 @@ vswhold swh 0 pwl(0 {vdd} {t0} {vdd} {t0+10n} 0)
 vsw sws swh 0
 rsw sws sw 10k
 
-xbias vdd 0 runc vg pb pc biasok plavon_bias
+xbias vdd 0 runc vg pb pc ibok biasok plavon_bias
 xcore vdd 0 vg pb pc rst sw vc1 cmp plavon_core
-xctrl vdd 0 en vg cmp rstc swc clkc runc biasok plavon_ctrl
-xwires 0 vg pb pc rst sw vc1 cmp runc clkc biasok 0 plavon_wires
+xctrl vdd 0 en vg cmp rstc swc clkc runc ibok plavon_ctrl
+xwires 0 vg pb pc rst sw vc1 cmp runc ibok clkc biasok 0 plavon_wires
 
 .tran 5n {tstop} 0 50n
 

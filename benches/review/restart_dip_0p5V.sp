@@ -12,8 +12,8 @@ set wr_singlescale
 set wr_vecnames
 * ngspice takes steps of a few ps at a CLK edge, which the 9 digits of wrdata cannot tell apart at 1 ms
 set numdgt=12
-save v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok)
+save v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok) v(ready)
 tran 10n 706u 0 200n
-wrdata restart.txt v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok)
+wrdata restart.txt v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok) v(ready)
 .endc
 .end

@@ -75,3 +75,9 @@ if __name__ == "__main__":
     write("ready_seventh.txt", phases(20), "READY on the seventh rising CLK edge", ready_edge=7)
     write("ready_never.txt", phases(20), "READY stays low", ready_edge=None)
     write("no_ready.txt", phases(20), "no READY column", columns=("v(vdd)", "v(clk)", "v(xdut.biasok)"))
+    # READY on the eighth rising edge, at 222 us; the period from the ninth, both phases 2 % long
+    long_period = phases(36)
+    long_period[16] *= 1.02
+    long_period[17] *= 1.02
+    write("ready_long_period.txt", long_period, "the period from the ninth rising edge, after READY, 2 % long",
+          end=560 * US)

@@ -2,14 +2,14 @@
 
 Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip, with a drift within ±2 % from 0 to 70 C at under 250 nW, and it needs no reference, bias current or trim from outside.
 
-A self-biased reference sets a current IB = VB/R through an rppd resistor. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control logic then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens the ramp more as temperature rises, which takes back the rising period of the rest of the loop. plavon_bias tells the control through BIASOK when its current is up, and until then the flip-flop stays cleared and the reset held, so the first CLK edge follows a full ramp. READY rises on the eighth rising CLK edge after EN and BIASOK are both high.
+A self-biased reference sets a current IB = VB/R through an rppd resistor. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control logic then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens the ramp more as temperature rises, which takes back the rising period of the rest of the loop. plavon_bias tells the control through IBOK when its current is up, and until then the flip-flop stays cleared and the reset held, so the first CLK edge follows a full ramp. A supply monitor in plavon_bias gates IBOK into BIASOK, which is high only while the supply also stands above the monitor's threshold VOK. READY rises on the eighth rising CLK edge after EN and BIASOK are both high.
 
 ```
             +------------------------------ plavon -------------------------------+
             |                                                                     |
  EN ------->| plavon_ctrl ---RUN----------> plavon_bias ---PB, PC----> plavon_core |
-            |  one-shots    <--BIASOK------  lv/hv pair  ---VG---+--->  timing, C1 |
-            |  toggle FF    <--VG--------    rppd R      --------+      cmp        |
+            |  one-shots    <--IBOK--------  lv/hv pair  ---VG---+--->  timing, C1 |
+            |  toggle FF    <--VG--------    R, monitor  --------+      cmp        |
             |  buffer       ---RST, SW---------------------------------> lcbc, C2  |
             |               <--CMP-----------------------------------------        |
             |      |                         |                                    |
@@ -28,9 +28,9 @@ A self-biased reference sets a current IB = VB/R through an rppd resistor. Mirro
 | VSS | supply | Ground and substrate |
 | EN | input | High runs the oscillator. Low stops CLK low once a high phase under way has ended |
 | CLK | output | 32.768 kHz nominal, 50 % duty cycle, full swing. Never gated |
-| READY | output | High from the eighth rising CLK edge after EN and the bias are both up. Low at once when EN falls or the bias drops |
+| READY | output | High from the eighth rising CLK edge after EN is high, the bias is up and the supply stands above the monitor's rising VOK. Low at once when EN falls or the bias drops, and within a few us when the supply falls below the falling VOK |
 
-READY does not tell that the supply is valid, because the bias level that clears it (BIASOK) only tells that the bias current is up. On a slow supply ramp READY can rise before the supply reaches 1.08 V, so the always-on domain should hold EN low until its supply is valid. The datasheet's integration notes give the details.
+READY tells that the clock can be trusted. The supply monitor holds it low until the supply has passed the rising VOK, and pulls it low when the supply falls below the falling VOK, which lies above the supply at which the period has moved 1 % from its value at 1.08 V. Every period after READY's rise lies within 1 % of the settled one on a 10 us and a 1 ms supply ramp (ready_period row). CLK is never gated and runs on below VOK while READY is low. The results table and the datasheet's integration notes give the figures.
 
 ## Results
 

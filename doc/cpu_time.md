@@ -136,6 +136,13 @@ samples included.
 Sum of every run: 188.5 CPU-minutes in 55 runs.
 <!-- end of cpu table after -->
 
+## With the supply monitor
+
+The supply monitor adds the monitor bench: three runs in signoff/plavon.toml and one in signoff/crossing_rows.toml, plus the planted monitor fault, which runs the clean and the faulted bench there once each. The startup bench's 1 ms record grew by about 265 us, since READY now rises only after the supply has passed the monitor's rising VOK. The table below is the CI run that the README's figures come from.
+
+<!-- cpu table monitor: written by python3 -m plavon.cpu_table -->
+<!-- end of cpu table monitor -->
+
 ## Figures before and after
 
 <!-- figure moves: written by python3 -m plavon.figure_moves -->

@@ -10,8 +10,8 @@ A self-biased reference sets a current IB = VB/R through an rppd resistor, where
             +------------------------------ plavon -------------------------------+
             |                                                                     |
  EN ------->| plavon_ctrl ---RUN----------> plavon_bias ---PB, PC----> plavon_core |
-            |  one-shots    <--BIASOK------  lv/hv pair  ---VG---+--->  timing, C1 |
-            |  toggle FF    <--VG--------    rppd R      --------+      cmp        |
+            |  one-shots    <--IBOK--------  lv/hv pair  ---VG---+--->  timing, C1 |
+            |  toggle FF    <--VG--------    R, monitor  --------+      cmp        |
             |  buffer       ---RST, SW---------------------------------> lcbc, C2  |
             |               <--CMP-----------------------------------------        |
             |      |                         |                                    |
@@ -24,7 +24,7 @@ A self-biased reference sets a current IB = VB/R through an rppd resistor, where
 
 | Block | What it holds |
 |---|---|
-| plavon_bias | Reference loop with the sg13_lv_nmos and sg13_hv_nmos pair, the rppd resistor, cascoded PMOS mirrors, start-up and BIASOK |
+| plavon_bias | Reference loop with the sg13_lv_nmos and sg13_hv_nmos pair, the rppd resistor, cascoded PMOS mirrors, start-up and IBOK (the bias current is up), and the supply monitor (plavon_monitor), which gates IBOK into BIASOK |
 | plavon_core | Common-gate comparator and inverter, C1 (six cap_cmim units) with its reset switch, and LCBC: the leakage device, its cutoff cascode, C2 (two units) and the pass switch. Drawn in Magic as one layout |
 | plavon_ctrl | Schmitt stage, reset and share one-shots, toggle flip-flop and output buffer, all as transistors |
 | plavon_ready | READY counter, synthesised to kit standard cells by the stock OpenROAD flow |
@@ -37,7 +37,7 @@ A self-biased reference sets a current IB = VB/R through an rppd resistor, where
 | VSS | supply | Ground and substrate |
 | EN | input | High runs the oscillator. Low stops CLK low once a high phase under way has ended |
 | CLK | output | 32.768 kHz nominal, 50 % duty cycle, full swing. Never gated |
-| READY | output | High from the eighth rising CLK edge after EN and the bias are both up. Low at once when EN falls or the bias drops |
+| READY | output | High from the eighth rising CLK edge after EN is high, the bias is up and the supply stands above the monitor's rising VOK. Low at once when EN falls or the bias drops, and within a few us when the supply falls below the falling VOK |
 
 ## Operating conditions
 

@@ -56,6 +56,18 @@ The model's own frequency is held to the frequency row's range at tt by the proj
 
 The datasheet plots the sweeps with transistor points.
 
+## Supply monitor
+
+plavon_bias puts out two levels. IBOK is high while the bias current is up; it holds the reset and clears the flip-flop in plavon_ctrl, as BIASOK did before. BIASOK is IBOK gated by the supply monitor, plavon_monitor (cells/plavon_monitor.sch), and goes only to plavon_ready, which it clears. So the clock runs on through a dip while READY falls, no high phase is cut short by the monitor, and the monitor never pulls the start-up sense node SG.
+
+The monitor compares VDD with VGT + VSG, where VSG is that of a thick-oxide PMOS stack (5 units of 0.3 by 4 um) carrying IB/10, sunk from S by two stacked units on VG. VGT is a PTAT level, n VT ln 1800 of a pair of thin-oxide NMOS devices in weak inversion at about IB/100, held on 380 fF of MIM. The thick-oxide VSG falls with temperature and rises with process; VGT rises with temperature and offsets part of that, so that the threshold spreads least over the corners of any form tried (design failure notes: the long sense device, the diode and mirror). A PMOS referenced to VDD turns S into MONB, so the decision comes while the supply is still falling, and MONB adds IB/33 to the sink for the hysteresis, switched from below. A NOR with IBOK and two inverters give BIASOK.
+
+VOK is set by what it guards. Falling, it lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V (vok_margin), rising at most at 1.06 V at ss, 0 C with bcs passives (vok_rise), with a hysteresis of at least 20 mV (vok_hysteresis), BIASOK falls within 5 us of VDD going below the falling VOK (vok_delay), and the monitor draws at most 5 nA (monitor_current). These are the project's rows; the results tables give the figures. The monitor draws most at ss with bcs passives, where IB is largest, and the trim's code with the most IB will raise IB by about a third, so the monitor's current and its rising VOK must be checked again at that code once the trim is built.
+
+The monitor bench (benches/monitor.sp) runs the oscillator without the READY gates, EN tied high, with the supply through 1 kohm from 1.2 V down to 0.62 V and back to 1.1 V at 1.5 mV/us, then down to 0.7 V in 5 us. plavon/monitor.py cuts the record into the slow falling sweep, the slow rising sweep and the fast drop by the slope of VDD, judges BIASOK against VDD, and reads the period on the falling sweep, so VOK and the supply at which the period moved 1 % come from the same run. Where the period stays within 1 % down to the lowest supply read, vok_margin_mv is a lower bound, the falling VOK less that supply. The monitor's current is measured on a second plavon_monitor on its own supply, fed from the same VG, PB and IBOK, since plavon_bias has one supply pin. A run takes 180 to 250 s of CPU time.
+
+The startup bench prints ready_period_error_pct, the largest deviation of any CLK period from READY's rise on from the settled period at the end of the record, on both ramps. The 1 ms record now runs until 480 us after the supply reaches 1.06 V, the highest rising VOK allowed, so that READY's eight periods and five more fall inside it.
+
 ## READY logic flow
 
 plavon_ready (rtl/plavon_ready.sv) is placed and routed by the stock OpenROAD-flow-scripts of the ihp-sg13g2 platform, with our settings in flow/config.mk. `make flow` runs it in build/flow through flow/run.sh, which keeps every output out of the flow's own folder. The flow repairs timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a hold margin of 0.1 ns. flow/plavon_ready.sdc puts a 30.5 us clock on CLK and a 5 % derate on cells and nets, and explains how the asynchronous EN and BIASOK are bounded. The settings that the platform needs on this machine are in config.mk as well: routing tracks on the cells' grid (flow/make_tracks.tcl), a global routing adjustment of 0.3 (flow/fastroute.tcl), clock tree clusters of 8 and fill cells without decaps, placed before detailed routing (flow/fill.tcl).
@@ -69,7 +81,7 @@ The flow bench of signoff/plavon.toml (plavon/flow_bench.py) runs the whole flow
 
 `make ready-spice` writes spice/plavon_ready.spice from the flow's final netlist with flow/ready_spice.tcl, a Yosys script that keeps the kit's port order of each cell and leaves out fill and decap cells. The top places plavon_ready inside plavon_units on the control supply. There it adds 12.3 nA to the control unit's current at tt, and the power at tt goes from 127.7 to 142.5 nW (`signoff sim signoff/plavon.toml osc --corner tt --samples 0`, before and after, at 32.627 kHz both times).
 
-The startup bench counts, for each ramp, the rising CLK edges from the last rise of BIASOK up to and including the one on which READY rises (ready_cycle). Every level is taken against the supply, as the logic sees it, so that edges during a slow ramp count too. At tt both ramps read 8 (`signoff sim signoff/plavon.toml startup --corner tt --samples 0`), and the first settled edge stays at 10.8 and 24.8 us. Note that in the 1 ms ramp BIASOK rises at 361 us with the supply at 0.43 V, the clock starts at 0.57 V with short periods, and READY rises at 588 us with the supply at 0.70 V. That is 312 us before the supply reaches 1.08 V, while the period is still 27.5 us against the settled 30.6 us. The specification has no row on READY, so the project's own row ready_cycle holds it to the eighth edge at every corner. signoff/pending lists the early READY on a slow ramp.
+The startup bench counts, for each ramp, the rising CLK edges from the last rise of BIASOK up to and including the one on which READY rises (ready_cycle). Every level is taken against the supply, as the logic sees it, so that edges during a slow ramp count too. Before the supply monitor, BIASOK rose at 0.43 V on the 1 ms ramp at tt and READY at 0.70 V, while the period was still 27.5 us against the settled 30.6 us. BIASOK now rises only once the supply passes the monitor's rising VOK, and the row ready_period holds every period after READY to 1 % of the settled one.
 
 The gate netlist has more transistors than the oscillator itself (20 cells) and slows a whole-circuit transient by about 2.5 times. The gates only watch CLK, EN and BIASOK, and the osc bench read 32.627 kHz with and without them. So only the osc bench (for the power row) and the startup bench (for ready_cycle) simulate the whole top with them. The drift, mismatch and supply benches, the model bench's transistor comparison and the core configuration's frequency bench (benches/clock.sp) simulate plavon_osc, the oscillator without the READY gates. The development notes give the CPU times before and after.
 
@@ -77,7 +89,7 @@ The gate netlist has more transistors than the oscillator itself (20 cells) and 
 
 | Path | Contents |
 |---|---|
-| cells/ | the leaf cells drawn in xschem, and the gate leaves and starved sources of plavon_ctrl with their symbols |
+| cells/ | the leaf cells drawn in xschem, the supply monitor of plavon_bias with its symbol, and the gate leaves and starved sources of plavon_ctrl with their symbols |
 | spice/ | plavon_core, the top and the estimated wire loads, hand-written, and the gate netlist of plavon_ready from `make ready-spice` |
 | benches/ | ngspice testbenches, benches/model/ for the block runs of the model bench, benches/logic/ for the READY testbench, and benches/review/ for the review runs |
 | plavon/ | measurement, post scripts, the command benches (bias, model, logic, flow), the model sweeps, the datasheet curves and results tables, the CPU table, and the scripts that turn the review runs into doc/review/ |

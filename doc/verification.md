@@ -6,9 +6,9 @@ Plavon is judged by `signoff`, the project's sign-off, on three configurations t
 
 | Configuration | What it judges |
 |---|---|
-| signoff/plavon.toml | Every row of the specification at the three locked corners, the project's rows (ready_cycle, model_frequency, the READY testbench and the flow), mismatch at tt, and three planted faults (the start-up switch's drain, C1 with half its units seen through the model, READY on the seventh cycle) |
+| signoff/plavon.toml | Every row of the specification at the three locked corners, the project's rows (ready_cycle, ready_period, the supply monitor's vok_margin, vok_hysteresis, vok_delay and monitor_current, model_frequency, the READY testbench and the flow), mismatch at tt, and three planted faults (the start-up switch's drain, C1 with half its units seen through the model, READY on the seventh cycle) |
 | signoff/plavon_core.toml | The drawn core against the kit's DRC and LVS, the frequency row on the oscillator without the READY gates (benches/clock.sp), and one planted layout fault |
-| signoff/crossing_rows.toml | The crossing that failed on the first circuit, as a row of its own: supply sensitivity at ss transistors with bcs passives, 1.08 to 1.32 V, 0 C |
+| signoff/crossing_rows.toml | Rows at ss transistors with bcs passives, 0 C: the supply sensitivity, which failed there on the first circuit, and the supply monitor's rising VOK (vok_rise) and margin (vok_margin_bcs), which are hardest there; and the planted monitor fault (its output gate ignores the comparator, so BIASOK is IBOK) |
 
 signoff's table labels each row of signoff/plavon.toml "met on the schematic", and its notes name the units that have no extracted layout. The netlists in its run folders hold plavon_core as Magic extracted it. signoff/pending lists what is still open outside signoff's checks (review cases of the design review, the missed stretch drift and the CI time), and `make test` prints it after the three verdicts.
 
@@ -37,6 +37,7 @@ The review runs of the design review are not part of CI. They are benches of sig
 | `make review-leakoff` | the drift with the leakage path held off |
 | `make review-leak` | the drift with the leakage device's current scaled by 0.5 and 2 |
 | `make review-restart` | supply dips and ramps with EN tied high |
+| `make review-monitor` | the supply monitor's VOK over 20 mismatch samples at ss with bcs passives, 0 C, on the bias unit alone |
 | `make review-jitter` | the period jitter estimated from .noise |
 | `make crossings` | the osc, drift, supply, startup and bias benches at the six crossings, which are corners of signoff/review.toml, core extracted |
 
