@@ -38,9 +38,10 @@ strength collapsed the simulator's time step;
 MIP: PMOS input referenced to VDD, so MONB
 rises once S falls a VSG below VDD, during
 a drop, not after it} -80 -540 0 0 0.2 0.2 {}
-T {IB/100 pull-down, so that S in mid-rail draws
-no more than that, and MIP's leakage at ff, 70 C
-with S near VDD stays well below it} -80 -140 0 0 0.2 0.2 {}
+T {IB/20 pull-down: MONB falls fast enough that the
+NOR and its buffer do not sit at mid-rail, which lost
+the simulator's time step, and MIP's leakage at
+ff, 70 C with S near VDD stays well below it} -80 -140 0 0 0.2 0.2 {}
 N -900 -500 -800 -500 {lab=VDD}
 N -800 -500 -660 -500 {lab=VDD}
 N -660 -500 -400 -500 {lab=VDD}
@@ -158,7 +159,7 @@ C {lab_pin.sym} -320 100 0 0 {name=l20 lab=VG}
 C {lab_pin.sym} -280 250 0 1 {name=l21 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -340 0 0 {name=MIP model=sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -100 -340 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -120 -200 0 0 {name=MIS model=sg13_hv_nmos w=0.4u l=0.5u ng=1 m=1 spiceprefix=X as=0.136p ad=0.136p ps=1.48u pd=1.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 -200 0 0 {name=MIS model=sg13_hv_nmos w=2u l=0.5u ng=1 m=1 spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -140 -200 0 0 {name=l22 lab=VG}
 C {lab_pin.sym} -100 -200 0 1 {name=l25 lab=VSS}
 C {lab_wire.sym} 40 -270 0 0 {name=l26 lab=MONB}

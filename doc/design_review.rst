@@ -106,7 +106,7 @@ Cases of the second reading
    * - A2
      - With EN tied high, plavon_ready has no reset at power-up and READY could be high long before the eighth cycle.
      - serious
-     - plavon_ready is cleared by BIASOK, which is low from power-up until the bias current is up, as well as by EN, and READY is gated by that clear, so it is low whatever the registers hold. Its test powers up with EN tied high and the registers preset to ones. BIASOK is not a supply monitor, though. It does not clear on a dip of the supply to 0.3 V, and on a 1 ms ramp it lets READY rise at 0.70 V (review_biasok_brownout and review_ready_slow_ramp in the pending list).
+     - plavon_ready is cleared by BIASOK, which is low from power-up until the bias current is up, as well as by EN, and READY is gated by that clear, so it is low whatever the registers hold. Its test powers up with EN tied high and the registers preset to ones. BIASOK is now also gated by the supply monitor (finding 28), so READY rises only once the supply stands above the monitor's rising VOK, and it is low when the supply comes back from a dip.
      - logic_unknown_outputs and logic_failures rows, testbench case power_up (EN tied high, the count forced to ones and to X while BIASOK is low, READY low and known until the eighth edge after BIASOK rises), with 0 unknown outputs (``signoff sim signoff/plavon.toml logic``)
    * - A3
      - No own script measures LU.b and the wide-metal spacing, so a rule the deck skips would pass unseen.
@@ -192,7 +192,7 @@ The landed circuit, with every locked row met and SIGNOFF PASS on all three conf
      - A supply monitor window of 0.85 to 1.04 V cannot be met by a replica stack at every corner. A monitor that pulls the start-up sense node low while the loop runs turns the injectors on, pushes several times IB into VG and raises its own threshold, which can hold BIASOK low.
      - serious
      - VOK is set by what it guards: falling at least 20 mV above the supply where the period has moved 1 %, and rising at most at 1.06 V at ss, 0 C with bcs passives at the code with the most IB, with no lower floor. The monitor gates BIASOK after the start-up sense.
-     - the monitor bench's rows vok_margin, vok_hysteresis, vok_delay and monitor_current at the three corners (signoff/plavon.toml) and vok_rise and vok_margin_bcs at ss with bcs passives, 0 C (signoff/crossing_rows.toml), with figures in the results tables; the planted fault monitor_output_enable, caught by vok_margin_bcs; the rising VOK over 20 mismatch samples at that crossing (``make review-monitor``, doc/review/monitor_mismatch.rst). The monitor (plavon_monitor) gates IBOK into BIASOK after the start-up sense and does not touch SG. Not covered yet: the code with the most IB, which comes with the trim
+     - the monitor bench's rows vok_margin, vok_hysteresis, vok_delay and monitor_current at the three corners (signoff/plavon.toml) and vok_rise and vok_margin_bcs at ss with bcs passives, 0 C (signoff/crossing_rows.toml), with figures in the results tables; the planted fault monitor_output_enable, caught by vok_margin_bcs; the rising VOK over 20 mismatch samples at that crossing, 0.953 to 1.033 V (``make review-monitor``, schematic, doc/review/monitor_mismatch.rst). The monitor (plavon_monitor) gates IBOK into BIASOK after the start-up sense and does not touch SG. Not covered yet: the code with the most IB, which comes with the trim
    * - 25
      - The trim's range and step were open. The untrimmed frequency at 27 C and 1.2 V spans about -20 to +26 % over the corners, crossings and mismatch, so R must reach 0.80 to 1.26 of its design value. Which way R moves with the code, and at which code the part is untrimmed, must be fixed once for the circuit, the model and the benches.
      - serious
@@ -212,7 +212,7 @@ The landed circuit, with every locked row met and SIGNOFF PASS on all three conf
      - READY is no proof of a valid clock. On a 1 ms ramp BIASOK rose at 0.43 V and READY at 0.70 V with the period 10 % short, and BIASOK stayed high through a dip to 0.3 V.
      - serious
      - The supply monitor goes into BIASOK, so READY falls on a brown-out and rises only inside the supply range.
-     - the project row ready_period (startup bench, every CLK period after READY's rise within 1 % of the settled one, both ramps, three corners) and the monitor bench; ``make review-restart`` (doc/review/restart_runs.rst) records BIASOK and READY falling in the dips to 0.5 and 0.3 V
+     - the project row ready_period (startup bench, every CLK period after READY's rise within 1 % of the settled one, both ramps, three corners) and the monitor bench; ``make review-restart`` (doc/review/restart_runs.rst, schematic), whose eight cases at ss and ff now pass a READY rule as well: READY high when a dip begins, low when the supply is back at 1.08 V, and every period after its rise within 1 % of the settled one. In the dips to 0.5 V READY fell 7.8 us (ff) and 69.7 us (ss, 0 C) after the dip began. In the dips to 0.3 V, where no gate conducts, it followed the supply down and fell on the supply's way back up, by 0.84 V at ss
    * - 29
      - The trim switches' on-resistance moves by about 60 % between 1.08 and 1.32 V. If the on-resistances in the string summed to 0.25 % of R, they would add about 0.6 %/V of supply sensitivity, more than the 0.5 %/V of the stretch row, and most at code 0, where every switch is on.
      - moderate

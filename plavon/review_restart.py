@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from plavon import post
 from plavon.measure import MeasureError, average, first_crossing, first_settled_edge, last_rise, load_wrdata
 from plavon.review_runs import ROOT, corners, rst_table, run_folder
@@ -30,12 +32,14 @@ PROBES = ["v(vdd)", "v(clk)", "i(vbias)", "v(xdut.vg)"]
 # nets recorded once the top has them
 OPTIONAL_NETS = ["BIASOK", "READY"]
 FLOOR = 0.3   # logic levels are undefined below this supply
+READY_PERIOD_PCT = 1.0   # READY's guarantee: every CLK period after its rise within 1 % of the settled one
 
-# case timing
-DIP_START = 200 * US
+# case timing: the dips begin after READY has risen at both corners, and each record runs long enough
+# past the supply's return for READY's count and a few periods after it
+DIP_START = 320 * US
 DIP_LENGTH = 200 * US
 DIP_EDGE = 3 * US
-AFTER = 300 * US
+AFTER = 420 * US
 BOTTOM_WINDOW = 20 * US
 LIMIT_US = 1000
 
@@ -128,6 +132,32 @@ def check_circuit(text, circuit):
 
 # measurement
 
+def level_high(t, level, supply, when):
+    """Whether a logic level stands above half the supply at time when."""
+    return float(np.interp(when, t, level)) > 0.5 * float(np.interp(when, t, supply))
+
+
+def check_ready(data, key, case, t_back, result):
+    """READY's guarantee in one record: high before a dip, low when the supply is back from it, and
+    every CLK period after its last rise within READY_PERIOD_PCT of the settled period."""
+    t, supply, ready = data["time"], data["v(vdd)"], data[key]
+    if case.dip_level is not None:
+        if not level_high(t, ready, supply, DIP_START):
+            result.failures.append("READY was not high when the dip began, so the case does not test it")
+        if level_high(t, ready, supply, t_back):
+            result.failures.append("READY was high when the supply was back")
+    record = {"time": t, "v(vdd)": supply, "v(clk)": data["v(clk)"], "v(ready)": ready}
+    try:
+        error = post.ready_period_error_pct(record, case.name)
+    except MeasureError as failure:
+        result.failures.append(f"READY's period error: {failure}")
+        return
+    result.figures["ready_period_error_pct"] = error
+    if error > READY_PERIOD_PCT:
+        result.failures.append(f"a CLK period after READY's rise lies {error:.2f} % from the settled one, "
+                               f"limit {READY_PERIOD_PCT:g} %")
+
+
 def measure(data, case, vdd, result):
     """Restart time and bias levels of one record; failures go into result."""
     t, supply, clk = data["time"], data["v(vdd)"], data["v(clk)"]
@@ -157,19 +187,22 @@ def measure(data, case, vdd, result):
     for name in OPTIONAL_NETS:
         key = f"v(xdut.{name.lower()})" if f"v(xdut.{name.lower()})" in data else f"v({name.lower()})"
         if key in data and case.dip_level is not None:
-            # low is judged against the supply, so a level that follows the supply down stays high
-            low = (t > DIP_START) & (t < DIP_START + DIP_EDGE + DIP_LENGTH) & (supply > FLOOR) & \
-                (data[key] < 0.5 * supply)
-            if low.any():
-                i = int(low.argmax())
+            # low is judged against the supply, so a level that follows the supply down stays high; a
+            # level that holds its state through the bottom may fall only on the supply's way back
+            below = (t > DIP_START) & (t <= t_back) & (supply > FLOOR) & (data[key] < 0.5 * supply)
+            if below.any():
+                i = int(below.argmax())
                 result.figures[f"{name.lower()}_fall_us"] = (t[i] - DIP_START) / US
                 result.figures[f"{name.lower()}_fall_v"] = float(supply[i])
+                result.figures[f"{name.lower()}_fall_rising"] = float(t[i] > DIP_START + DIP_EDGE + DIP_LENGTH)
         if key in data:
             try:
                 up = last_rise(t, data[key], supply, t_back + LIMIT_US * US)
                 result.figures[f"{name.lower()}_us"] = (up - t_back) / US
             except MeasureError as error:
                 result.failures.append(f"{name} after the supply was back: {error}")
+        if key in data and name == "READY":
+            check_ready(data, key, case, t_back, result)
 
     try:
         edge, half = first_settled_edge(t, clk, low, high, t_back)
@@ -239,7 +272,7 @@ circuit (schematic, with the estimated wire loads) at the slow and fast corners,
 
 The supply comes from a source of 1 kohm with 100 pF of decoupling, EN is tied to VDD through 10 kohm
 and CLK drives a kit inverter input and 20 fF. The dips start at {DIP_START / US:.0f} us, after a 10 us
-power-up ramp, fall from the corner's supply in {DIP_EDGE / US:.0f} us, stay at 0.5 V or 0.3 V for
+power-up ramp and after READY has risen at both corners, fall from the corner's supply in {DIP_EDGE / US:.0f} us, stay at 0.5 V or 0.3 V for
 {DIP_LENGTH / US:.0f} us and rise again in {DIP_EDGE / US:.0f} us. Each record runs {AFTER / US:.0f} us past the
 end of the supply's ramp or dip."""
 
@@ -250,7 +283,13 @@ which every half-period lies within 10 % of the settled one to the end of the re
 row measures it. A case passes when that edge exists and comes within {LIMIT_US} us. Note that the record
 ends {AFTER / US:.0f} us after the supply is back, so a clock that settles later than that is a miss
 here although the limit would allow it. Bias current and VG are averaged over the bottom's last
-{BOTTOM_WINDOW / US:.0f} us and over the last settled period of the record."""
+{BOTTOM_WINDOW / US:.0f} us and over the last settled period of the record.
+
+READY must mean a valid clock. In every case each CLK period that starts at or after READY's last
+rise lies within {READY_PERIOD_PCT:g} % of the settled period at the end of the record, as the startup
+bench's ready_period_error row measures it (column READY error). In a dip READY must also be high when
+the dip begins and low when the supply is back, so that the always-on domain has seen it fall. Levels
+are judged against the supply, and only while the supply stands above {FLOOR:g} V."""
 
 
 def write_doc(results):
@@ -259,9 +298,10 @@ def write_doc(results):
         f = r.figures
         rows.append((r.case.name, r.corner, number(f, "supply_back_us", 1), number(f, "restart_us", 1),
                      number(f, "period_us", 2), number(f, "bias_bottom_na", 1), number(f, "vg_bottom_mv", 0),
-                     number(f, "bias_na", 1), number(f, "vg_mv", 0), "pass" if r.passed else "MISS"))
+                     number(f, "bias_na", 1), number(f, "vg_mv", 0), number(f, "ready_period_error_pct", 3),
+                     "pass" if r.passed else "MISS"))
     header = ("Case", "Corner", "Back (us)", "Restart (us)", "Period (us)", "Bias at bottom (nA)",
-              "VG at bottom (mV)", "Bias (nA)", "VG (mV)", "Result")
+              "VG at bottom (mV)", "Bias (nA)", "VG (mV)", "READY error (%)", "Result")
     lines = [f".. Generated by {TARGET} from plavon/review_restart.py. Do not edit.", "",
              "Restart after supply ramps and dips", "===================================", "",
              DESIGN, "", "Results", "-------", "",
@@ -289,12 +329,14 @@ def write_doc(results):
         for name in OPTIONAL_NETS:
             key = f"{name.lower()}_fall_us"
             if key in r.figures:
+                where = "on its way back up" if r.figures[name.lower() + "_fall_rising"] else "in the dip"
                 lines += [f"In {r.case.name} at {r.corner}, {name} fell below half the supply "
                           f"{r.figures[key]:.1f} us after the dip began, with the supply at "
-                          f"{r.figures[name.lower() + '_fall_v']:.3f} V.", ""]
+                          f"{r.figures[name.lower() + '_fall_v']:.3f} V {where}.", ""]
             elif f"{name.lower()}_us" in r.figures:
                 lines += [f"In {r.case.name} at {r.corner}, {name} did not fall below half the supply "
-                          f"while the supply stood above {FLOOR:g} V in the dip.", ""]
+                          f"while the supply stood above {FLOOR:g} V, from the dip's start until the supply was back.",
+                          ""]
     for r in results:
         if "period_before_us" in r.figures and "period_us" in r.figures:
             change = 100 * (r.figures["period_us"] / r.figures["period_before_us"] - 1)

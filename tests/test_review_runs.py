@@ -75,7 +75,9 @@ def dip_record(restart_at, vdd=1.2, stop_after=None, high=15 * US, low=15 * US):
     phase = np.zeros_like(t)
     for start, end in ((12 * US, restart.DIP_START + 1 * US), (restart_at, stop_after or t[-1] + 1)):
         running = (t >= start) & (t < end)
-        phase[running] = ((t[running] - start) % (high + low)) < high
+        # whole samples, so that every period of the record is the same to the last digit
+        steps = np.round((t[running] - start) / (0.05 * US)).astype(int)
+        phase[running] = (steps % round((high + low) / (0.05 * US))) < round(high / (0.05 * US))
     clk = np.where(phase > 0, vdd, 0.0)
     return {"time": t, "v(vdd)": supply, "v(clk)": clk, "i(vbias)": np.where(supply > 0.9, 60e-9, 1e-9),
             "v(xdut.vg)": np.where(supply > 0.9, 0.6, 0.1)}
@@ -106,6 +108,59 @@ def test_restart_stopped_clock_is_a_miss():
     assert not result.passed
     assert "no restart" in result.failures[0]
     assert "restart_us" not in result.figures
+
+
+def with_ready(data, rises, falls):
+    """READY high from each rise to the fall after it, as a full-swing level of the supply."""
+    t = data["time"]
+    high = np.zeros_like(t, dtype=bool)
+    for up, down in zip(rises, falls):
+        high |= (t >= up) & (t < down)
+    return dict(data, **{"v(ready)": np.where(high, data["v(vdd)"], 0.0)})
+
+
+def test_restart_ready_that_falls_in_the_dip_passes():
+    case = restart.CASES[2]
+    restart_at = case.back + 20 * US
+    # READY rises on the eighth CLK edge after each start of the clock, and falls early in the dip
+    data = with_ready(dip_record(restart_at), (12 * US + 240 * US, restart_at + 240 * US),
+                      (restart.DIP_START + 2 * US, 1.0))
+    result = restart.Result(case, "tt")
+    restart.measure(data, case, 1.2, result)
+    assert result.passed, result.failures
+    assert result.figures["ready_period_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_restart_ready_high_through_the_dip_is_a_miss():
+    case = restart.CASES[2]
+    restart_at = case.back + 20 * US
+    data = with_ready(dip_record(restart_at), (12 * US + 240 * US,), (1.0,))
+    result = restart.Result(case, "tt")
+    restart.measure(data, case, 1.2, result)
+    # high when the supply is back, and so high across the stopped clock too
+    assert result.failures[0] == "READY was high when the supply was back"
+    assert "after READY's rise" in result.failures[1]
+
+
+def test_restart_ready_before_the_clock_is_a_miss():
+    case = restart.CASES[2]
+    restart_at = case.back + 20 * US
+    # READY back just after the restart, whose first period is 10 % long
+    data = dip_record(restart_at)
+    clk = data["v(clk)"].copy()
+    t = data["time"]
+    steps = np.round((t - restart_at) / (0.05 * US)).astype(int)
+    slow = (steps >= 0) & (steps < 1320)
+    clk[slow] = np.where(steps[slow] % 660 < 330, 1.2, 0.0)
+    tail = steps >= 1320
+    clk[tail] = np.where((steps[tail] - 1320) % 600 < 300, 1.2, 0.0)
+    data = with_ready(dict(data, **{"v(clk)": clk}), (12 * US + 240 * US, restart_at + 1 * US),
+                      (restart.DIP_START + 2 * US, 1.0))
+    result = restart.Result(case, "tt")
+    restart.measure(data, case, 1.2, result)
+    assert not result.passed
+    assert result.figures["ready_period_error_pct"] == pytest.approx(10, abs=0.1)
+    assert "after READY's rise lies 10.00 %" in result.failures[-1]
 
 
 def test_restart_missing_record_is_a_miss(tmp_path):

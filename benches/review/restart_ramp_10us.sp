@@ -5,7 +5,7 @@
 .include $ROOT/benches/review/restart_circuit.spice
 
 * the dip starts past the end of the record
-.param ramp=10u dip_start=610u dip_level={vdd} dip_length=200u dip_edge=3u
+.param ramp=10u dip_start=850u dip_level={vdd} dip_length=200u dip_edge=3u
 
 .control
 set num_threads=1
@@ -14,7 +14,7 @@ set wr_vecnames
 * ngspice takes steps of a few ps at a CLK edge, which the 9 digits of wrdata cannot tell apart at 1 ms
 set numdgt=12
 save v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok) v(ready)
-tran 10n 310u 0 200n
+tran 10n 430u 0 200n
 wrdata restart.txt v(vdd) v(clk) i(vbias) v(xdut.vg) v(biasok) v(ready)
 .endc
 .end

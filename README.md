@@ -28,7 +28,7 @@ A self-biased reference sets a current IB = VB/R through an rppd resistor. Mirro
 | VSS | supply | Ground and substrate |
 | EN | input | High runs the oscillator. Low stops CLK low once a high phase under way has ended |
 | CLK | output | 32.768 kHz nominal, 50 % duty cycle, full swing. Never gated |
-| READY | output | High from the eighth rising CLK edge after EN is high, the bias is up and the supply stands above the monitor's rising VOK. Low at once when EN falls or the bias drops, and within a few us when the supply falls below the falling VOK |
+| READY | output | High from the eighth rising CLK edge after EN is high, the bias is up and the supply stands above the monitor's rising VOK. Low at once when EN falls or the bias drops, and within 5 us when the supply falls below the falling VOK (datasheet, integration notes) |
 
 READY tells that the clock can be trusted. The supply monitor holds it low until the supply has passed the rising VOK, and pulls it low when the supply falls below the falling VOK, which lies above the supply at which the period has moved 1 % from its value at 1.08 V. Every period after READY's rise lies within 1 % of the settled one on a 10 us and a 1 ms supply ramp (ready_period row). CLK is never gated and runs on below VOK while READY is low. The results table and the datasheet's integration notes give the figures.
 

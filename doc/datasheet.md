@@ -37,7 +37,7 @@ A self-biased reference sets a current IB = VB/R through an rppd resistor, where
 | VSS | supply | Ground and substrate |
 | EN | input | High runs the oscillator. Low stops CLK low once a high phase under way has ended |
 | CLK | output | 32.768 kHz nominal, 50 % duty cycle, full swing. Never gated |
-| READY | output | High from the eighth rising CLK edge after EN is high, the bias is up and the supply stands above the monitor's rising VOK. Low at once when EN falls or the bias drops, and within a few us when the supply falls below the falling VOK |
+| READY | output | High from the eighth rising CLK edge after EN is high, the bias is up and the supply stands above the monitor's rising VOK. Low at once when EN falls or the bias drops, and within 5 us when the supply falls below the falling VOK (integration notes) |
 
 ## Operating conditions
 
@@ -135,8 +135,12 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 **Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.9 to 24.9 us (startup row, extracted core, signoff run of acf98d4). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 11.1 to 11.4 nA at tt, the off-leakage of its lv devices and of the READY gates (`make review-enable`, schematic).
 
-**READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY. BIASOK only tells that the bias current is up, and it is not a supply monitor. On a slow supply ramp with EN tied high the clock starts well below 1.08 V, and READY can rise before the supply is valid. On the 1 ms ramp at tt, BIASOK rises at 0.43 V and READY at 0.70 V, while the period is still 27.5 us against the settled 30.6 us (startup testbench, extracted core). BIASOK also stays high through a 200 us dip of the supply to 0.3 V (`make review-restart`). EN should therefore be held low by the always-on domain's power-on reset until its supply is valid, so that READY counts its eight edges at the final supply. A supply-valid term in BIASOK is planned and listed as open.
+**READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY.
+
+BIASOK is high while the bias current is up and the supply stands above the supply monitor's VOK. The monitor's falling VOK lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V, its rising VOK at most at 1.06 V, with at least 20 mV of hysteresis, and BIASOK falls within 5 us of VDD passing below the falling VOK (the vok rows in the results table, monitor bench). So READY guarantees a valid clock: on both start-up ramps every CLK period from READY's rise on lies within 1 % of the settled period (ready_period row), and on a supply that sags below the falling VOK READY falls while CLK runs on. The monitor draws at most 5 nA (monitor_current row).
+
+Below about 0.7 V the monitor slows, since its devices run out of gate drive. In the restart review (`make review-restart`, schematic, 200 us dips from 1.08 V at ss, 0 C and from 1.32 V at ff, 70 C), READY fell 7.8 us (ff) and 69.7 us (ss) after the supply began to drop to 0.5 V. In a dip to 0.3 V no gate conducts, so READY follows the supply down and falls only on its way back up, by 0.84 V at ss. In every case READY was low when the supply came back to 1.08 V, and it rose again only with the clock within 1 % of its settled period. An always-on domain that acts on READY at a supply below about 0.9 V should treat its level as undefined, as for any logic level on that supply.
 
 **CLK load.** The figures on this page are for one kit inverter input and 20 fF of wiring. A heavier load slows the buffer's edges and adds C·VDD²·f of power (about 1 nW for 20 fF at 1.2 V). The frequency was not characterised against the load.
 
-**What the always-on domain provides.** A supply of 1.08 to 1.32 V with local decoupling (100 pF in every simulation), EN as a static level (high to run) held low until the supply is valid, and a power-on reset of its own for brown-outs. Plavon needs no reference, bias current or trim from outside.
+**What the always-on domain provides.** A supply of 1.08 to 1.32 V with local decoupling (100 pF in every simulation) and EN as a static level (high to run). EN may be tied high: READY waits for the supply and the clock by itself. Plavon needs no reference, bias current or trim from outside.

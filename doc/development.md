@@ -36,3 +36,7 @@ On a clean clone of 60b5311, with both mended, it took 74 minutes on 8 cores, th
 We then moved the startup and model benches to the head of signoff/plavon.toml (a1f35df), hoping to start their long runs first. It did not start them sooner. In the CI run of a1f35df, stopped after 10 minutes, the osc and drift runs again started first, in the order of the specification's rows, which the locked limits hold, so 7eecb95 restored the bench order. Getting near 30 minutes needs fewer devices or shorter records in the runs that hold the READY gates, and signoff/pending lists it.
 
 The lock was then copied again with its rows in the order of their longest runs, and the cuts in the CPU table (doc/cpu_time.md) followed: the mismatch row on a bench of its own at three temperatures, shorter records where the periods settle from the second one, the READY gates only where a row needs them, the C1 fault planted once, and trapezoidal integration from a tolerance study (doc/tolerance_study.rst). On a clean clone of acf98d4 `.ci/run` then took 29.4 minutes on 8 cores, and its bench runs summed 188.5 CPU-minutes.
+
+## Supply monitor
+
+The monitor's failures on the way are recorded in doc/failures/ (the notes whose names begin with monitor): a long thick-oxide sense device that was too slow on a fast drop, a diode-and-mirror form whose hysteresis oscillated, a sink that drew twice its current through drain-induced barrier lowering, a PTAT gate level that a falling supply pulled down, an output late on a deep drop at ss, a hysteresis switch and an output pull-down that made the simulator lose its time step as the monitor switched. The thresholds were tried on plavon_bias alone on the monitor bench's sweep (signoff sim on working decks that are not kept), then on the whole circuit with the monitor bench. With the monitor in, `make review-restart` was rerun with a READY rule of its own (doc/review/restart_runs.rst), and its dips were moved from 200 to 320 us, since at ss READY rose only after the old dip had begun, which left READY's fall untested there.

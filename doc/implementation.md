@@ -60,7 +60,7 @@ The datasheet plots the sweeps with transistor points.
 
 plavon_bias puts out two levels. IBOK is high while the bias current is up; it holds the reset and clears the flip-flop in plavon_ctrl, as BIASOK did before. BIASOK is IBOK gated by the supply monitor, plavon_monitor (cells/plavon_monitor.sch), and goes only to plavon_ready, which it clears. So the clock runs on through a dip while READY falls, no high phase is cut short by the monitor, and the monitor never pulls the start-up sense node SG.
 
-The monitor compares VDD with VGT + VSG, where VSG is that of a thick-oxide PMOS stack (5 units of 0.3 by 4 um) carrying IB/10, sunk from S by two stacked units on VG. VGT is a PTAT level, n VT ln 1800 of a pair of thin-oxide NMOS devices in weak inversion at about IB/100, held on 380 fF of MIM. The thick-oxide VSG falls with temperature and rises with process; VGT rises with temperature and offsets part of that, so that the threshold spreads least over the corners of any form tried (design failure notes: the long sense device, the diode and mirror). A PMOS referenced to VDD turns S into MONB, so the decision comes while the supply is still falling, and MONB adds IB/33 to the sink for the hysteresis, switched from below. A NOR with IBOK and two inverters give BIASOK.
+The monitor compares VDD with VGT + VSG, where VSG is that of a thick-oxide PMOS stack (5 units of 0.3 by 4 um) carrying IB/10, sunk from S by two stacked units on VG. VGT is a PTAT level, n VT ln 1800 of a pair of thin-oxide NMOS devices in weak inversion at about IB/100, held on 380 fF of MIM. The thick-oxide VSG falls with temperature and rises with process; VGT rises with temperature and offsets part of that, so that the threshold spreads least over the corners of any form tried (design failure notes: the long sense device, the diode and mirror). A PMOS referenced to VDD turns S into MONB against a pull-down of about IB/20, so the decision comes while the supply is still falling, and MONB adds IB/33 to the sink for the hysteresis, switched from below. The pull-down carries current only while MONB is pulled up; at IB/100 it let the output NOR sit near mid-rail after a dip, where the simulator lost its time step (design failure note: the monitor's output at mid-rail). A NOR with IBOK and two inverters give BIASOK.
 
 VOK is set by what it guards. Falling, it lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V (vok_margin), rising at most at 1.06 V at ss, 0 C with bcs passives (vok_rise), with a hysteresis of at least 20 mV (vok_hysteresis), BIASOK falls within 5 us of VDD going below the falling VOK (vok_delay), and the monitor draws at most 5 nA (monitor_current). These are the project's rows; the results tables give the figures. The monitor draws most at ss with bcs passives, where IB is largest, and the trim's code with the most IB will raise IB by about a third, so the monitor's current and its rising VOK must be checked again at that code once the trim is built.
 

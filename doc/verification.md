@@ -45,7 +45,8 @@ Their results, rerun once through signoff/review.toml (doc/review/rerun.rst comp
 
 - `make crossings` runs the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C) and writes doc/review/crossings.rst. Every row is met. The worst drift is 1.71 % at sf, the worst supply sensitivity 1.008 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
 - `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.50 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
-- `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic). The clock restarts in every case, 3.8 to 16.4 us after the supply is back.
+- `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic), rerun with the supply monitor, the dips moved to 320 us so that READY is up when they begin. The clock restarts in every case, 1.9 to 29.4 us after the supply is back. Every case passes the READY rule as well: every period after READY's rise within 1 % of the settled one (at most 0.125 %), and in the dips READY high when the dip begins and low when the supply is back. READY fell 7.8 us (ff) and 69.7 us (ss) into the dips to 0.5 V, and in the dips to 0.3 V only on the supply's way back up.
+- `make review-monitor` runs plavon_bias alone on the monitor bench's slow sweep at ss with bcs passives, 0 C, over 20 mismatch samples (schematic). The rising VOK spans 0.953 to 1.033 V, every sample at or below 1.06 V, the falling VOK 0.903 to 0.965 V and the hysteresis 50 to 84 mV.
 - `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 1.83 %, 1.66 % and 3.47 % drift at tt, ss and ff. The same schematic with LCBC reads 0.61 %, 0.93 % and 0.41 % (`make review-leak` at the modelled leakage).
 - `make review-jitter` estimates the period jitter from .noise, since ngspice has no periodic noise analysis (schematic). It reads 35.5 ns rms at tt (1164 ppm of 1/32.768 kHz), 37.8 ns at ss and 36.8 ns at ff, most of it from the noise of the ramp current. doc/review/jitter.rst has the terms and what was left out.
 
