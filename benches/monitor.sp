@@ -3,14 +3,14 @@
 .include $ROOT/spice/plavon.spice
 .include $ROOT/benches/load.spice
 
-* The supply settles at {vdd} (1.2 V), falls slowly to 0.62 V, so that whole clock periods are read
+* The supply settles at {vdd} (1.2 V), falls slowly to 0.66 V, so that whole clock periods are read
 * down to 0.7 V, and rises slowly to 1.1 V, above every rising VOK, at 1.5 mV/us, which moves each
 * crossing by the monitor's delay of a few us times the slope. It then drops to 0.7 V in 5 us, a
 * brown-out edge, for the delay; 0.7 V lies below every falling VOK and above the supply at which the
 * bias loop itself gives way at ss, 0 C. 100 us hold the first edge before the sweep, which passes
 * 1.08 V, the period's reference, 80 us later, after more than seven ramps of C2's settling; 0.7 V is
 * held for 15 us after the drop.
-.param t_top=100u slope=1.5e3 v_low=0.62 v_back=1.1 t_edge=5u v_drop=0.7
+.param t_top=100u slope=1.5e3 v_low=0.66 v_back=1.1 t_edge=5u v_drop=0.7
 .param t_low={t_top + (vdd - v_low) / slope}
 .param t_back={t_low + (v_back - v_low) / slope}
 .csparam t_stop={t_low + (v_back - v_low) / slope + 5u + 20u}

@@ -5,7 +5,7 @@
 
 * EN is tied to the supply, so the bias and the clock start with the supply alone
 .param ramp=10u
-.csparam slow_stop = {1m * 1.06 / vdd + 480u}
+.csparam slow_stop = {1m * 1.06 / vdd + 400u}
 vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 1k
 cdec vdd 0 100p
@@ -32,8 +32,8 @@ reset
 * With steps of up to 200 ns the 1 ms ramp lost its time step at node vdd at ss (timestep too small at
 * 677 us, READY gates in the circuit), so its steps are held to 100 ns. BIASOK rises by the time the
 * supply reaches 1.06 V, the highest rising VOK allowed, and READY eight periods later; the record
-* then holds five more slow periods (13 of 37 us after 1.06 V), so that the periods after READY can
-* be held against the settled one.
+* then holds three more slow periods (11 of 36.6 us, 400 us after 1.06 V), as the 10 us ramp does at
+* ss, so that the periods after READY can be held against the settled one.
 tran 10n $&slow_stop 0 100n
 wrdata startup_1ms.txt v(vdd) v(clk) v(xdut.biasok) v(ready)
 * CPU time of the run, for the CPU table

@@ -141,6 +141,60 @@ Sum of every run: 188.5 CPU-minutes in 55 runs.
 The supply monitor adds the monitor bench: three runs in signoff/plavon.toml and one in signoff/crossing_rows.toml, plus the planted monitor fault, which runs the clean and the faulted bench there once each. The startup bench's 1 ms record grew by about 265 us, since READY now rises only after the supply has passed the monitor's rising VOK. The table below is the CI run that the README's figures come from.
 
 <!-- cpu table monitor: written by python3 -m plavon.cpu_table -->
+CPU time of each run, CI run of 163c267. A line sums the runs of one bench at one corner, mismatch
+samples included.
+
+| Configuration | Stage | Bench | Corner | Runs | CPU s |
+|---|---|---|---|---|---|
+| plavon | spec | bias | ff_1p32V_70C | 1 | 94 |
+| plavon | spec | bias | ss_1p08V_0C | 1 | 86 |
+| plavon | spec | bias | tt | 1 | 85 |
+| plavon | spec | drift | ff_1p32V_70C_vdd_1.2 | 1 | 340 |
+| plavon | spec | drift | ss_1p08V_0C_vdd_1.2 | 1 | 276 |
+| plavon | spec | drift | tt_vdd_1.2 | 1 | 302 |
+| plavon | spec | flow | tt | 1 | 63 |
+| plavon | spec | logic | tt | 1 | 0 |
+| plavon | spec | mismatch | tt_vdd_1.2 | 20 | 3983 |
+| plavon | spec | model | ff_1p32V_70C | 1 | 503 |
+| plavon | spec | model | ss_1p08V_0C | 1 | 515 |
+| plavon | spec | model | tt | 1 | 463 |
+| plavon | spec | monitor | ff_1p32V_70C_vdd_1.2 | 1 | 291 |
+| plavon | spec | monitor | ss_1p08V_0C_vdd_1.2 | 1 | 211 |
+| plavon | spec | monitor | tt_vdd_1.2 | 1 | 279 |
+| plavon | spec | osc | ff_1p32V_70C | 1 | 378 |
+| plavon | spec | osc | ss_1p08V_0C | 1 | 297 |
+| plavon | spec | osc | tt | 1 | 341 |
+| plavon | spec | startup | ff_1p32V_70C | 1 | 1104 |
+| plavon | spec | startup | ss_1p08V_0C | 1 | 837 |
+| plavon | spec | startup | tt | 1 | 985 |
+| plavon | spec | supply | ff_1p32V_70C_temp_0 | 1 | 283 |
+| plavon | spec | supply | ff_1p32V_70C_temp_27 | 1 | 266 |
+| plavon | spec | supply | ff_1p32V_70C_temp_70 | 1 | 261 |
+| plavon | spec | supply | ss_1p08V_0C_temp_0 | 1 | 184 |
+| plavon | spec | supply | ss_1p08V_0C_temp_27 | 1 | 178 |
+| plavon | spec | supply | ss_1p08V_0C_temp_70 | 1 | 172 |
+| plavon | spec | supply | tt_temp_0 | 1 | 221 |
+| plavon | spec | supply | tt_temp_27 | 1 | 208 |
+| plavon | spec | supply | tt_temp_70 | 1 | 209 |
+| plavon | faults/c1_half_units_model | model | tt | 1 | 725 |
+| plavon | faults/ready_seventh_cycle | logic | tt | 1 | 0 |
+| plavon | faults/startup_drain_sg | bias | ff_1p32V_70C | 1 | 84 |
+| plavon | faults/startup_drain_sg | bias | ss_1p08V_0C | 1 | 62 |
+| plavon | faults/startup_drain_sg | bias | tt | 1 | 76 |
+| plavon_core | spec | osc | ff_1p32V_70C | 1 | 82 |
+| plavon_core | spec | osc | ss_1p08V_0C | 1 | 56 |
+| plavon_core | spec | osc | tt | 1 | 65 |
+| crossing_rows | spec | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 282 |
+| crossing_rows | spec | supply | ss_1p08V_0C_bcs_temp_0 | 1 | 264 |
+| crossing_rows | faults/monitor_output_enable | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 302 |
+
+| Configuration | Specification, CPU min | Faults, CPU min | Wall time of its signoff run, min |
+|---|---|---|---|
+| plavon | 223.6 | 15.8 | 38.2 |
+| plavon_core | 3.4 | 0.0 | 9.6 |
+| crossing_rows | 9.1 | 5.0 | 17.8 |
+
+Sum of every run: 256.8 CPU-minutes in 60 runs.
 <!-- end of cpu table monitor -->
 
 ## Figures before and after

@@ -64,9 +64,9 @@ The monitor compares VDD with VGT + VSG, where VSG is that of a thick-oxide PMOS
 
 VOK is set by what it guards. Falling, it lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V (vok_margin), rising at most at 1.06 V at ss, 0 C with bcs passives (vok_rise), with a hysteresis of at least 20 mV (vok_hysteresis), BIASOK falls within 5 us of VDD going below the falling VOK (vok_delay), and the monitor draws at most 5 nA (monitor_current). These are the project's rows; the results tables give the figures. The monitor draws most at ss with bcs passives, where IB is largest, and the trim's code with the most IB will raise IB by about a third, so the monitor's current and its rising VOK must be checked again at that code once the trim is built.
 
-The monitor bench (benches/monitor.sp) runs the oscillator without the READY gates, EN tied high, with the supply through 1 kohm from 1.2 V down to 0.62 V and back to 1.1 V at 1.5 mV/us, then down to 0.7 V in 5 us. plavon/monitor.py cuts the record into the slow falling sweep, the slow rising sweep and the fast drop by the slope of VDD, judges BIASOK against VDD, and reads the period on the falling sweep, so VOK and the supply at which the period moved 1 % come from the same run. Where the period stays within 1 % down to the lowest supply read, vok_margin_mv is a lower bound, the falling VOK less that supply. The monitor's current is measured on a second plavon_monitor on its own supply, fed from the same VG, PB and IBOK, since plavon_bias has one supply pin. A run takes 180 to 250 s of CPU time.
+The monitor bench (benches/monitor.sp) runs the oscillator without the READY gates, EN tied high, with the supply through 1 kohm from 1.2 V down to 0.66 V and back to 1.1 V at 1.5 mV/us, then down to 0.7 V in 5 us. plavon/monitor.py cuts the record into the slow falling sweep, the slow rising sweep and the fast drop by the slope of VDD, judges BIASOK against VDD, and reads the period on the falling sweep, so VOK and the supply at which the period moved 1 % come from the same run. Where the period stays within 1 % down to the lowest supply read, vok_margin_mv is a lower bound, the falling VOK less that supply. The monitor's current is measured on a second plavon_monitor on its own supply, fed from the same VG, PB and IBOK, since plavon_bias has one supply pin. A run takes 180 to 250 s of CPU time.
 
-The startup bench prints ready_period_error_pct, the largest deviation of any CLK period from READY's rise on from the settled period at the end of the record, on both ramps. The 1 ms record now runs until 480 us after the supply reaches 1.06 V, the highest rising VOK allowed, so that READY's eight periods and five more fall inside it.
+The startup bench prints ready_period_error_pct, the largest deviation of any CLK period from READY's rise on from the settled period at the end of the record, on both ramps. The 1 ms record now runs until 400 us after the supply reaches 1.06 V, the highest rising VOK allowed, so that READY's eight periods and three more fall inside it at ss, as on the 10 us ramp.
 
 ## READY logic flow
 
