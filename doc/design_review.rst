@@ -19,7 +19,7 @@ Findings of the plan's review
      - The comparator's load current also flows into C1 through the common-gate device, so a period counted from the charging mirror alone ran 40 % fast or more.
      - serious
      - The ramp current is ICH + ICMP = 3/4 IB, and C1 was sized against the whole of it.
-     - frequency row at every corner (27.34, 32.63 and 39.65 kHz at ss, tt and ff, signoff run); the ramp slope of plavon_core with the comparator attached, of which IB/4 is about a third (``make review-core``)
+     - frequency row at every corner (27.33, 32.61 and 39.61 kHz at ss, tt and ff, signoff run of 55dc4a2); the ramp slope of plavon_core with the comparator attached, of which IB/4 is about a third (``make review-core``)
    * - 2
      - TCMP cannot be held to 1 % of the ramp, because the common-gate drain slews into its own capacitance, and its move with temperature eats into the LCBC share.
      - serious
@@ -34,7 +34,7 @@ Findings of the plan's review
      - Leakage at ff and 70 C is several times that at tt, so LCBC sized to cancel the whole rise at tt overcompensates at ff.
      - serious
      - The leakage device was first 1.5/8 um, sized at tt to take back about 0.6 of the rise to 70 C after the drift with the leakage path held off was known; it is now 1.95/8 um (finding 18).
-     - drift row at every corner (0.88, 1.41 and 0.96 % at tt, ss and ff, signoff run); LCBC share at 27 and 70 C (``make review-core``)
+     - drift row at every corner (0.88, 1.42 and 0.97 % at tt, ss and ff, signoff run of 55dc4a2); LCBC share at 27 and 70 C (``make review-core``)
    * - 5
      - A comparator trip while VG is still rising fires the only reset on an empty C1, and an edge-triggered reset then never comes again.
      - serious
@@ -54,7 +54,7 @@ Findings of the plan's review
      - A minimum-size gate on the slow CMP edge draws a crowbar current close to the whole control budget.
      - moderate
      - The first stage is a Schmitt trigger starved from IB, like every gate of the control.
-     - power row (142.7 nW at tt with the READY gates, signoff run of 60b5311); unit currents in osc: bias 60.4, core 17.9 and control with the READY gates 40.5 nA at tt
+     - power row (147.3 nW at tt with the READY gates and the supply monitor, signoff run of 55dc4a2); unit currents in osc: bias with the monitor 64.3, core 17.9 and control with the READY gates 40.5 nA at tt
    * - 9
      - The reference device's drain follows VDD while the comparator's sits at the inverter threshold, so drain-induced barrier lowering moves VB against the trip point.
      - serious
@@ -177,7 +177,7 @@ The landed circuit, with every locked row met and SIGNOFF PASS on all three conf
      - The drift is not taken out at first order. With the leakage path held off the frequency moves +0.9 % at 0 C and -1.8 % at 70 C at tt, nearly linearly below 40 C, where LCBC does almost nothing, so 0.88 % is left at tt against the 0.5 % of the stretch row.
      - serious
      - A small rhigh part in series with the rppd gives R the negative coefficient that the rest of the period needs, and LCBC is resized for what remains at the hot end.
-     - not built yet: the composite resistor, with ``make review-leakoff`` recorded again on the new circuit. Today the drift_typ_stretch row reads 0.88 % at tt (signoff run of 60b5311), and signoff/pending lists the miss as stretch_drift_typ
+     - not built yet: the composite resistor, with ``make review-leakoff`` recorded again on the new circuit. Today the drift_typ_stretch row reads 0.88 % at tt (signoff run of 55dc4a2), and signoff/pending lists the miss as stretch_drift_typ
    * - 22
      - At ff the ramp time VB/slope rises 4.7 % from 0 to 70 C against 1.7 % at tt. The resistor cannot do that, so the ramp current falls at hot ff (charge lost from C1, or mirror current), and LCBC has been cancelling it. This is why the leakage path takes back 2.75 points at ff and why the ff drift is the most sensitive to the leakage itself (0.41 to 1.25 % at 0.5 and 2 times).
      - serious

@@ -196,7 +196,7 @@ def test_tables_written_between_markers(tmp_path):
     datasheet.write_tables(CASES / "results.csv", sheet, readme)
     commit, found = datasheet.read_values(CASES / "results.csv")
     assert sheet.read_text() == f"# Title\n\nText before.\n\n{datasheet.datasheet_table(commit, found)}\n\nText after.\n"
-    assert "| Frequency | 21.30 to 44.24 kHz | 27.34 kHz | 32.63 kHz | 39.65 kHz |" in readme.read_text()
+    assert "| Frequency | 21.30 to 44.24 kHz | 27.33 kHz | 32.61 kHz | 39.61 kHz |" in readme.read_text()
 
 
 def test_missing_marker_leaves_both_documents(tmp_path):

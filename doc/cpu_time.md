@@ -138,63 +138,65 @@ Sum of every run: 188.5 CPU-minutes in 55 runs.
 
 ## With the supply monitor
 
-The supply monitor adds the monitor bench: three runs in signoff/plavon.toml and one in signoff/crossing_rows.toml, plus the planted monitor fault, which runs the clean and the faulted bench there once each. The startup bench's 1 ms record grew by about 265 us, since READY now rises only after the supply has passed the monitor's rising VOK. The table below is the CI run that the README's figures come from.
+The supply monitor adds the monitor bench: three runs in signoff/plavon.toml and one in signoff/crossing_rows.toml, plus the planted monitor fault, which runs the clean and the faulted bench there once each. The monitor's own devices sit in every circuit and add about 4 % to each time point (osc bench at tt, 307 s with the monitor against 296 s without, both runs sharing the machine). The startup bench's 1 ms record grew, since READY now rises only after the supply has passed the monitor's rising VOK; it now ends 400 us after the supply reaches 1.06 V, the highest rising VOK allowed, which holds READY's eight periods and three more at ss. The monitor bench turns its falling sweep at 0.66 V, so that its last whole period is read at about 0.7 V, below the lowest falling VOK.
+
+The table below is the CI run of 55dc4a2, from which the README's figures come. The whole .ci/run took 26.1 minutes on 8 cores, inside the 35 aimed at, and its bench runs summed 172.8 CPU-minutes, still above the 150 aimed at, so bench_cpu_time stays in signoff/pending. The CPU time of one deck is not steady from one session on this machine to the next: the mismatch bench, whose deck changed only by the monitor's devices, read 3192 s in the run of acf98d4, 3983 s in the run of 163c267 and 2586 s here, each with nothing else running. The sums of different sessions therefore compare only roughly; scaled by the mismatch bench, this run would read about 213 CPU-minutes on the machine of the acf98d4 run, against its 188.5.
 
 <!-- cpu table monitor: written by python3 -m plavon.cpu_table -->
-CPU time of each run, CI run of 163c267. A line sums the runs of one bench at one corner, mismatch
+CPU time of each run, CI run of 55dc4a2. A line sums the runs of one bench at one corner, mismatch
 samples included.
 
 | Configuration | Stage | Bench | Corner | Runs | CPU s |
 |---|---|---|---|---|---|
-| plavon | spec | bias | ff_1p32V_70C | 1 | 94 |
-| plavon | spec | bias | ss_1p08V_0C | 1 | 86 |
-| plavon | spec | bias | tt | 1 | 85 |
-| plavon | spec | drift | ff_1p32V_70C_vdd_1.2 | 1 | 340 |
-| plavon | spec | drift | ss_1p08V_0C_vdd_1.2 | 1 | 276 |
-| plavon | spec | drift | tt_vdd_1.2 | 1 | 302 |
-| plavon | spec | flow | tt | 1 | 63 |
+| plavon | spec | bias | ff_1p32V_70C | 1 | 65 |
+| plavon | spec | bias | ss_1p08V_0C | 1 | 51 |
+| plavon | spec | bias | tt | 1 | 54 |
+| plavon | spec | drift | ff_1p32V_70C_vdd_1.2 | 1 | 212 |
+| plavon | spec | drift | ss_1p08V_0C_vdd_1.2 | 1 | 155 |
+| plavon | spec | drift | tt_vdd_1.2 | 1 | 181 |
+| plavon | spec | flow | tt | 1 | 53 |
 | plavon | spec | logic | tt | 1 | 0 |
-| plavon | spec | mismatch | tt_vdd_1.2 | 20 | 3983 |
-| plavon | spec | model | ff_1p32V_70C | 1 | 503 |
-| plavon | spec | model | ss_1p08V_0C | 1 | 515 |
-| plavon | spec | model | tt | 1 | 463 |
-| plavon | spec | monitor | ff_1p32V_70C_vdd_1.2 | 1 | 291 |
-| plavon | spec | monitor | ss_1p08V_0C_vdd_1.2 | 1 | 211 |
-| plavon | spec | monitor | tt_vdd_1.2 | 1 | 279 |
-| plavon | spec | osc | ff_1p32V_70C | 1 | 378 |
-| plavon | spec | osc | ss_1p08V_0C | 1 | 297 |
-| plavon | spec | osc | tt | 1 | 341 |
-| plavon | spec | startup | ff_1p32V_70C | 1 | 1104 |
-| plavon | spec | startup | ss_1p08V_0C | 1 | 837 |
-| plavon | spec | startup | tt | 1 | 985 |
-| plavon | spec | supply | ff_1p32V_70C_temp_0 | 1 | 283 |
-| plavon | spec | supply | ff_1p32V_70C_temp_27 | 1 | 266 |
-| plavon | spec | supply | ff_1p32V_70C_temp_70 | 1 | 261 |
-| plavon | spec | supply | ss_1p08V_0C_temp_0 | 1 | 184 |
-| plavon | spec | supply | ss_1p08V_0C_temp_27 | 1 | 178 |
-| plavon | spec | supply | ss_1p08V_0C_temp_70 | 1 | 172 |
-| plavon | spec | supply | tt_temp_0 | 1 | 221 |
-| plavon | spec | supply | tt_temp_27 | 1 | 208 |
-| plavon | spec | supply | tt_temp_70 | 1 | 209 |
-| plavon | faults/c1_half_units_model | model | tt | 1 | 725 |
+| plavon | spec | mismatch | tt_vdd_1.2 | 20 | 2586 |
+| plavon | spec | model | ff_1p32V_70C | 1 | 424 |
+| plavon | spec | model | ss_1p08V_0C | 1 | 393 |
+| plavon | spec | model | tt | 1 | 391 |
+| plavon | spec | monitor | ff_1p32V_70C_vdd_1.2 | 1 | 166 |
+| plavon | spec | monitor | ss_1p08V_0C_vdd_1.2 | 1 | 138 |
+| plavon | spec | monitor | tt_vdd_1.2 | 1 | 153 |
+| plavon | spec | osc | ff_1p32V_70C | 1 | 272 |
+| plavon | spec | osc | ss_1p08V_0C | 1 | 226 |
+| plavon | spec | osc | tt | 1 | 266 |
+| plavon | spec | startup | ff_1p32V_70C | 1 | 743 |
+| plavon | spec | startup | ss_1p08V_0C | 1 | 581 |
+| plavon | spec | startup | tt | 1 | 656 |
+| plavon | spec | supply | ff_1p32V_70C_temp_0 | 1 | 177 |
+| plavon | spec | supply | ff_1p32V_70C_temp_27 | 1 | 168 |
+| plavon | spec | supply | ff_1p32V_70C_temp_70 | 1 | 175 |
+| plavon | spec | supply | ss_1p08V_0C_temp_0 | 1 | 126 |
+| plavon | spec | supply | ss_1p08V_0C_temp_27 | 1 | 126 |
+| plavon | spec | supply | ss_1p08V_0C_temp_70 | 1 | 115 |
+| plavon | spec | supply | tt_temp_0 | 1 | 144 |
+| plavon | spec | supply | tt_temp_27 | 1 | 136 |
+| plavon | spec | supply | tt_temp_70 | 1 | 127 |
+| plavon | faults/c1_half_units_model | model | tt | 1 | 423 |
 | plavon | faults/ready_seventh_cycle | logic | tt | 1 | 0 |
-| plavon | faults/startup_drain_sg | bias | ff_1p32V_70C | 1 | 84 |
-| plavon | faults/startup_drain_sg | bias | ss_1p08V_0C | 1 | 62 |
-| plavon | faults/startup_drain_sg | bias | tt | 1 | 76 |
-| plavon_core | spec | osc | ff_1p32V_70C | 1 | 82 |
-| plavon_core | spec | osc | ss_1p08V_0C | 1 | 56 |
-| plavon_core | spec | osc | tt | 1 | 65 |
-| crossing_rows | spec | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 282 |
-| crossing_rows | spec | supply | ss_1p08V_0C_bcs_temp_0 | 1 | 264 |
-| crossing_rows | faults/monitor_output_enable | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 302 |
+| plavon | faults/startup_drain_sg | bias | ff_1p32V_70C | 1 | 47 |
+| plavon | faults/startup_drain_sg | bias | ss_1p08V_0C | 1 | 31 |
+| plavon | faults/startup_drain_sg | bias | tt | 1 | 39 |
+| plavon_core | spec | osc | ff_1p32V_70C | 1 | 55 |
+| plavon_core | spec | osc | ss_1p08V_0C | 1 | 49 |
+| plavon_core | spec | osc | tt | 1 | 66 |
+| crossing_rows | spec | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 220 |
+| crossing_rows | spec | supply | ss_1p08V_0C_bcs_temp_0 | 1 | 196 |
+| crossing_rows | faults/monitor_output_enable | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 182 |
 
 | Configuration | Specification, CPU min | Faults, CPU min | Wall time of its signoff run, min |
 |---|---|---|---|
-| plavon | 223.6 | 15.8 | 38.2 |
-| plavon_core | 3.4 | 0.0 | 9.6 |
-| crossing_rows | 9.1 | 5.0 | 17.8 |
+| plavon | 151.0 | 9.0 | 25.8 |
+| plavon_core | 2.8 | 0.0 | 7.9 |
+| crossing_rows | 6.9 | 3.0 | 13.6 |
 
-Sum of every run: 256.8 CPU-minutes in 60 runs.
+Sum of every run: 172.8 CPU-minutes in 60 runs.
 <!-- end of cpu table monitor -->
 
 ## Figures before and after

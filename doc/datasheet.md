@@ -1,6 +1,6 @@
 # Plavon datasheet
 
-Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 143 nW at 1.2 V and 27 C with its READY logic (power row, extracted core, signoff run of acf98d4). No trim is applied to any figure on this page.
+Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 147 nW at 1.2 V and 27 C with its READY logic and supply monitor (power row, extracted core, signoff run of 55dc4a2). No trim is applied to any figure on this page.
 
 A self-biased reference sets a current IB = VB/R through an rppd resistor, where VB is the gate-voltage difference of a thin-oxide and a thick-oxide NMOS. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens each ramp by an amount that rises steeply with temperature. This takes back the rising comparator delay and the positive temperature coefficient of the resistor. READY tells the always-on domain when the clock has settled.
 
@@ -56,32 +56,39 @@ The table is written by `make datasheet` through the values file doc/results.csv
 
 <!-- results table: written by make datasheet -->
 
-Figures from the signoff run of acf98d4 (signoff/plavon.toml, signoff/plavon_core.toml, signoff/crossing_rows.toml). Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies, ramps or mismatch samples).
+Figures from the signoff run of 55dc4a2 (signoff/plavon.toml, signoff/plavon_core.toml, signoff/crossing_rows.toml). Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies, ramps or mismatch samples).
 
 | Row | Limit | Unit | ss_1p08V_0C | tt | ff_1p32V_70C | Simulated | Configuration |
 |---|---|---|---|---|---|---|---|
 | ready_cycle | at least 8, at most 8 | cycles | 8 | 8 | 8 | extracted core | plavon |
-| model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.64 |  | model, fitted to the extracted core | plavon |
-| startup | at most 1000 | us | 14.97 | 24.89 | 5.853 | extracted core | plavon |
-| model_period | at most 2 | % | 0.02575 | 0.03951 | 0.1246 | model, fitted to the extracted core | plavon |
-| drift_mismatch | at most 2.5 | % |  | 1.096 |  | extracted core | plavon |
-| drift | at most 2 | % | 1.417 | 0.8772 | 0.9626 | extracted core | plavon |
-| drift_typ_stretch (stretch) | at most 0.5 | % |  | 0.8772 |  | extracted core | plavon |
-| supply | at most 2 | %/V | 0.8591 | 0.4156 | 0.5815 | extracted core | plavon |
-| supply_typ_stretch (stretch) | at most 0.5 | %/V |  | 0.258 |  | extracted core | plavon |
+| ready_period | at most 1 | % | 0.003719 | 0.06141 | 0.1477 | extracted core | plavon |
+| vok_margin | at least 20 | mV | 79.21 | 169.9 | 108 | extracted core | plavon |
+| vok_hysteresis | at least 20 | mV | 63.58 | 59.63 | 60.24 | extracted core | plavon |
+| vok_delay | at most 5 | us | 3.487 | 2.538 | 2.482 | extracted core | plavon |
+| monitor_current | at most 5 | nA | 3.961 | 3.943 | 4.194 | extracted core | plavon |
+| model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.63 |  | model, fitted to the extracted core | plavon |
+| startup | at most 1000 | us | 16.78 | 25.07 | 11.46 | extracted core | plavon |
+| model_period | at most 2 | % | 0.02834 | 0.04603 | 0.06739 | model, fitted to the extracted core | plavon |
+| drift_mismatch | at most 2.5 | % |  | 1.091 |  | extracted core | plavon |
+| drift | at most 2 | % | 1.416 | 0.8777 | 0.9705 | extracted core | plavon |
+| drift_typ_stretch (stretch) | at most 0.5 | % |  | 0.8777 |  | extracted core | plavon |
+| supply | at most 2 | %/V | 0.8373 | 0.3856 | 0.5414 | extracted core | plavon |
+| supply_typ_stretch (stretch) | at most 0.5 | %/V |  | 0.2299 |  | extracted core | plavon |
 | function_typ | at least 8 | cycles |  | 12 |  | extracted core | plavon |
 | function | at least 8 | cycles | 10 | 12 | 15 | extracted core | plavon |
-| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.64 | extracted core | plavon |
-| power | at most 250 | nW |  | 142.7 |  | extracted core | plavon |
-| bias_startup | at most 500 | us | 21.04 | 16.11 | 18.53 | extracted core | plavon |
-| bias_loop_gain | at most 0.8 |  | 0.4366 | 0.4447 | 0.4601 | extracted core | plavon |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 27.33 | 32.61 | 39.61 | extracted core | plavon |
+| power | at most 250 | nW |  | 147.3 |  | extracted core | plavon |
+| bias_startup | at most 500 | us | 15.73 | 20.72 | 21.33 | extracted core | plavon |
+| bias_loop_gain | at most 0.8 |  | 0.3859 | 0.3925 | 0.4061 | extracted core | plavon |
 | logic_failures | at most 0 |  |  | 0 |  | RTL in Icarus | plavon |
 | logic_unknown_outputs | at most 0 |  |  | 0 |  | RTL in Icarus | plavon |
 | flow_violations | at most 0 |  |  | 0 |  | routed in OpenROAD | plavon |
 | flow_slack_slow | at least 0 | ns |  | 0.4392 |  | routed in OpenROAD | plavon |
 | flow_slack_fast | at least 0 | ns |  | 0.1833 |  | routed in OpenROAD | plavon |
-| frequency | at least 21.2992, at most 44.2368 | kHz | 27.34 | 32.63 | 39.64 | extracted core | plavon_core |
-| supply_ss_bcs | at most 2 | %/V | 1.008 |  |  | extracted core | crossing_rows |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 27.33 | 32.61 | 39.62 | extracted core | plavon_core |
+| supply_ss_bcs | at most 2 | %/V | 0.9807 |  |  | extracted core | crossing_rows |
+| vok_rise | at most 1.06 | V | 0.9984 |  |  | extracted core | crossing_rows |
+| vok_margin_bcs | at least 20 | mV | 77.64 |  |  | extracted core | crossing_rows |
 
 <!-- end of results table -->
 
@@ -123,17 +130,17 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 **Supply.** The original runs from 0.8 V on 1.8 V devices. The always-on domain here is 1.2 V ±10 %, which is the core supply of SG13G2's sg13_lv devices, so Plavon runs from 1.08 to 1.32 V. The extra headroom pays for cascodes on every mirror and on the reference's lv device, which hold the supply sensitivity to 0.85 %/V at worst over the three corners. Drain-induced barrier lowering of the short thin-oxide devices would otherwise move VB against the comparator's trip with VDD.
 
-**Oxide pair.** The original's reference pairs a nominal 1.8 V NMOS with a thick-oxide NMOS (Section II-B). Plavon pairs sg13_lv_nmos (thin, 1.2 V) with sg13_hv_nmos (thick, 3.3 V). VB comes out at 229 mV at tt and 27 C and falls by 0.53 mV/K, from the trip runs of the model bench at tt (signoff run of acf98d4, extracted core).
+**Oxide pair.** The original's reference pairs a nominal 1.8 V NMOS with a thick-oxide NMOS (Section II-B). Plavon pairs sg13_lv_nmos (thin, 1.2 V) with sg13_hv_nmos (thick, 3.3 V). VB comes out at 229 mV at tt and 27 C and falls by 0.53 mV/K, from the trip runs of the model bench at tt (signoff run of 55dc4a2, extracted core).
 
 **Resistor type.** The original combines an unsalicided p-type poly resistor with a negative temperature coefficient and a salicided n-type poly resistor with a positive one, for a low-TC composite (Section II-B). The kit offers rppd and rhigh, and we use a single rppd (200 segments of 0.5 by 96 um). rppd spreads less over process and drifts far less with temperature than rhigh, and its residual positive coefficient raises the period with temperature in the same direction as the comparator delay, which LCBC can take back. A composite with rhigh would cancel the coefficient nominally, but its spread would set the drift at the corners.
 
-**Leakage sizing and its sensitivity.** The leakage device is an sg13_lv_nmos of W 1.95 um and L 8 um with its gate at VSS, behind a cutoff cascode. A long device spreads least in threshold over process. It is sized at tt to cancel about 0.6 of the uncompensated rise from 27 to 70 C, so that the errors at ss and ff come out about equal and opposite, because leakage spreads by a factor of 3 to 7 between tt and ff at 70 C. The model bench reads a leakage charge of 1.06 fC per ramp at tt and 27 C, rising by about 4 % per kelvin (signoff run of acf98d4, extracted core). With the path held off the drift is 1.83, 1.66 and 3.47 % at tt, ss and ff (`make review-leakoff`, schematic). With the leakage current scaled by 0.5 and 2, the drift stays between 0.41 and 1.25 % at all three corners (`make review-leak`, schematic).
+**Leakage sizing and its sensitivity.** The leakage device is an sg13_lv_nmos of W 1.95 um and L 8 um with its gate at VSS, behind a cutoff cascode. A long device spreads least in threshold over process. It is sized at tt to cancel about 0.6 of the uncompensated rise from 27 to 70 C, so that the errors at ss and ff come out about equal and opposite, because leakage spreads by a factor of 3 to 7 between tt and ff at 70 C. The model bench reads a leakage charge of 1.08 fC per ramp at tt and 27 C, rising by about 4 % per kelvin (signoff run of 55dc4a2, extracted core). With the path held off the drift is 1.83, 1.66 and 3.47 % at tt, ss and ff (`make review-leakoff`, schematic). With the leakage current scaled by 0.5 and 2, the drift stays between 0.41 and 1.25 % at all three corners (`make review-leak`, schematic).
 
-**Frequency.** 32.768 kHz is 18 times the original's frequency. C1 is six MIM units of 10.5 by 10.5 um, and each of the period's two ramp cycles takes about 15.4 us of the 30.6 us period at tt (model bench and osc bench, signoff run of acf98d4, extracted core). The comparator delay is about 1.1 us at tt (model bench, same run), a larger part of the ramp than at 1.81 kHz, so LCBC has more to cancel. The original's forward-bias comparator is not ported, and the comparator is a plain common-gate stage with an inverter.
+**Frequency.** 32.768 kHz is 18 times the original's frequency. C1 is six MIM units of 10.5 by 10.5 um, and each of the period's two ramp cycles takes about 15.3 us of the 30.7 us period at tt (model bench and osc bench, signoff run of 55dc4a2, extracted core). The comparator delay is about 1.1 us at tt (model bench, same run), a larger part of the ramp than at 1.81 kHz, so LCBC has more to cancel. The original's forward-bias comparator is not ported, and the comparator is a plain common-gate stage with an inverter.
 
 ## Integration notes
 
-**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 5.9 to 24.9 us (startup row, extracted core, signoff run of acf98d4). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 11.1 to 11.4 nA at tt, the off-leakage of its lv devices and of the READY gates (`make review-enable`, schematic).
+**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 7.4 to 25.1 us (startup row, both ramps, extracted core, signoff run of 55dc4a2). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 11.1 to 11.4 nA at tt, the off-leakage of its lv devices and of the READY gates (`make review-enable`, schematic).
 
 **READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY.
 

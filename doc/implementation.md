@@ -10,7 +10,7 @@ plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the k
 
 | Frequency, whole circuit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
-| Core extracted (CI, signoff run of acf98d4, signoff/plavon.toml) | 27.34 kHz | 32.63 kHz | 39.64 kHz |
+| Core extracted (CI, signoff run of 55dc4a2, signoff/plavon.toml) | 27.33 kHz | 32.61 kHz | 39.61 kHz |
 | Schematic (`signoff sim signoff/plavon.toml osc --schematic`, on 229533a) | 29.58 kHz | 35.52 kHz | 43.63 kHz |
 
 The extracted core runs 7.6 to 9.1 % slower than its schematic. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts from TopMetal1 to Metal5 across every MIM unit, on top of the cap_cmim devices. The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
@@ -27,32 +27,32 @@ The model bench of signoff/plavon.toml (plavon/model_bench.py, with the fits in 
 - A loop run of the three units from power-up, with SW held low, gives the ramp slope (so tau_RC counts the comparator's current), TCMP, TRST and VRES.
 - A share run drives RST and SW from sources with the loop's timing. It gives C1 from a test current of 2 nA, C2 from a ramp with SW held closed, and the leakage charge from what six shares in a row take off the ramp, extrapolated to the settled share.
 
-These runs go at 0, 27, 50 and 70 C and at both supply ends. The bench then runs the model and the whole circuit without the READY gates (benches/clock.sp, 260 us) at the corner and prints the period error. The parameter files in model/ were written by the bench in the CI run of acf98d4 (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
+These runs go at 0, 27, 50 and 70 C and at both supply ends. The bench then runs the model and the whole circuit without the READY gates (benches/clock.sp, 260 us) at the corner and prints the period error. The parameter files in model/ were written by the bench in the CI run of 55dc4a2 (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
 
-The model bench's figures at each corner's own supply and temperature, from the CI run of acf98d4 (model fitted to the extracted core, whole circuit without the READY gates, trapezoidal integration):
+The model bench's figures at each corner's own supply and temperature, from the CI run of 55dc4a2 (model fitted to the extracted core, whole circuit without the READY gates, trapezoidal integration):
 
 | Figure | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
-| Frequency, transistors | 27.337 kHz | 32.626 kHz | 39.645 kHz |
-| Frequency, model | 27.344 kHz | 32.639 kHz | 39.595 kHz |
-| Period error, model against transistors | -0.03 % | -0.04 % | +0.12 % |
+| Frequency, transistors | 27.330 kHz | 32.613 kHz | 39.615 kHz |
+| Frequency, model | 27.337 kHz | 32.628 kHz | 39.588 kHz |
+| Period error, model against transistors | -0.03 % | -0.05 % | +0.07 % |
 | VB | 248.5 mV | 229.3 mV | 195.9 mV |
-| tau_RC | 16.84 us | 14.06 us | 11.84 us |
-| TCMP | 1290 ns | 1139 ns | 1053 ns |
-| TRST | 88 ns | 76 ns | 120 ns |
-| VRES (the reset switch's charge as it opens) | -1.20 mV | -1.67 mV | -1.69 mV |
-| Leakage charge a ramp | 0.16 fC | 1.06 fC | 10.3 fC |
-| Worst ratio of successive share gains | 0.58 | 0.56 | 0.35 |
+| tau_RC | 16.84 us | 14.07 us | 11.86 us |
+| TCMP | 1291 ns | 1139 ns | 1052 ns |
+| TRST | 88 ns | 76 ns | 121 ns |
+| VRES (the reset switch's charge as it opens) | -1.22 mV | -1.63 mV | -1.50 mV |
+| Leakage charge a ramp | 0.17 fC | 1.08 fC | 9.85 fC |
+| Worst ratio of successive share gains | 0.59 | 0.56 | 0.33 |
 
-The model's own frequency is held to the frequency row's range at tt by the project's row model_frequency, so that the planted C1 fault, whose transistors run at 59.4 kHz, fails it at 59.7 kHz through the model (model bench on the faulty copy at tt, outside signoff). signoff/plavon.toml now plants the C1 fault through the model bench alone (c1_half_units_model).
+The model's own frequency is held to the frequency row's range at tt by the project's row model_frequency, so that the planted C1 fault, whose transistors run at 59.36 kHz, fails it at 59.63 kHz through the model (model bench on the faulty copy at tt, planted fault of the signoff run of 55dc4a2). signoff/plavon.toml now plants the C1 fault through the model bench alone (c1_half_units_model).
 
-`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison (`signoff sim signoff/plavon.toml osc --corner tt --schematic`). CPU times from one run of `make sweeps` on the parameters of the CI run of acf98d4, with the review runs sharing the machine:
+`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison (`signoff sim signoff/plavon.toml osc --corner tt --schematic`). CPU times from one run of `make sweeps` on the parameters of the CI run of 55dc4a2, with nothing else running:
 
 | Run | Points | CPU time |
 |---|---|---|
-| Model, temperature sweep at one corner and leakage scale | 71 | 0.18 to 0.27 s |
-| Model, supply sweep at one corner and temperature | 25 | 0.07 to 0.11 s |
-| Transistors, osc testbench at tt (schematic, 440 us, READY gates in, trapezoidal integration) | 1 | 282 s |
+| Model, temperature sweep at one corner and leakage scale | 71 | 0.12 to 0.17 s |
+| Model, supply sweep at one corner and temperature | 25 | 0.06 to 0.07 s |
+| Transistors, osc testbench at tt (schematic, 440 us, READY gates and monitor in, trapezoidal integration) | 1 | 239 s |
 
 The datasheet plots the sweeps with transistor points.
 
@@ -64,7 +64,7 @@ The monitor compares VDD with VGT + VSG, where VSG is that of a thick-oxide PMOS
 
 VOK is set by what it guards. Falling, it lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V (vok_margin), rising at most at 1.06 V at ss, 0 C with bcs passives (vok_rise), with a hysteresis of at least 20 mV (vok_hysteresis), BIASOK falls within 5 us of VDD going below the falling VOK (vok_delay), and the monitor draws at most 5 nA (monitor_current). These are the project's rows; the results tables give the figures. The monitor draws most at ss with bcs passives, where IB is largest, and the trim's code with the most IB will raise IB by about a third, so the monitor's current and its rising VOK must be checked again at that code once the trim is built.
 
-The monitor bench (benches/monitor.sp) runs the oscillator without the READY gates, EN tied high, with the supply through 1 kohm from 1.2 V down to 0.66 V and back to 1.1 V at 1.5 mV/us, then down to 0.7 V in 5 us. plavon/monitor.py cuts the record into the slow falling sweep, the slow rising sweep and the fast drop by the slope of VDD, judges BIASOK against VDD, and reads the period on the falling sweep, so VOK and the supply at which the period moved 1 % come from the same run. Where the period stays within 1 % down to the lowest supply read, vok_margin_mv is a lower bound, the falling VOK less that supply. The monitor's current is measured on a second plavon_monitor on its own supply, fed from the same VG, PB and IBOK, since plavon_bias has one supply pin. A run takes 180 to 250 s of CPU time.
+The monitor bench (benches/monitor.sp) runs the oscillator without the READY gates, EN tied high, with the supply through 1 kohm from 1.2 V down to 0.66 V and back to 1.1 V at 1.5 mV/us, then down to 0.7 V in 5 us. plavon/monitor.py cuts the record into the slow falling sweep, the slow rising sweep and the fast drop by the slope of VDD, judges BIASOK against VDD, and reads the period on the falling sweep, so VOK and the supply at which the period moved 1 % come from the same run. Where the period stays within 1 % down to the lowest supply read, vok_margin_mv is a lower bound, the falling VOK less that supply. The monitor's current is measured on a second plavon_monitor on its own supply, fed from the same VG, PB and IBOK, since plavon_bias has one supply pin. A run takes 138 to 166 s of CPU time in signoff/plavon.toml and 220 s at the ss crossing with bcs passives (CI run of 55dc4a2, doc/cpu_time.md).
 
 The startup bench prints ready_period_error_pct, the largest deviation of any CLK period from READY's rise on from the settled period at the end of the record, on both ramps. The 1 ms record now runs until 400 us after the supply reaches 1.06 V, the highest rising VOK allowed, so that READY's eight periods and three more fall inside it at ss, as on the 10 us ramp.
 

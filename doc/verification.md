@@ -12,11 +12,11 @@ Plavon is judged by `signoff`, the project's sign-off, on three configurations t
 
 signoff's table labels each row of signoff/plavon.toml "met on the schematic", and its notes name the units that have no extracted layout. The netlists in its run folders hold plavon_core as Magic extracted it. signoff/pending lists what is still open outside signoff's checks (review cases of the design review, the missed stretch drift and the CI time), and `make test` prints it after the three verdicts.
 
-## The signoff run of acf98d4
+## The signoff run of 55dc4a2
 
-The present figures of the README and the datasheet come from one CI run of `.ci/run` on a clean clone of acf98d4, with an empty HOME, which took 29.4 minutes on 8 cores. All three configurations ended SIGNOFF PASS. Every row figure lies within a tenth of its margin of the run before the CPU cuts (doc/cpu_time.md).
+The present figures of the README and the datasheet come from one CI run of `.ci/run` on a clean clone of 55dc4a2, with an empty HOME, which took 26.1 minutes on 8 cores. All three configurations ended SIGNOFF PASS. The row figures of this run were not compared one by one with the run before the supply monitor; the README's table gives them.
 
-The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.26 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit draws 60.4 nA, the core 17.9 nA and the control with the READY gates 40.6 nA (osc bench, same run).
+The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.23 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit with the supply monitor draws 64.3 nA, the core 17.9 nA and the control with the READY gates 40.5 nA (osc bench, same run).
 
 The three planted faults of signoff/plavon.toml were caught:
 
@@ -24,7 +24,7 @@ The three planted faults of signoff/plavon.toml were caught:
 - plavon_bias with its start-up switch MSW drained into the sense node instead of the injectors fails the bias_startup row, because at ss, 1.08 V, 0 C the reference does not start.
 - READY on the seventh cycle fails the READY testbench.
 
-signoff/plavon_core.toml reads the same frequencies as signoff/plavon.toml on the oscillator without the READY gates and catches the layout fault that leaves out C2's top-plate vias. signoff/crossing_rows.toml reads 1.008 %/V against at most 2 %/V, where the first circuit read 2.36 %/V.
+signoff/plavon_core.toml reads the same frequencies as signoff/plavon.toml on the oscillator without the READY gates and catches the layout fault that leaves out C2's top-plate vias. signoff/crossing_rows.toml reads 0.98 %/V against at most 2 %/V, where the first circuit read 2.36 %/V, a rising VOK of 0.998 V against at most 1.06 V and a margin of 78 mV. Its planted monitor fault, whose output gate ignores the comparator, was caught: BIASOK never fell on the slow sweep down to 0.66 V, and vok_margin_bcs read -199 mV against at least 20 mV.
 
 ## Review runs
 
