@@ -29,7 +29,8 @@ $(VENV)/done: requirements.txt
 # main job: the whole circuit at typical
 sim: build layout venv
 	$(SIGNOFF) sim signoff/plavon.toml osc --corner tt --samples 0
-	$(PYTHON) -m plavon.plot $(OSC_RUN)/osc.txt doc/osc_tt.png
+	@mkdir -p build/sim
+	$(PYTHON) -m plavon.plot $(OSC_RUN)/osc.txt build/sim/osc_tt.png
 
 # every row of the whole circuit, the drawn core on its own and the crossing that failed on the
 # first circuit, side by side: the last two are a few runs each and fill cores that the whole

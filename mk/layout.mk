@@ -2,7 +2,8 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/plavon_core.gds
-CORE_PNG := doc/plavon_core_layout.png
+# the picture stays in build/; make datasheet copies the CI run's into doc/
+CORE_PNG := build/layout/plavon_core_layout.png
 
 .PHONY: layout gds
 

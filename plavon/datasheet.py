@@ -15,11 +15,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from plavon import plot  # noqa: E402
 from plavon.measure import MeasureError, load_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEPS = ROOT / "build" / "sweeps"
 DOC = ROOT / "doc"
+LAYOUT_PICTURE = "plavon_core_layout.png"
 DATASHEET = DOC / "datasheet.md"
 README = ROOT / "README.md"
 VALUES = DOC / "results.csv"
@@ -526,6 +528,14 @@ def write_tables(values=VALUES, datasheet=DATASHEET, readme=README):
         Path(path).write_text(text)
 
 
+def copy_layout_picture(run_root):
+    """The core's layout picture that make layout drew in the run's checkout, into doc/."""
+    source = Path(run_root) / "build" / "layout" / LAYOUT_PICTURE
+    if not source.is_file():
+        raise MeasureError(f"{source}: no such file; make layout draws it")
+    (DOC / LAYOUT_PICTURE).write_bytes(source.read_bytes())
+
+
 def main(argv):
     if argv == ["--tables"]:
         try:
@@ -550,6 +560,8 @@ def main(argv):
         startup_plot(spec, label)
         mismatch_plot(spec, label)
         leakage_plot(label)
+        plot.plot(spec / "osc" / "tt" / "osc.txt", DOC / "osc_tt.png", run=label)
+        copy_layout_picture(run_root)
         for path in (DATASHEET, README):
             replaced(path, "")
         write_values(VALUES, commit, found)

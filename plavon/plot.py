@@ -24,8 +24,11 @@ def netlist_label(run_dir):
     raise MeasureError(f"{cells}: no plavon_core in the run's cells")
 
 
-def plot(source, target, span_us=70.0):
+def plot(source, target, span_us=70.0, run=None):
+    """The last span_us of CLK and VC1; run, where given, names the run in the title."""
     label = netlist_label(Path(source).parent)
+    if run:
+        label = f"{label}, {run}"
     d = load_wrdata(source, ["time", "v(clk)", "v(xdut.vc1)"])
     t_us = d["time"] * 1e6
     last = t_us >= t_us[-1] - span_us
@@ -35,7 +38,7 @@ def plot(source, target, span_us=70.0):
     bottom.plot(t_us[last], d["v(xdut.vc1)"][last] * 1e3, color="tab:red")
     bottom.set_ylabel("VC1 (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"osc at tt, 1.2 V, 27 C ({label})", fontsize=9)
+    top.set_title(f"osc at tt, 1.2 V, 27 C ({label})", fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -212,3 +212,19 @@ def test_committed_tables_come_from_the_values_file():
     commit, found = datasheet.read_values(datasheet.VALUES)
     for path, table in ((datasheet.DATASHEET, datasheet.datasheet_table), (datasheet.README, datasheet.readme_table)):
         assert table(commit, found) in path.read_text(), f"{path} differs from {datasheet.VALUES}"
+
+
+def test_layout_picture_copied_from_the_run(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    (run / "build" / "layout").mkdir(parents=True)
+    (run / "build" / "layout" / datasheet.LAYOUT_PICTURE).write_bytes(b"picture")
+    monkeypatch.setattr(datasheet, "DOC", tmp_path / "doc")
+    (tmp_path / "doc").mkdir()
+    datasheet.copy_layout_picture(run)
+    assert (tmp_path / "doc" / datasheet.LAYOUT_PICTURE).read_bytes() == b"picture"
+
+
+def test_missing_layout_picture_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", tmp_path)
+    with pytest.raises(MeasureError, match="make layout"):
+        datasheet.copy_layout_picture(tmp_path / "run")
