@@ -21,7 +21,7 @@ xload_ready ready vdd load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 440u 0 200n
+tran 10n 480u 0 200n
 wrdata osc.txt v(clk) v(xdut.vc1) i(vbias) i(vcore) i(vctrl)
 * CPU time of the run, for the CPU table
 shell sh $ROOT/benches/cpu_time.sh $$

@@ -21,12 +21,16 @@ into VG stays in pA} -2200 -170 0 0 0.2 0.2 {}
 T {also lifts VCG, so
 that MCAS can conduct} -1600 -260 0 0 0.2 0.2 {}
 T {stacked like MST} -1600 -170 0 0 0.2 0.2 {}
-T {holds the mirror off} -560 -190 0 0 0.2 0.2 {}
+T {holds the mirror off, thick oxide:
+the off-current of a thin one fed PB
+beside MP1 (2 % of IB at ff, 70 C)} -560 -190 0 0 0.2 0.2 {}
 T {MP1: mirror units, long for output resistance
 MC1: cascode units, same density as MP1} -300 -460 0 0 0.2 0.2 {}
 T {holds the follower drain at VG} -290 -180 0 0 0.2 0.2 {}
 T {follower units, same as the comparator input} -300 -5 0 0 0.2 0.2 {}
-T {10 Mohm sets IB = VB/R} -250 40 0 0 0.2 0.2 {}
+T {R = 9.8 Mohm sets IB = VB/R: 175 rppd strips
+and 4 of rhigh, whose -2300 ppm/K takes out
+most of the period's rise with temperature} -330 30 0 0 0.2 0.2 {}
 T {MP2: 1:1 with MP1
 MC2: 1:1 with MC1} 400 -460 0 0 0.2 0.2 {}
 T {wide thick oxide sets
@@ -75,12 +79,13 @@ N 740 -400 740 -370 {lab=VDD}
 N 900 -400 900 -370 {lab=VDD}
 N 1100 -400 1100 -370 {lab=VDD}
 N 1420 -400 1420 -370 {lab=VDD}
-N -40 100 660 100 {lab=VSS}
+N 100 100 660 100 {lab=VSS}
 N 660 100 840 100 {lab=VSS}
 N 840 100 1100 100 {lab=VSS}
 N 1100 100 1420 100 {lab=VSS}
 N -2360 -130 -2360 100 {lab=VSS}
-N -40 50 -40 100 {lab=VSS}
+N -40 50 -40 60 {lab=VR}
+N -40 120 -40 140 {lab=VSS}
 N 660 -40 660 100 {lab=VSS}
 N 840 -40 840 100 {lab=VSS}
 N 1100 -40 1100 100 {lab=VSS}
@@ -208,7 +213,11 @@ N -1280 100 -1120 100 {lab=VSS}
 N -1120 100 -1060 100 {lab=VSS}
 N -1060 100 -840 100 {lab=VSS}
 N -840 100 -720 100 {lab=VSS}
-N -720 100 -40 100 {lab=VSS}
+N -720 100 -100 100 {lab=VSS}
+N -100 100 -100 140 {lab=VSS}
+N -100 140 -40 140 {lab=VSS}
+N -40 140 100 140 {lab=VSS}
+N 100 140 100 100 {lab=VSS}
 N -1280 -400 -1280 -370 {lab=VDD}
 N -1120 -400 -1120 -370 {lab=VDD}
 N -1280 -310 -1280 -295 {lab=MU}
@@ -276,7 +285,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -2380 -250 0 0 {name=MIP model=sg13_lv_pmos w=0.3
 C {lab_pin.sym} -2360 -250 0 1 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2380 -160 0 0 {name=MIN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -2360 -160 0 1 {name=l21 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -250 0 0 {name=MEN_PB model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -250 0 0 {name=MEN_PB model=sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -480 -250 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} -520 -250 0 0 {name=l23 lab=EN}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1980 -340 0 0 {name=MSW model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -331,7 +340,9 @@ C {lab_pin.sym} 160 -70 0 0 {name=l62 lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 -160 0 0 {name=MCAS model=sg13_lv_nmos w=4u l=1u ng=1 m=1 spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -40 -160 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} -80 -160 0 0 {name=l64 lab=VCG}
-C {sg13g2_pr/rppd.sym} -40 20 0 0 {name=R1 model=rppd w=0.5u l=96u b=199 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -40 20 0 0 {name=R1 model=rppd w=0.5u l=96u b=174 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -40 90 0 0 {name=R2 model=rhigh w=0.5u l=96u b=3 m=1 body=VSS spiceprefix=X}
+C {lab_wire.sym} -40 55 0 0 {name=lR lab=VR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -340 0 0 {name=MP2_0 model=sg13_lv_pmos w=1u l=10u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -340 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 380 -340 0 0 {name=l66 lab=PB}

@@ -7,8 +7,8 @@ E {}
 T {plavon_lcbc: leakage-current-based compensation} -120 -260 0 0 0.4 0.4 {}
 T {cutoff cascode holds the
 leakage device's VDS off VDD} -320 -90 0 0 0.25 0.25 {}
-T {gate-grounded leakage source, 1.95 um so
-the ff and ss drifts come out about equal} -320 10 0 0 0.25 0.25 {}
+T {gate-grounded leakage source, long so that
+it cancels only what R leaves at the hot end} -320 10 0 0 0.25 0.25 {}
 T {C2 units, C2 = C1/3} 160 240 0 0 0.25 0.25 {}
 T {thick oxide pass switch,
 fA off-current} 540 40 0 0 0.25 0.25 {}
@@ -39,7 +39,7 @@ C {lab_wire.sym} 20 -15 0 0 {name=l1 lab=NL}
 C {lab_wire.sym} 90 100 0 0 {name=l2 lab=VC2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MCO model=sg13_lv_nmos w=1u l=1u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MLK model=sg13_lv_nmos w=1.95u l=8u ng=1 m=1 spiceprefix=X as=0.663p ad=0.663p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MLK model=sg13_lv_nmos w=1u l=50u ng=1 m=1 spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 160 160 0 0 {name=C2_0 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 280 160 0 0 {name=C2_1 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}

@@ -4,7 +4,7 @@
 set mirror_w 1;  set mirror_l 10
 set cascode_w 1; set cascode_l 10
 set cg_w 0.3;    set cg_l 5
-set leak_w 1.95; set leak_l 8
+set leak_w 1;    set leak_l 50
 set coff_w 1;    set coff_l 1
 set inv_w 0.3;   set inv_l 0.45
 set xr_w 0.3;    set xr_l 0.45
@@ -42,9 +42,11 @@ set nmos_gap 2.5
 set port_x 1.0
 
 # Metal3 tracks: below the devices, above the NMOS row, above the PMOS row
+# NL sits between VC2 and VSS, away from VDD: its pA leakage current would take 150 us to bleed off
+# what a VDD neighbour couples onto it during the supply ramp.
 # X is the comparator's high-impedance node, so it takes the track nearest its devices, away from
 # CMP and with an empty track below it.
-set low_nets {VC1 - CMP MH VC2 NL VDD VSS - X}
+set low_nets {VC1 - CMP MH VC2 NL VSS VDD - X}
 set up_nets {VG RST SW}
 set top_nets {VDD - MH}
 set low_y [expr {$cap_y + 3 * $cap_pitch + 8}]

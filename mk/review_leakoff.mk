@@ -2,5 +2,5 @@
 .PHONY: review-leakoff
 review-leakoff: build venv
 	rm -rf build/review/leakoff
-	$(REVIEW_SIM) leakoff --corner $(REVIEW_CORNERS) --at vdd=1.2 --out build/review/leakoff || true
+	$(REVIEW_SIM) leakoff --corner $(LCBC_CORNERS),tt_rhigh_high,tt_rhigh_low --at vdd=1.2 --out build/review/leakoff || true
 	$(PYTHON) -m plavon.review_leakoff build/review/leakoff

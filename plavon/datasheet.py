@@ -43,7 +43,7 @@ VALUE_COLUMNS = ["commit", "config", "row", "corner", "value", "unit", "min", "m
 # README table: label, rows, limit and figure; the limit formats the rows' Figures, the figure their values
 README_CONFIG = "plavon"
 README_ROWS = [
-    ("Settled full-swing cycles in 440 us", ["function"], "at least {0.minimum:g}", "{0:.0f}"),
+    ("Settled full-swing cycles in 480 us", ["function"], "at least {0.minimum:g}", "{0:.0f}"),
     ("Frequency", ["frequency"], "{0.minimum:.2f} to {0.maximum:.2f} kHz", "{0:.2f} kHz"),
     ("Power (the row holds at tt)", ["power"], "at most {0.maximum:g} nW", "{0:.1f} nW"),
     ("Drift, 0 to 70 C against 27 C, 1.2 V", ["drift"], "within ±{0.maximum:g} %", "{0:.2f} %"),

@@ -17,7 +17,7 @@ OUT = ROOT / "build" / "review" / "leak"
 SCALE_DECK = ROOT / "benches" / "review" / "leak_scale.sp"
 DOC = ROOT / "doc" / "review" / "leak_sensitivity.rst"
 TARGET = "make review-leak"
-CORNERS = ["tt", "ss_1p08V_0C", "ff_1p32V_70C"]
+CORNERS = ["tt", "ss_1p08V_0C", "ff_1p32V_70C", "ff_1p32V_70C_wcs"]
 SCALES = [0.5, 1, 2]
 TEMPS = (0, 27, 50, 70)
 LEAKAGE_DEVICE = "XMLK"
@@ -182,6 +182,24 @@ def write(results, checks):
     if scaled:
         drift, corner, scale = max(scaled)
         text += [f"The worst case is {corner} with the leakage scaled by {scale:g}, at {drift:.2f} %.", ""]
+        spans = []
+        for name in CORNERS:
+            drifts = [figures["drift_pct"] for (c, _), (figures, error) in results.items() if c == name and not error]
+            if drifts:
+                spans.append((name, f"{min(drifts):.2f}", f"{max(drifts):.2f}", f"{max(drifts) - min(drifts):.2f}"))
+        text += ["Over the three scales the drift of each corner spans:", ""]
+        text += rst_table(("Corner", "Lowest (%)", "Highest (%)", "Span (points)"), spans, right=True)
+        text.append("")
+        hot = []
+        for name in CORNERS:
+            ends = [results.get((name, scale), ({}, "missing")) for scale in (SCALES[0], SCALES[-1])]
+            if all(not error for _, error in ends):
+                moves = [100 * (f["freq_70_khz"] / f["freq_27_khz"] - 1) for f, _ in ends]
+                hot.append((name, f"{moves[0]:+.2f}", f"{moves[1]:+.2f}", f"{moves[1] - moves[0]:.2f}"))
+        text += ["The drift figure is the larger end of the curve, so it can hide how far LCBC moves. The change at",
+                 f"70 C against 27 C, at {SCALES[0]:g} and {SCALES[-1]:g} times the leakage, shows it directly:", ""]
+        text += rst_table(("Corner", f"x{SCALES[0]:g} (%)", f"x{SCALES[-1]:g} (%)", "Move (points)"), hot, right=True)
+        text.append("")
     for failure in failures:
         text += [f"Failed: {failure}.", ""]
     DOC.parent.mkdir(parents=True, exist_ok=True)

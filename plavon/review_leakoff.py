@@ -14,7 +14,7 @@ from plavon.review_runs import ROOT, corners, drift_bench, run_folder
 
 OUT = ROOT / "build" / "review" / "leakoff"
 DOC = ROOT / "doc" / "review" / "leakoff_drift.rst"
-CORNERS = ["tt", "ss_1p08V_0C", "ff_1p32V_70C"]
+CORNERS = ["tt", "ss_1p08V_0C", "ff_1p32V_70C", "ff_1p32V_70C_wcs", "tt_rhigh_high", "tt_rhigh_low"]
 LEAKAGE_DEVICE = "XMLK "
 
 
@@ -53,6 +53,9 @@ Drift with the leakage path held off
 
 These runs take the LCBC leakage device out of plavon_core and run the drift testbench at 1.2 V
 at each corner, so the period shows what LCBC has to cancel. {direction}
+The corners are the three locked ones, ff transistors with wcs passives, and the two resistor-ratio
+crossings, where rhigh's sheet resistance sits 27 % above and below its typical ratio to rppd's. The other
+ff crossing, ff at 1.08 V and 70 C with bcs passives, is the locked ff corner at the drift's 1.2 V.
 Frequencies are in kHz, and the drift is the largest deviation from 27 C in percent. Made by ``make review-leakoff``,
 which runs the leakoff bench of signoff/review.toml with signoff sim at 1.2 V on the schematics (--schematic),
 where the device is found by its name.

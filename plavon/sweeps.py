@@ -82,7 +82,7 @@ def main():
 
         wall = time.monotonic()
         _, seconds = timed(transistor_run)
-        cpu.append(("transistors: osc testbench, tt, 440 us, schematic", 1, seconds))
+        cpu.append(("transistors: osc testbench, tt, 480 us, schematic", 1, seconds))
         wall = time.monotonic() - wall
     except (BenchError, MeasureError) as failure:
         print(f"sweeps: {failure}", file=sys.stderr)

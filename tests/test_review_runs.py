@@ -179,6 +179,17 @@ def write_values(folder, bench, rows):
     (path / "values.csv").write_text("\n".join(lines) + "\n")
 
 
+def write_sheets(folder, corners, ratio=None):
+    """Sheet bench logs at every corner, each ratio corner reading the move that its params set."""
+    _, _, table = crossings.rows_and_corners()
+    wanted = {c["name"]: 100 * (c.get("params", {}).get("rsh_rhigh", 1360.0) / 1360.0 - 1) for c in table}
+    for corner in corners:
+        path = folder / "sheet" / "spec" / "sheet" / corner
+        path.mkdir(parents=True)
+        read = (ratio or {}).get(corner, wanted[corner])
+        (path / "run.log").write_text(f"rhigh_kohm = 311.2\nrppd_kohm = 48.89\nratio_pct = {read}\n")
+
+
 def test_crossings_judges_against_the_limits(tmp_path, monkeypatch):
     rows, corners, _ = crossings.rows_and_corners()
     names = [row["name"] for row in rows]
@@ -192,7 +203,8 @@ def test_crossings_judges_against_the_limits(tmp_path, monkeypatch):
     values[1] = ("frequency", corners[0], 21.0, "kHz")
     values[9] = ("drift", corners[1], 2.1, "%")
     write_values(tmp_path, "all", values)
-    table, misses, _ = crossings.gather(tmp_path)
+    write_sheets(tmp_path, corners)
+    table, misses, _, _ = crossings.gather(tmp_path)
     assert len(misses) == 2
     assert misses[0].startswith(f"frequency at {corners[0]} reads 21")
     assert misses[1].startswith(f"drift at {corners[1]} reads 2.1")
@@ -202,7 +214,8 @@ def test_crossings_judges_against_the_limits(tmp_path, monkeypatch):
 def test_crossings_missing_figure_is_a_miss(tmp_path):
     _, corners, _ = crossings.rows_and_corners()
     write_values(tmp_path, "osc", [("frequency", corners[0], 32.0, "kHz")])
-    table, misses, _ = crossings.gather(tmp_path)
+    write_sheets(tmp_path, corners)
+    table, misses, _, _ = crossings.gather(tmp_path)
     assert any(f"frequency at {corners[1]} has no figure" in miss for miss in misses)
     assert not any(f"frequency at {corners[0]}" in miss for miss in misses)
 
@@ -210,8 +223,26 @@ def test_crossings_missing_figure_is_a_miss(tmp_path):
 def test_crossings_garbled_value_is_a_miss(tmp_path):
     _, corners, _ = crossings.rows_and_corners()
     write_values(tmp_path, "osc", [("frequency", corners[0], "x", "kHz")])
-    _, misses, _ = crossings.gather(tmp_path)
+    write_sheets(tmp_path, corners)
+    _, misses, _, _ = crossings.gather(tmp_path)
     assert any(f"frequency at {corners[0]} has no figure" in miss for miss in misses)
+
+
+def test_crossings_ratio_corner_whose_sheet_did_not_move_is_a_miss(tmp_path):
+    _, corners, _ = crossings.rows_and_corners()
+    assert {"tt_rhigh_high", "tt_rhigh_low"} <= set(corners)
+    write_values(tmp_path, "osc", [])
+    write_sheets(tmp_path, corners, ratio={"tt_rhigh_high": -0.2})
+    _, misses, _, _ = crossings.gather(tmp_path)
+    assert any(miss.startswith("the strips at tt_rhigh_high read a ratio -0.20 %") for miss in misses)
+    assert not any("strips at tt_rhigh_low" in miss for miss in misses)
+
+
+def test_crossings_without_sheet_runs_fail(tmp_path):
+    _, corners, _ = crossings.rows_and_corners()
+    write_values(tmp_path, "osc", [])
+    with pytest.raises(crossings.GatherError, match="sheet bench did not run"):
+        crossings.gather(tmp_path)
 
 
 def test_crossings_limits_must_match(tmp_path, monkeypatch):

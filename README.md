@@ -2,7 +2,7 @@
 
 Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip, with a drift within ±2 % from 0 to 70 C at under 250 nW, and it needs no reference, bias current or trim from outside.
 
-A self-biased reference sets a current IB = VB/R through an rppd resistor. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control logic then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens the ramp more as temperature rises, which takes back the rising period of the rest of the loop. plavon_bias tells the control through IBOK when its current is up, and until then the flip-flop stays cleared and the reset held, so the first CLK edge follows a full ramp. A supply monitor in plavon_bias gates IBOK into BIASOK, which is high only while the supply also stands above the monitor's threshold VOK. READY rises on the eighth rising CLK edge after EN and BIASOK are both high.
+A self-biased reference sets a current IB = VB/R through a resistor of rppd with a small rhigh part in series, whose negative coefficient takes out most of the period's rise with temperature. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control logic then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens the ramp more as temperature rises, which takes back what the resistor leaves of the rising period at the hot end. plavon_bias tells the control through IBOK when its current is up, and until then the flip-flop stays cleared and the reset held, so the first CLK edge follows a full ramp. A supply monitor in plavon_bias gates IBOK into BIASOK, which is high only while the supply also stands above the monitor's threshold VOK. READY rises on the eighth rising CLK edge after EN and BIASOK are both high.
 
 ```
             +------------------------------ plavon -------------------------------+
@@ -42,7 +42,7 @@ Figures from the signoff run of 55dc4a2, configuration signoff/plavon.toml. Each
 
 | Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C | Simulated |
 |---|---|---|---|---|---|
-| Settled full-swing cycles in 440 us | at least 8 | 10 | 12 | 15 | extracted core |
+| Settled full-swing cycles in 480 us | at least 8 | 10 | 12 | 15 | extracted core |
 | Frequency | 21.30 to 44.24 kHz | 27.33 kHz | 32.61 kHz | 39.61 kHz | extracted core |
 | Power (the row holds at tt) | at most 250 nW |  | 147.3 nW |  | extracted core |
 | Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.42 % | 0.88 % | 0.97 % | extracted core |
@@ -67,7 +67,7 @@ The verdict of each run named here, the planted faults that it caught and the re
 
 ![plavon_core layout, drawn by make layout in the signoff run named above and copied by make datasheet](doc/plavon_core_layout.png)
 
-plavon_core, the comparator, timing core and LCBC, is drawn (101 by 78 µm). plavon_bias and plavon_ctrl are not drawn yet, and no layout or abstract of the whole IP exists.
+plavon_core, the comparator, timing core and LCBC, is drawn (143 by 78 µm). plavon_bias and plavon_ctrl are not drawn yet, and no layout or abstract of the whole IP exists.
 
 ## Use
 

@@ -40,3 +40,9 @@ The lock was then copied again with its rows in the order of their longest runs,
 ## Supply monitor
 
 The monitor's failures on the way are recorded in doc/failures/ (the notes whose names begin with monitor): a long thick-oxide sense device that was too slow on a fast drop, a diode-and-mirror form whose hysteresis oscillated, a sink that drew twice its current through drain-induced barrier lowering, a PTAT gate level that a falling supply pulled down, an output late on a deep drop at ss, a hysteresis switch and an output pull-down that made the simulator lose its time step as the monitor switched. The thresholds were tried on plavon_bias alone on the monitor bench's sweep (signoff sim on working decks that are not kept), then on the whole circuit with the monitor bench. With the monitor in, `make review-restart` was rerun with a READY rule of its own (doc/review/restart_runs.rst), and its dips were moved from 200 to 320 us, since at ss READY rose only after the old dip had begun, which left READY's fall untested there.
+
+## First-order drift
+
+With the leakage path held off, the first circuit's frequency fell 1.83 % from 27 to 70 C at tt and 3.47 % at ff, and LCBC took back all of it. The ff loss came first. `make review-ramp` reads the current into C1 against VB/R with VC1 held at mid-ramp, and on 1298ebe that ratio fell 1.88 % from 0 to 70 C at ff. The thin-oxide enable switch on PB leaked 445 pA beside the mirror's reference device there (design failure note "Ramp current lost at hot ff through the PB enable switch"). A thick-oxide switch left the ratio flat to 0.05 % at every corner, and the held-off drift at ff fell to 1.55 %, about tt's.
+
+The resistor then took the linear part. We fitted the held-off curves of tt, ss and ff with the coefficients of the kit's two resistors and LCBC's on/off ratio from the earlier runs, and looked for the rhigh fraction and the LCBC scale that kept every corner and both resistor-ratio crossings inside 1 %. Three rhigh strips of the rppd's 96 um in series with 181 rppd strips (about 9.5 % of R in rhigh) nulled about 70 % of the period's slope at tt on the schematic. LCBC then needed about a third of its old share. The leakage device's length went from 8 to 20, 40 and 50 um, each run on the schematic at tt, ss, ff, ff with wcs passives and the two ratio crossings (design failure note "Leakage device that shrank less than its length grew"). At 50 um every case read 0.85 % or less on the schematic, and tt 0.15 %. `make crossings` on the extracted core then read 1.20 % at ss with bcs passives, because the extracted core falls about 65 ppm/K faster with temperature than the schematic (design failure note "Composite resistor sized on the schematic"). With a fourth rhigh strip (175 rppd strips, about 12.7 % in rhigh) the drift testbench on the extracted core read 0.26 % at tt, 0.40 % at ss, 0.18 % at ff, 0.82 % at ff with wcs passives, 0.92 % at ss with bcs passives, 0.43 % at sf and 0.06 and 0.59 % at the two ratio crossings (signoff sim on the review configuration).

@@ -4,7 +4,7 @@ Plavon is built from three transistor units and a block of standard cells. plavo
 
 ## Core layout
 
-plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the kit's device generators and draws the wires by coordinates. Every W, L and unit count is a variable at its top, and the placement follows them. C1's six and C2's two MIM units (10.5 by 10.5 µm each) form a common-centroid array of two rows, with C2 at two points symmetric about its centre, inside a ring of 16 dummy units whose plates are tied to VSS. The PMOS mirror and cascode units of the comparator and the timing core sit in one row, all in one orientation, with a shorted dummy at each end. In the NMOS row the leakage device MLK sits beside its reference MCG, in the same orientation, and every NMOS has its own substrate ring. The core measures 101 by 78 µm (the bounding box of the GDS that `make layout` writes).
+plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the kit's device generators and draws the wires by coordinates. Every W, L and unit count is a variable at its top, and the placement follows them. C1's six and C2's two MIM units (10.5 by 10.5 µm each) form a common-centroid array of two rows, with C2 at two points symmetric about its centre, inside a ring of 16 dummy units whose plates are tied to VSS. The PMOS mirror and cascode units of the comparator and the timing core sit in one row, all in one orientation, with a shorted dummy at each end. In the NMOS row the leakage device MLK sits beside its reference MCG, in the same orientation, and every NMOS has its own substrate ring. The core measures 143 by 78 µm (the bounding box of the GDS that `make layout` writes).
 
 `make layout` writes build/layout/plavon_core.gds, measures LU.b and the spacing beside wide metal with our own KLayout script (layout/rules.py, which fails the build on a violation), and draws the picture below into build/layout/; `make datasheet` copies the picture of the signoff run that its tables come from into doc/
 
@@ -13,7 +13,7 @@ plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the k
 | Core extracted (CI, signoff run of 55dc4a2, signoff/plavon.toml) | 27.33 kHz | 32.61 kHz | 39.61 kHz |
 | Schematic (`signoff sim signoff/plavon.toml osc --schematic`, on 229533a) | 29.58 kHz | 35.52 kHz | 43.63 kHz |
 
-The extracted core runs 7.6 to 9.1 % slower than its schematic. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts from TopMetal1 to Metal5 across every MIM unit, on top of the cap_cmim devices. The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
+The extracted core runs 7.6 to 9.1 % slower than its schematic. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts between the plates of C1 beside the cap_cmim devices, about 6 fF a unit. A unit extracted alone gets only 0.73 fF of it, the fringe from TopMetal1's edge to the Metal5 rim outside the MIM, and the rest comes from the straps, dummy plates and feeds around the units, all of it real (``make review-mim``, MIM overlap in the extracted core). The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
 
 ![plavon_core layout, drawn by make layout and copied from the signoff run of the results tables by make datasheet](plavon_core_layout.png)
 

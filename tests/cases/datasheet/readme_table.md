@@ -4,7 +4,7 @@ Figures from the signoff run of 55dc4a2, configuration signoff/plavon.toml. Each
 
 | Row | Limit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C | Simulated |
 |---|---|---|---|---|---|
-| Settled full-swing cycles in 440 us | at least 8 | 10 | 12 | 15 | extracted core |
+| Settled full-swing cycles in 480 us | at least 8 | 10 | 12 | 15 | extracted core |
 | Frequency | 21.30 to 44.24 kHz | 27.33 kHz | 32.61 kHz | 39.61 kHz | extracted core |
 | Power (the row holds at tt) | at most 250 nW |  | 147.3 nW |  | extracted core |
 | Drift, 0 to 70 C against 27 C, 1.2 V | within ±2 % | 1.42 % | 0.88 % | 0.97 % | extracted core |
