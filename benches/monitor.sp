@@ -34,6 +34,10 @@ xload clk vdd load
 vmon vdd vdd_mon 0
 xmon_copy vdd_mon 0 vg pb ibok biasok_copy plavon_monitor
 
+* Gear integration: with trapezoidal steps the run lost its time step at node vdd as the monitor
+* switched on the slow fall (ss with bcs passives, 0 C).
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
