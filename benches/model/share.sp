@@ -6,7 +6,9 @@
 
 * ramp k starts at t0 + k tp with RST falling, and RST rises again trst before the next
 .param vsupply=1.2 t0=40u tp=15u trst=60n dsw=20n tsw=400n iinj=2n
-vsup vdd 0 {vsupply}
+* The supply ramps up as in the loop deck, so that every run starts from the all-zero state: from a
+* DC supply the operating point at tt, 1.32 V, 50 C found no solution in the bias loop.
+vsup vdd 0 pwl(0 0 5u {vsupply})
 ren vdd en 10k
 
 $SOURCES
