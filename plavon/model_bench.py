@@ -25,8 +25,9 @@ NAMES = ("vb", "tau_rc", "tcmp", "trst", "vres", "c1", "c2", "ln_ileak")
 # ngspice processes at once: one chain of loop and share runs for each supply end, and the whole circuit
 JOBS = 3
 
-# DC sweep of VC1 through the trip
-TRIP_SWEEP = "0.05 0.45 1m"
+# DC sweep of VC1 through the trip. Most points converge only through ngspice's transient start, and
+# with 1 mV steps one point at ss, 1.32 V, 27 C went through a singular matrix on the way.
+TRIP_SWEEP = "0.05 0.45 2m"
 # the loop run starts from power-up and needs about five ramps before they agree
 LOOP_STOP = "130u"
 # share run: the bias settles with RST and SW closed until T0, then ten ramps follow
