@@ -19,7 +19,7 @@ Findings of the plan's review
      - The comparator's load current also flows into C1 through the common-gate device, so a period counted from the charging mirror alone ran 40 % fast or more.
      - serious
      - The ramp current is ICH + ICMP = 3/4 IB, and C1 was sized against the whole of it.
-     - frequency row at every corner (27.33, 32.61 and 39.61 kHz at ss, tt and ff, signoff run of 55dc4a2); the ramp slope of plavon_core with the comparator attached, of which IB/4 is about a third (``make review-core``)
+     - frequency row at every corner (26.49, 32.40 and 40.54 kHz at ss, tt and ff, signoff run of a6e4360); the ramp slope of plavon_core with the comparator attached, of which IB/4 is about a third (``make review-core``)
    * - 2
      - TCMP cannot be held to 1 % of the ramp, because the common-gate drain slews into its own capacitance, and its move with temperature eats into the LCBC share.
      - serious
@@ -34,7 +34,7 @@ Findings of the plan's review
      - Leakage at ff and 70 C is several times that at tt, so LCBC sized to cancel the whole rise at tt overcompensates at ff.
      - serious
      - The leakage device was first 1.5/8 um, sized at tt to take back about 0.6 of the rise to 70 C after the drift with the leakage path held off was known; it is now 1.95/8 um (finding 18).
-     - drift row at every corner (0.88, 1.42 and 0.97 % at tt, ss and ff, signoff run of 55dc4a2); LCBC share at 27 and 70 C (``make review-core``)
+     - drift row at every corner (0.27, 0.40 and 0.19 % at tt, ss and ff, signoff run of a6e4360); LCBC share at 27 and 70 C (``make review-core``)
    * - 5
      - A comparator trip while VG is still rising fires the only reset on an empty C1, and an edge-triggered reset then never comes again.
      - serious
@@ -54,7 +54,7 @@ Findings of the plan's review
      - A minimum-size gate on the slow CMP edge draws a crowbar current close to the whole control budget.
      - moderate
      - The first stage is a Schmitt trigger starved from IB, like every gate of the control.
-     - power row (147.3 nW at tt with the READY gates and the supply monitor, signoff run of 55dc4a2); unit currents in osc: bias with the monitor 64.3, core 17.9 and control with the READY gates 40.5 nA at tt
+     - power row (147.0 nW at tt with the READY gates and the supply monitor, signoff run of a6e4360); unit currents in osc: bias with the monitor 64.2, core 17.9 and control with the READY gates 40.5 nA at tt
    * - 9
      - The reference device's drain follows VDD while the comparator's sits at the inverter threshold, so drain-induced barrier lowering moves VB against the trip point.
      - serious
@@ -146,8 +146,8 @@ The landed netlists, benches and results were read as at a design review, and th
    * - 18
      - The drift at ff rested on a modelled off-current, and half that leakage would have put it near 2.2 % by hand estimate.
      - serious (risk)
-     - With the new comparator the frequency fell with temperature at every corner, so the leakage device grew from 1.5/8 to 1.95/8 um. With the leakage scaled by 0.5 and 2 on the schematic the drift stays inside 2 % at tt, ss and ff; the worst run is ff with half the leakage, 1.25 %.
-     - ``make review-leak`` on the schematic: 0.50 to 0.72 % at tt, 0.76 to 1.16 % at ss, 0.41 to 1.25 % at ff (Drift against the leakage current); drift row at every corner
+     - The composite resistor takes out most of the linear drift, and the leakage device shrank from 1.95/8 to 1/50 um, so LCBC carries about a third of its old share. The review adds ff transistors with wcs passives, where LCBC is largest against the ramp current.
+     - ``make review-leak`` on the schematic: 0.04 to 0.56 % at tt, 0.10 to 0.24 % at ss and 0.09 to 1.12 % at ff, against 0.50 to 0.72, 0.76 to 1.16 and 0.41 to 1.25 % with the old device, and 0.71 to 1.94 % at ff with wcs passives. Between 0.5 and 2 times the leakage the frequency at 70 C against 27 C now moves by 0.61, 0.30 and 1.03 points at tt, ss and ff, against 1.08, 0.46 and 1.67 before, and by 1.23 points at ff with wcs passives. The schematic falls about 65 ppm/K less with temperature than the extracted core, which the resistor is sized for, so these runs read the hot end about 0.45 points higher than the extracted core would (Drift against the leakage current) (Drift against the leakage current); drift row at every corner
    * - 19
      - The leaf schematics were grids of unwired symbols typed out of device tables, so the topology could not be read in xschem.
      - moderate
@@ -156,7 +156,7 @@ The landed netlists, benches and results were read as at a design review, and th
    * - 20
      - The osc record held only 8 settled cycles at ss, 1.08 V, 70 C, exactly the function row's minimum.
      - moderate
-     - A preset of C2 was tried and does not help, because the supply ramp charges C2 before the first ramp. The power-up clear makes the first ramp a full one, and the record now holds at least 10 settled cycles at every corner and crossing with the core extracted (10 at ss, 1.08 V, 0 C in CI; 10 to 15 at the crossings in ``make crossings``).
+     - A preset of C2 was tried and does not help, because the supply ramp charges C2 before the first ramp. The power-up clear makes the first ramp a full one. With the composite resistor, ss at 1.08 V and 70 C ran 1 % slower and its record held only 8 settled cycles in 440 us, so the osc record now runs 480 us (design failure note "Osc record one period short at the slowest crossing"). It holds 10 settled cycles at ss, 1.08 V, 0 C in CI (signoff run of a6e4360) and 10 to 17 at the crossings in ``make crossings``, core extracted.
      - function row at every corner and crossing
 
 Review of the drawn circuit and of the plan for trim, supply monitor and CI time
@@ -177,17 +177,17 @@ The landed circuit, with every locked row met and SIGNOFF PASS on all three conf
      - The drift is not taken out at first order. With the leakage path held off the frequency moves +0.9 % at 0 C and -1.8 % at 70 C at tt, nearly linearly below 40 C, where LCBC does almost nothing, so 0.88 % is left at tt against the 0.5 % of the stretch row.
      - serious
      - A small rhigh part in series with the rppd gives R the negative coefficient that the rest of the period needs, and LCBC is resized for what remains at the hot end.
-     - not built yet: the composite resistor, with ``make review-leakoff`` recorded again on the new circuit. Today the drift_typ_stretch row reads 0.88 % at tt (signoff run of 55dc4a2), and signoff/pending lists the miss as stretch_drift_typ
+     - R is now 175 rppd strips and 4 rhigh strips of 0.5 by 96 um in series, about 12.7 % of R in rhigh, and the leakage device is 1/50 um. With the leakage path held off the drift is 0.13 to 0.66 % over tt, ss, ff, ff with wcs passives and the two ratio crossings, against 1.62, 1.64 and 1.55 % at tt, ss and ff with rppd alone (``make review-leakoff``, schematic, Drift with the leakage path held off). drift_typ_stretch reads 0.27 % at tt against at most 0.5 %, and the drift row 0.40 and 0.19 % at ss and ff (signoff run of a6e4360), so stretch_drift_typ is gone from signoff/pending
    * - 22
      - At ff the ramp time VB/slope rises 4.7 % from 0 to 70 C against 1.7 % at tt. The resistor cannot do that, so the ramp current falls at hot ff (charge lost from C1, or mirror current), and LCBC has been cancelling it. This is why the leakage path takes back 2.75 points at ff and why the ff drift is the most sensitive to the leakage itself (0.41 to 1.25 % at 0.5 and 2 times).
      - serious
      - The loss is to be found (reset switch off-current, junction leakage on VC1, mirror output conductance when hot) and removed before the resistor and LCBC are sized.
-     - not built yet: the search for the hot-ff loss, ahead of the composite resistor, with a recorded figure of the ramp slope against VB/R at 0 and 70 C at ff, before and after
+     - The loss was the off-current of MEN_PB, the thin-oxide PMOS that holds PB at VDD while EN is low: 445 pA at ff, 70 C fed the mirror's reference drain beside MP1, 2 % of IB. It is now a thick-oxide PMOS (4.3 pA). The ramp current over VB/R fell 1.88 % from 0 to 70 C at ff and 0.24 % at tt before, and moves by +0.04 and -0.02 % after (``make review-ramp``, schematic, Ramp current against VB/R; the run before is that bench on 1298ebe). With the leakage path held off, the ff drift fell from 3.47 to 1.55 % with rppd alone. Design failure note "Ramp current lost at hot ff through the PB enable switch"
    * - 23
      - A composite that nulls the whole slope at tt does not hold over process. The corner files move rhigh by ±25 % and rppd by ±10 %, and the statistical models draw them further apart (sigma 8.3 % against 3.3 %), so the rhigh fraction spreads by about ±27 % and the slope by up to ±85 ppm/K, 0.37 % over 27 to 70 C.
      - serious
      - The composite nulls about half of the slope and LCBC cancels the rest. The crossings gain two resistor-ratio cases, with rhigh's sheet resistance 27 % above and below its typical ratio to rppd.
-     - not built yet: the composite resistor, with the two ratio cases in ``make crossings`` (the six crossings of today are corners of signoff/review.toml)
+     - the corners tt_rhigh_high and tt_rhigh_low of signoff/review.toml, which set rsh_rhigh to 1727.2 and 992.8 ohm/sq, and whose sheet bench reads a strip ratio 26.7 % above and 27.1 % below typical, so the parameter reached the devices. ``make crossings`` (extracted core) reads a drift of 0.04 and 0.61 % there, and every crossing's drift is within 0.92 %, the largest at ss with bcs passives (doc/review/crossings.rst)
    * - 24
      - A supply monitor window of 0.85 to 1.04 V cannot be met by a replica stack at every corner. A monitor that pulls the start-up sense node low while the loop runs turns the injectors on, pushes several times IB into VG and raises its own threshold, which can hold BIASOK low.
      - serious
@@ -252,4 +252,4 @@ A further reading of the landed netlists, the failure notes and the plan for the
      - The trim range has no margin and is centred on an extraction artefact. Magic adds about 6 fF of TopMetal1-to-Metal5 capacitance inside every MIM unit (36 fF on C1), which the MIM's top plate shields on silicon, and the units were shrunk so that the extracted core sits at 32.6 kHz. On silicon typical parts would run about 3.5 % fast, and the fastest would need R × 1.30, beyond a range that ends at 1.26. The schematic runs 8.9 % faster than the extracted core at tt.
      - serious
      - Eight bits, R = R0·(0.76 + 0.0024·code), untrimmed at code 100. This leaves at least 4 points beyond the spread at the slow end and the whole difference between schematic and extracted core beyond it at the fast end, with a largest step of 0.32 %. A one-unit extraction records the MIM overlap capacitance, and signoff/pending keeps it as a row starting 'tool:' with the offset on the extracted frequency at tt.
-     - not built yet: the trim, with trim_error at the three corners, and the one-unit MIM extraction with its 'tool:' row in signoff/pending
+     - ``make review-mim`` (doc/review/mim_overlap.rst): one unit extracted alone has 0.73 fF between its plates beside the 167 fF device, the fringe from TopMetal1's edge down to the Metal5 rim outside the MIM. Magic's extraction rules place the MIM plane between Metal5 and TopMetal1, so no overlap term is extracted inside a unit. The 5.9 fF a unit of the core comes from around the units (straps, dummy plates and the VC1 and VC2 feeds over VSS wiring) and is real as well. Taking the units' own share out raises the clock at tt from 32.40 to 32.52 kHz (0.38 %), and since that share is real the extraction is no artefact and signoff/pending needs no 'tool:' row. Not built yet: the trim, with trim_error at the three corners

@@ -199,6 +199,67 @@ samples included.
 Sum of every run: 172.8 CPU-minutes in 60 runs.
 <!-- end of cpu table monitor -->
 
+## With the composite resistor
+
+The composite resistor and the smaller leakage device changed no bench, but three benches grew: the osc record runs 480 us instead of 440 us (about 9 % more for the osc bench), the monitor bench integrates with gear (about 12 % more), and the model bench's share runs start from a supply ramp. The CI run of a6e4360 took 29.7 minutes on 8 cores, inside the 35 aimed at, and its bench runs summed 195.4 CPU-minutes against 172.8 in the run of 55dc4a2 and the 150 aimed at, so bench_cpu_time stays in signoff/pending.
+
+<!-- cpu table composite: written by python3 -m plavon.cpu_table -->
+CPU time of each run, CI run of a6e4360. A line sums the runs of one bench at one corner, mismatch
+samples included.
+
+| Configuration | Stage | Bench | Corner | Runs | CPU s |
+|---|---|---|---|---|---|
+| plavon | spec | bias | ff_1p32V_70C | 1 | 56 |
+| plavon | spec | bias | ss_1p08V_0C | 1 | 44 |
+| plavon | spec | bias | tt | 1 | 52 |
+| plavon | spec | drift | ff_1p32V_70C_vdd_1.2 | 1 | 195 |
+| plavon | spec | drift | ss_1p08V_0C_vdd_1.2 | 1 | 147 |
+| plavon | spec | drift | tt_vdd_1.2 | 1 | 173 |
+| plavon | spec | flow | tt | 1 | 43 |
+| plavon | spec | logic | tt | 1 | 0 |
+| plavon | spec | mismatch | tt_vdd_1.2 | 20 | 3059 |
+| plavon | spec | model | ff_1p32V_70C | 1 | 530 |
+| plavon | spec | model | ss_1p08V_0C | 1 | 540 |
+| plavon | spec | model | tt | 1 | 462 |
+| plavon | spec | monitor | ff_1p32V_70C_vdd_1.2 | 1 | 222 |
+| plavon | spec | monitor | ss_1p08V_0C_vdd_1.2 | 1 | 161 |
+| plavon | spec | monitor | tt_vdd_1.2 | 1 | 186 |
+| plavon | spec | osc | ff_1p32V_70C | 1 | 242 |
+| plavon | spec | osc | ss_1p08V_0C | 1 | 185 |
+| plavon | spec | osc | tt | 1 | 208 |
+| plavon | spec | startup | ff_1p32V_70C | 1 | 885 |
+| plavon | spec | startup | ss_1p08V_0C | 1 | 716 |
+| plavon | spec | startup | tt | 1 | 799 |
+| plavon | spec | supply | ff_1p32V_70C_temp_0 | 1 | 158 |
+| plavon | spec | supply | ff_1p32V_70C_temp_27 | 1 | 150 |
+| plavon | spec | supply | ff_1p32V_70C_temp_70 | 1 | 145 |
+| plavon | spec | supply | ss_1p08V_0C_temp_0 | 1 | 114 |
+| plavon | spec | supply | ss_1p08V_0C_temp_27 | 1 | 115 |
+| plavon | spec | supply | ss_1p08V_0C_temp_70 | 1 | 104 |
+| plavon | spec | supply | tt_temp_0 | 1 | 136 |
+| plavon | spec | supply | tt_temp_27 | 1 | 134 |
+| plavon | spec | supply | tt_temp_70 | 1 | 123 |
+| plavon | faults/c1_half_units_model | model | tt | 1 | 445 |
+| plavon | faults/ready_seventh_cycle | logic | tt | 1 | 0 |
+| plavon | faults/startup_drain_sg | bias | ff_1p32V_70C | 1 | 49 |
+| plavon | faults/startup_drain_sg | bias | ss_1p08V_0C | 1 | 39 |
+| plavon | faults/startup_drain_sg | bias | tt | 1 | 48 |
+| plavon_core | spec | osc | ff_1p32V_70C | 1 | 81 |
+| plavon_core | spec | osc | ss_1p08V_0C | 1 | 65 |
+| plavon_core | spec | osc | tt | 1 | 72 |
+| crossing_rows | spec | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 335 |
+| crossing_rows | spec | supply | ss_1p08V_0C_bcs_temp_0 | 1 | 272 |
+| crossing_rows | faults/monitor_output_enable | monitor | ss_1p08V_0C_bcs_vdd_1.2 | 1 | 234 |
+
+| Configuration | Specification, CPU min | Faults, CPU min | Wall time of its signoff run, min |
+|---|---|---|---|
+| plavon | 168.1 | 9.7 | 29.4 |
+| plavon_core | 3.6 | 0.0 | 11.2 |
+| crossing_rows | 10.1 | 3.9 | 18.4 |
+
+Sum of every run: 195.4 CPU-minutes in 60 runs.
+<!-- end of cpu table composite -->
+
 ## Figures before and after
 
 <!-- figure moves: written by python3 -m plavon.figure_moves -->

@@ -1,8 +1,8 @@
 # Plavon datasheet
 
-Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 147 nW at 1.2 V and 27 C with its READY logic and supply monitor (power row, extracted core, signoff run of 55dc4a2). No trim is applied to any figure on this page.
+Plavon is an untrimmed 32.768 kHz relaxation-oscillator timebase in IHP SG13G2 for a 1.08 to 1.32 V supply. It replaces the watch crystal in the always-on wake-up domain of a sensor-node chip. Its drift stays within ±2 % from 0 to 70 C at every process corner, and it draws about 147 nW at 1.2 V and 27 C with its READY logic and supply monitor (power row, extracted core, signoff run of a6e4360). No trim is applied to any figure on this page.
 
-A self-biased reference sets a current IB = VB/R through an rppd resistor, where VB is the gate-voltage difference of a thin-oxide and a thick-oxide NMOS. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens each ramp by an amount that rises steeply with temperature. This takes back the rising comparator delay and the positive temperature coefficient of the resistor. READY tells the always-on domain when the clock has settled.
+A self-biased reference sets a current IB = VB/R through a resistor of rppd with a small rhigh part in series, where VB is the gate-voltage difference of a thin-oxide and a thick-oxide NMOS. Mirrored copies of IB charge the timing capacitor C1, and a common-gate comparator trips when C1 reaches VB. The control then resets C1, shares the charge of C2 onto it and toggles a flip-flop, so CLK runs at half the ramp rate with a 50 % duty cycle. The technique that sets Plavon apart is leakage-current-based compensation (LCBC). A gate-grounded NMOS charges C2 with its leakage current, and the start voltage that C2 leaves on C1 shortens each ramp by an amount that rises steeply with temperature. The resistor's negative coefficient takes out most of the period's rise with temperature, and LCBC what remains at the hot end. READY tells the always-on domain when the clock has settled.
 
 ## Block diagram
 
@@ -24,7 +24,7 @@ A self-biased reference sets a current IB = VB/R through an rppd resistor, where
 
 | Block | What it holds |
 |---|---|
-| plavon_bias | Reference loop with the sg13_lv_nmos and sg13_hv_nmos pair, the rppd resistor, cascoded PMOS mirrors, start-up and IBOK (the bias current is up), and the supply monitor (plavon_monitor), which gates IBOK into BIASOK |
+| plavon_bias | Reference loop with the sg13_lv_nmos and sg13_hv_nmos pair, the rppd and rhigh resistor, cascoded PMOS mirrors, start-up and IBOK (the bias current is up), and the supply monitor (plavon_monitor), which gates IBOK into BIASOK |
 | plavon_core | Common-gate comparator and inverter, C1 (six cap_cmim units) with its reset switch, and LCBC: the leakage device, its cutoff cascode, C2 (two units) and the pass switch. Drawn in Magic as one layout |
 | plavon_ctrl | Schmitt stage, reset and share one-shots, toggle flip-flop and output buffer, all as transistors |
 | plavon_ready | READY counter, synthesised to kit standard cells by the stock OpenROAD flow |
@@ -56,39 +56,39 @@ The table is written by `make datasheet` through the values file doc/results.csv
 
 <!-- results table: written by make datasheet -->
 
-Figures from the signoff run of 55dc4a2 (signoff/plavon.toml, signoff/plavon_core.toml, signoff/crossing_rows.toml). Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies, ramps or mismatch samples).
+Figures from the signoff run of a6e4360 (signoff/plavon.toml, signoff/plavon_core.toml, signoff/crossing_rows.toml). Each cell holds the worst value at that corner over the row's conditions (temperatures, supplies, ramps or mismatch samples).
 
 | Row | Limit | Unit | ss_1p08V_0C | tt | ff_1p32V_70C | Simulated | Configuration |
 |---|---|---|---|---|---|---|---|
 | ready_cycle | at least 8, at most 8 | cycles | 8 | 8 | 8 | extracted core | plavon |
-| ready_period | at most 1 | % | 0.003719 | 0.06141 | 0.1477 | extracted core | plavon |
-| vok_margin | at least 20 | mV | 79.21 | 169.9 | 108 | extracted core | plavon |
-| vok_hysteresis | at least 20 | mV | 63.58 | 59.63 | 60.24 | extracted core | plavon |
-| vok_delay | at most 5 | us | 3.487 | 2.538 | 2.482 | extracted core | plavon |
-| monitor_current | at most 5 | nA | 3.961 | 3.943 | 4.194 | extracted core | plavon |
-| model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.63 |  | model, fitted to the extracted core | plavon |
-| startup | at most 1000 | us | 16.78 | 25.07 | 11.46 | extracted core | plavon |
-| model_period | at most 2 | % | 0.02834 | 0.04603 | 0.06739 | model, fitted to the extracted core | plavon |
-| drift_mismatch | at most 2.5 | % |  | 1.091 |  | extracted core | plavon |
-| drift | at most 2 | % | 1.416 | 0.8777 | 0.9705 | extracted core | plavon |
-| drift_typ_stretch (stretch) | at most 0.5 | % |  | 0.8777 |  | extracted core | plavon |
-| supply | at most 2 | %/V | 0.8373 | 0.3856 | 0.5414 | extracted core | plavon |
-| supply_typ_stretch (stretch) | at most 0.5 | %/V |  | 0.2299 |  | extracted core | plavon |
-| function_typ | at least 8 | cycles |  | 12 |  | extracted core | plavon |
-| function | at least 8 | cycles | 10 | 12 | 15 | extracted core | plavon |
-| frequency | at least 21.2992, at most 44.2368 | kHz | 27.33 | 32.61 | 39.61 | extracted core | plavon |
-| power | at most 250 | nW |  | 147.3 |  | extracted core | plavon |
-| bias_startup | at most 500 | us | 15.73 | 20.72 | 21.33 | extracted core | plavon |
-| bias_loop_gain | at most 0.8 |  | 0.3859 | 0.3925 | 0.4061 | extracted core | plavon |
+| ready_period | at most 1 | % | 0.002597 | 0.03882 | 0.1579 | extracted core | plavon |
+| vok_margin | at least 20 | mV | 77.83 | 174.9 | 99.61 | extracted core | plavon |
+| vok_hysteresis | at least 20 | mV | 62.29 | 61.01 | 57.09 | extracted core | plavon |
+| vok_delay | at most 5 | us | 3.511 | 2.548 | 2.258 | extracted core | plavon |
+| monitor_current | at most 5 | nA | 3.837 | 3.953 | 4.402 | extracted core | plavon |
+| model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.41 |  | model, fitted to the extracted core | plavon |
+| startup | at most 1000 | us | 25.21 | 29.51 | 21.16 | extracted core | plavon |
+| model_period | at most 2 | % | 0.03246 | 0.03919 | 0.01748 | model, fitted to the extracted core | plavon |
+| drift_mismatch | at most 2.5 | % |  | 0.7152 |  | extracted core | plavon |
+| drift | at most 2 | % | 0.3985 | 0.2726 | 0.189 | extracted core | plavon |
+| drift_typ_stretch (stretch) | at most 0.5 | % |  | 0.2726 |  | extracted core | plavon |
+| supply | at most 2 | %/V | 0.8579 | 0.4073 | 0.5488 | extracted core | plavon |
+| supply_typ_stretch (stretch) | at most 0.5 | %/V |  | 0.2127 |  | extracted core | plavon |
+| function_typ | at least 8 | cycles |  | 13 |  | extracted core | plavon |
+| function | at least 8 | cycles | 10 | 13 | 17 | extracted core | plavon |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 26.49 | 32.4 | 40.54 | extracted core | plavon |
+| power | at most 250 | nW |  | 147 |  | extracted core | plavon |
+| bias_startup | at most 500 | us | 16.54 | 22.21 | 23.96 | extracted core | plavon |
+| bias_loop_gain | at most 0.8 |  | 0.3599 | 0.363 | 0.3676 | extracted core | plavon |
 | logic_failures | at most 0 |  |  | 0 |  | RTL in Icarus | plavon |
 | logic_unknown_outputs | at most 0 |  |  | 0 |  | RTL in Icarus | plavon |
 | flow_violations | at most 0 |  |  | 0 |  | routed in OpenROAD | plavon |
 | flow_slack_slow | at least 0 | ns |  | 0.4392 |  | routed in OpenROAD | plavon |
 | flow_slack_fast | at least 0 | ns |  | 0.1833 |  | routed in OpenROAD | plavon |
-| frequency | at least 21.2992, at most 44.2368 | kHz | 27.33 | 32.61 | 39.62 | extracted core | plavon_core |
-| supply_ss_bcs | at most 2 | %/V | 0.9807 |  |  | extracted core | crossing_rows |
-| vok_rise | at most 1.06 | V | 0.9984 |  |  | extracted core | crossing_rows |
-| vok_margin_bcs | at least 20 | mV | 77.64 |  |  | extracted core | crossing_rows |
+| frequency | at least 21.2992, at most 44.2368 | kHz | 26.49 | 32.4 | 40.55 | extracted core | plavon_core |
+| supply_ss_bcs | at most 2 | %/V | 1.036 |  |  | extracted core | crossing_rows |
+| vok_rise | at most 1.06 | V | 0.9995 |  |  | extracted core | crossing_rows |
+| vok_margin_bcs | at least 20 | mV | 78.92 |  |  | extracted core | crossing_rows |
 
 <!-- end of results table -->
 
@@ -116,7 +116,7 @@ Drift with the leakage device's current scaled by 0.5 and 2. The points are `mak
 
 ![Leakage sensitivity](datasheet_leakage.png)
 
-Layout of plavon_core, 101 by 78 um, from `make layout`.
+Layout of plavon_core, 143 by 78 um, from `make layout`.
 
 ![plavon_core layout](plavon_core_layout.png)
 
@@ -130,17 +130,17 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 **Supply.** The original runs from 0.8 V on 1.8 V devices. The always-on domain here is 1.2 V ±10 %, which is the core supply of SG13G2's sg13_lv devices, so Plavon runs from 1.08 to 1.32 V. The extra headroom pays for cascodes on every mirror and on the reference's lv device, which hold the supply sensitivity to 0.85 %/V at worst over the three corners. Drain-induced barrier lowering of the short thin-oxide devices would otherwise move VB against the comparator's trip with VDD.
 
-**Oxide pair.** The original's reference pairs a nominal 1.8 V NMOS with a thick-oxide NMOS (Section II-B). Plavon pairs sg13_lv_nmos (thin, 1.2 V) with sg13_hv_nmos (thick, 3.3 V). VB comes out at 229 mV at tt and 27 C and falls by 0.53 mV/K, from the trip runs of the model bench at tt (signoff run of 55dc4a2, extracted core).
+**Oxide pair.** The original's reference pairs a nominal 1.8 V NMOS with a thick-oxide NMOS (Section II-B). Plavon pairs sg13_lv_nmos (thin, 1.2 V) with sg13_hv_nmos (thick, 3.3 V). VB comes out at 229 mV at tt and 27 C and falls by 0.53 mV/K, from the trip runs of the model bench at tt (signoff run of a6e4360, extracted core).
 
-**Resistor type.** The original combines an unsalicided p-type poly resistor with a negative temperature coefficient and a salicided n-type poly resistor with a positive one, for a low-TC composite (Section II-B). The kit offers rppd and rhigh, and we use a single rppd (200 segments of 0.5 by 96 um). rppd spreads less over process and drifts far less with temperature than rhigh, and its residual positive coefficient raises the period with temperature in the same direction as the comparator delay, which LCBC can take back. A composite with rhigh would cancel the coefficient nominally, but its spread would set the drift at the corners.
+**Resistor type.** The original combines an unsalicided p-type poly resistor with a negative temperature coefficient and a salicided n-type poly resistor with a positive one, for a low-TC composite (Section II-B). The kit offers rppd (+170 ppm/K) and rhigh (-2300 ppm/K), and R is 175 rppd strips of 0.5 by 96 um in series with 4 rhigh strips of the same size, about 12.7 % of R in rhigh at 27 C. That gives R a coefficient of about -140 ppm/K, which takes out about three quarters of the period's rise with temperature at tt and leaves the rest to LCBC at the hot end. It does not null the whole slope, because the corner files move rhigh by 25 % and rppd by 10 %, and the ratio of the two spreads by about 27 % at 3 sigma. A resistor that nulled the slope at tt would leave up to 0.37 % of drift over 27 to 70 C at the ratio's extremes with no LCBC to take it back. The two resistor-ratio crossings of `make crossings` set rhigh's sheet resistance 27 % above and below its typical ratio to rppd's.
 
-**Leakage sizing and its sensitivity.** The leakage device is an sg13_lv_nmos of W 1.95 um and L 8 um with its gate at VSS, behind a cutoff cascode. A long device spreads least in threshold over process. It is sized at tt to cancel about 0.6 of the uncompensated rise from 27 to 70 C, so that the errors at ss and ff come out about equal and opposite, because leakage spreads by a factor of 3 to 7 between tt and ff at 70 C. The model bench reads a leakage charge of 1.08 fC per ramp at tt and 27 C, rising by about 4 % per kelvin (signoff run of 55dc4a2, extracted core). With the path held off the drift is 1.83, 1.66 and 3.47 % at tt, ss and ff (`make review-leakoff`, schematic). With the leakage current scaled by 0.5 and 2, the drift stays between 0.41 and 1.25 % at all three corners (`make review-leak`, schematic).
+**Leakage sizing and its sensitivity.** The leakage device is an sg13_lv_nmos of W 1 um and L 50 um with its gate at VSS, behind a cutoff cascode. A long device spreads least in threshold over process. With the resistor taking the linear part, LCBC only cancels what remains at the hot end, and it is largest against the ramp current with ff transistors and wcs passives. The device was sized so that this crossing and ss with bcs passives, which pull the opposite ways, both stay inside 1 %. The model bench reads a leakage charge of 0.40 fC per ramp at tt and 27 C, rising by about 3 % per kelvin (signoff run of a6e4360, extracted core). With the path held off the drift is 0.34, 0.21 and 0.46 % at tt, ss and ff (`make review-leakoff`, schematic). With the leakage current scaled by 0.5 and 2, the drift stays between 0.04 and 1.12 % at the three corners, and between 0.71 and 1.94 % at ff with wcs passives (`make review-leak`, schematic). The schematic falls about 65 ppm/K less with temperature than the extracted core, for which the resistor is sized, so both runs read the hot end about 0.45 points higher than the extracted core would.
 
-**Frequency.** 32.768 kHz is 18 times the original's frequency. C1 is six MIM units of 10.5 by 10.5 um, and each of the period's two ramp cycles takes about 15.3 us of the 30.7 us period at tt (model bench and osc bench, signoff run of 55dc4a2, extracted core). The comparator delay is about 1.1 us at tt (model bench, same run), a larger part of the ramp than at 1.81 kHz, so LCBC has more to cancel. The original's forward-bias comparator is not ported, and the comparator is a plain common-gate stage with an inverter.
+**Frequency.** 32.768 kHz is 18 times the original's frequency. C1 is six MIM units of 10.5 by 10.5 um, and each of the period's two ramp cycles takes about 15.4 us of the 30.9 us period at tt (model bench and osc bench, signoff run of a6e4360, extracted core). The comparator delay is about 1.1 us at tt (model bench, same run), a larger part of the ramp than at 1.81 kHz, so LCBC has more to cancel. The original's forward-bias comparator is not ported, and the comparator is a plain common-gate stage with an inverter. The extracted core carries about 6 fF between C1's plates beside each MIM unit. Extracted alone, a unit gets 0.73 fF of it, the fringe from TopMetal1's edge to the Metal5 rim outside the MIM, and the rest comes from the wiring around the units. All of it is real on silicon, so every row is judged on the extraction as it stands. Without the units' own share the clock at tt would run at 32.52 kHz instead of 32.40 kHz (`make review-mim`, extracted core).
 
 ## Integration notes
 
-**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 7.4 to 25.1 us (startup row, both ramps, extracted core, signoff run of 55dc4a2). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 11.1 to 11.4 nA at tt, the off-leakage of its lv devices and of the READY gates (`make review-enable`, schematic).
+**Enable.** With EN high, the first settled CLK edge follows the supply reaching 1.08 V by 7.8 to 29.5 us (startup row, both ramps, extracted core, signoff run of a6e4360). When EN falls during a high phase, CLK completes that phase and then stays low, and the bias turns off only after CLK has fallen. When EN rises again, the clock restarts from a discharged C1. While stopped the oscillator still draws 11.1 to 11.4 nA at tt, the off-leakage of its lv devices and of the READY gates (`make review-enable`, schematic).
 
 **READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY.
 

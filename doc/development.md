@@ -46,3 +46,5 @@ The monitor's failures on the way are recorded in doc/failures/ (the notes whose
 With the leakage path held off, the first circuit's frequency fell 1.83 % from 27 to 70 C at tt and 3.47 % at ff, and LCBC took back all of it. The ff loss came first. `make review-ramp` reads the current into C1 against VB/R with VC1 held at mid-ramp, and on 1298ebe that ratio fell 1.88 % from 0 to 70 C at ff. The thin-oxide enable switch on PB leaked 445 pA beside the mirror's reference device there (design failure note "Ramp current lost at hot ff through the PB enable switch"). A thick-oxide switch left the ratio flat to 0.05 % at every corner, and the held-off drift at ff fell to 1.55 %, about tt's.
 
 The resistor then took the linear part. We fitted the held-off curves of tt, ss and ff with the coefficients of the kit's two resistors and LCBC's on/off ratio from the earlier runs, and looked for the rhigh fraction and the LCBC scale that kept every corner and both resistor-ratio crossings inside 1 %. Three rhigh strips of the rppd's 96 um in series with 181 rppd strips (about 9.5 % of R in rhigh) nulled about 70 % of the period's slope at tt on the schematic. LCBC then needed about a third of its old share. The leakage device's length went from 8 to 20, 40 and 50 um, each run on the schematic at tt, ss, ff, ff with wcs passives and the two ratio crossings (design failure note "Leakage device that shrank less than its length grew"). At 50 um every case read 0.85 % or less on the schematic, and tt 0.15 %. `make crossings` on the extracted core then read 1.20 % at ss with bcs passives, because the extracted core falls about 65 ppm/K faster with temperature than the schematic (design failure note "Composite resistor sized on the schematic"). With a fourth rhigh strip (175 rppd strips, about 12.7 % in rhigh) the drift testbench on the extracted core read 0.26 % at tt, 0.40 % at ss, 0.18 % at ff, 0.82 % at ff with wcs passives, 0.92 % at ss with bcs passives, 0.43 % at sf and 0.06 and 0.59 % at the two ratio crossings (signoff sim on the review configuration).
+
+The smaller leakage device then showed two slow starts in `make crossings`. Its node NL ran beside the VDD track in the layout and took about 150 us to bleed off what the supply ramp coupled onto it, so the supply testbench at fs found no settled period at 1.32 V (design failure note "Leakage node charged by its VDD neighbour at power-up"); NL now runs between VC2 and VSS. And ss at 1.08 V, 70 C ran 1 % slower, one period short of the 440 us osc record, so the record now runs 480 us (design failure note "Osc record one period short at the slowest crossing").

@@ -10,10 +10,10 @@ plavon_core is drawn by layout/plavon_core.tcl, a Magic script that places the k
 
 | Frequency, whole circuit | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
-| Core extracted (CI, signoff run of 55dc4a2, signoff/plavon.toml) | 27.33 kHz | 32.61 kHz | 39.61 kHz |
+| Core extracted (CI, signoff run of a6e4360, signoff/plavon.toml) | 26.49 kHz | 32.40 kHz | 40.54 kHz |
 | Schematic (`signoff sim signoff/plavon.toml osc --schematic`, on 229533a) | 29.58 kHz | 35.52 kHz | 43.63 kHz |
 
-The extracted core runs 7.6 to 9.1 % slower than its schematic. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts between the plates of C1 beside the cap_cmim devices, about 6 fF a unit. A unit extracted alone gets only 0.73 fF of it, the fringe from TopMetal1's edge to the Metal5 rim outside the MIM, and the rest comes from the straps, dummy plates and feeds around the units, all of it real (``make review-mim``, MIM overlap in the extracted core). The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
+On 229533a the extracted core ran 7.6 to 9.1 % slower than its schematic, and on the present circuit the drift testbench at tt, 1.2 V and 27 C reads 35.34 kHz on the schematic (``make review-leak``) and 32.40 kHz with the core extracted (signoff run of a6e4360), 8.3 % slower. Part of it is the wiring of the comparator's high-impedance node X, and most of the rest is the capacitance that Magic extracts between the plates of C1 beside the cap_cmim devices, about 6 fF a unit. A unit extracted alone gets only 0.73 fF of it, the fringe from TopMetal1's edge to the Metal5 rim outside the MIM, and the rest comes from the straps, dummy plates and feeds around the units, all of it real (``make review-mim``, MIM overlap in the extracted core). The capacitor units were shrunk from 10.9 to 10.5 µm so that the extracted core sits near 32.768 kHz at tt. The design failure note "Extracted core runs slow from the wiring of the comparator node" has the details.
 
 ![plavon_core layout, drawn by make layout and copied from the signoff run of the results tables by make datasheet](plavon_core_layout.png)
 
@@ -27,32 +27,32 @@ The model bench of signoff/plavon.toml (plavon/model_bench.py, with the fits in 
 - A loop run of the three units from power-up, with SW held low, gives the ramp slope (so tau_RC counts the comparator's current), TCMP, TRST and VRES.
 - A share run drives RST and SW from sources with the loop's timing. It gives C1 from a test current of 2 nA, C2 from a ramp with SW held closed, and the leakage charge from what six shares in a row take off the ramp, extrapolated to the settled share.
 
-These runs go at 0, 27, 50 and 70 C and at both supply ends. The bench then runs the model and the whole circuit without the READY gates (benches/clock.sp, 260 us) at the corner and prints the period error. The parameter files in model/ were written by the bench in the CI run of 55dc4a2 (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
+These runs go at 0, 27, 50 and 70 C and at both supply ends. The bench then runs the model and the whole circuit without the READY gates (benches/clock.sp, 260 us) at the corner and prints the period error. The parameter files in model/ were written by the bench in the CI run of a6e4360 (`make model-params` writes them again), and `make sweeps` runs the model over temperature, supply and leakage on them.
 
-The model bench's figures at each corner's own supply and temperature, from the CI run of 55dc4a2 (model fitted to the extracted core, whole circuit without the READY gates, trapezoidal integration):
+The model bench's figures at each corner's own supply and temperature, from the CI run of a6e4360 (model fitted to the extracted core, whole circuit without the READY gates, trapezoidal integration):
 
 | Figure | ss, 1.08 V, 0 C | tt, 1.2 V, 27 C | ff, 1.32 V, 70 C |
 |---|---|---|---|
-| Frequency, transistors | 27.330 kHz | 32.613 kHz | 39.615 kHz |
-| Frequency, model | 27.337 kHz | 32.628 kHz | 39.588 kHz |
-| Period error, model against transistors | -0.03 % | -0.05 % | +0.07 % |
-| VB | 248.5 mV | 229.3 mV | 195.9 mV |
-| tau_RC | 16.84 us | 14.07 us | 11.86 us |
-| TCMP | 1291 ns | 1139 ns | 1052 ns |
-| TRST | 88 ns | 76 ns | 121 ns |
-| VRES (the reset switch's charge as it opens) | -1.22 mV | -1.63 mV | -1.50 mV |
-| Leakage charge a ramp | 0.17 fC | 1.08 fC | 9.85 fC |
-| Worst ratio of successive share gains | 0.59 | 0.56 | 0.33 |
+| Frequency, transistors | 26.491 kHz | 32.397 kHz | 40.545 kHz |
+| Frequency, model | 26.500 kHz | 32.409 kHz | 40.552 kHz |
+| Period error, model against transistors | -0.03 % | -0.04 % | -0.02 % |
+| VB | 248.9 mV | 229.2 mV | 196.6 mV |
+| tau_RC | 17.41 us | 14.13 us | 11.31 us |
+| TCMP | 1293 ns | 1141 ns | 970 ns |
+| TRST | 93 ns | 79 ns | 118 ns |
+| VRES (the reset switch's charge as it opens) | -1.13 mV | -1.52 mV | -1.33 mV |
+| Leakage charge a ramp | 0.13 fC | 0.40 fC | 2.92 fC |
+| Worst ratio of successive share gains | 0.59 | 0.58 | 0.55 |
 
 The model's own frequency is held to the frequency row's range at tt by the project's row model_frequency, so that the planted C1 fault, whose transistors run at 59.36 kHz, fails it at 59.63 kHz through the model (model bench on the faulty copy at tt, planted fault of the signoff run of 55dc4a2). signoff/plavon.toml now plants the C1 fault through the model bench alone (c1_half_units_model).
 
-`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison (`signoff sim signoff/plavon.toml osc --corner tt --schematic`). CPU times from one run of `make sweeps` on the parameters of the CI run of 55dc4a2, with nothing else running:
+`make sweeps` runs the model from 0 to 70 C in 1 C steps at the three corners with the leakage current scaled by 1, 0 (the path held off), 0.5 and 2, and from 1.08 to 1.32 V in 10 mV steps at 0, 27 and 70 C. It also runs one transistor run for comparison (`signoff sim signoff/plavon.toml osc --corner tt --schematic`). CPU times from one run of `make sweeps` on the parameters of the CI run of a6e4360, with nothing else running:
 
 | Run | Points | CPU time |
 |---|---|---|
 | Model, temperature sweep at one corner and leakage scale | 71 | 0.12 to 0.17 s |
 | Model, supply sweep at one corner and temperature | 25 | 0.06 to 0.07 s |
-| Transistors, osc testbench at tt (schematic, 440 us, READY gates and monitor in, trapezoidal integration) | 1 | 239 s |
+| Transistors, osc testbench at tt (schematic, 480 us, READY gates and monitor in, trapezoidal integration) | 1 | 230 s |
 
 The datasheet plots the sweeps with transistor points.
 

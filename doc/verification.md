@@ -12,11 +12,11 @@ Plavon is judged by `signoff`, the project's sign-off, on three configurations t
 
 signoff's table labels each row of signoff/plavon.toml "met on the schematic", and its notes name the units that have no extracted layout. The netlists in its run folders hold plavon_core as Magic extracted it. signoff/pending lists what is still open outside signoff's checks (review cases of the design review, the missed stretch drift and the CI time), and `make test` prints it after the three verdicts.
 
-## The signoff run of 55dc4a2
+## The signoff run of a6e4360
 
-The present figures of the README and the datasheet come from one CI run of `.ci/run` on a clean clone of 55dc4a2, with an empty HOME, which took 26.1 minutes on 8 cores. All three configurations ended SIGNOFF PASS. The row figures of this run were not compared one by one with the run before the supply monitor; the README's table gives them.
+The present figures of the README and the datasheet come from one CI run of `.ci/run` on a clean clone of a6e4360, with an empty HOME, which took 29.7 minutes on 8 cores. All three configurations ended SIGNOFF PASS. The runs of 6d14aee, 9517ab0 and 6726e32 before it failed on the planted monitor fault and on the model bench (design failure notes "Planted monitor fault lost in a collapsed time step", "Model bench share run without an operating point" and "Model bench trip sweep through a singular matrix"); their circuits are the same as a6e4360's.
 
-The two stretch rows read 0.88 % drift at tt (missed, at most 0.5 %) and 0.23 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit with the supply monitor draws 64.3 nA, the core 17.9 nA and the control with the READY gates 40.5 nA (osc bench, same run).
+With the composite resistor the drift row reads 0.40, 0.27 and 0.19 % at ss, tt and ff, against 1.42, 0.88 and 0.97 % in the run of 55dc4a2, and the mismatch row's worst sample reads 0.72 % at tt. The two stretch rows read 0.27 % drift at tt (met, at most 0.5 %) and 0.21 %/V at tt, 27 C (met, at most 0.5 %/V). At tt the bias unit with the supply monitor draws 64.2 nA, the core 17.9 nA and the control with the READY gates 40.5 nA (osc bench, same run).
 
 The three planted faults of signoff/plavon.toml were caught:
 
@@ -24,7 +24,7 @@ The three planted faults of signoff/plavon.toml were caught:
 - plavon_bias with its start-up switch MSW drained into the sense node instead of the injectors fails the bias_startup row, because at ss, 1.08 V, 0 C the reference does not start.
 - READY on the seventh cycle fails the READY testbench.
 
-signoff/plavon_core.toml reads the same frequencies as signoff/plavon.toml on the oscillator without the READY gates and catches the layout fault that leaves out C2's top-plate vias. signoff/crossing_rows.toml reads 0.98 %/V against at most 2 %/V, where the first circuit read 2.36 %/V, a rising VOK of 0.998 V against at most 1.06 V and a margin of 78 mV. Its planted monitor fault, whose output gate ignores the comparator, was caught: BIASOK never fell on the slow sweep down to 0.66 V, and vok_margin_bcs read -199 mV against at least 20 mV.
+signoff/plavon_core.toml reads the same frequencies as signoff/plavon.toml on the oscillator without the READY gates and catches the layout fault that leaves out C2's top-plate vias. signoff/crossing_rows.toml reads 1.04 %/V against at most 2 %/V, where the first circuit read 2.36 %/V, a rising VOK of 0.999 V against at most 1.06 V and a margin of 79 mV. Its planted monitor fault, whose output gate ignores the comparator, was caught: BIASOK never fell on the slow sweep down to 0.66 V, and vok_margin_bcs read -199 mV against at least 20 mV.
 
 ## Review runs
 
@@ -33,21 +33,25 @@ The review runs of the design review are not part of CI. They are benches of sig
 | Target | What it runs |
 |---|---|
 | `make review-core` | the core's own figures: ramp slope, TCMP, VRES, trip point and LCBC share |
+| `make review-ramp` | the ramp current into C1 against VB/R at 0, 27 and 70 C |
+| `make review-mim` | one MIM unit extracted alone, and the clock at tt with and without its plate-to-plate capacitance |
 | `make review-enable` | EN falling in each CLK phase and rising again, and VG loaded with 1 pF |
 | `make review-leakoff` | the drift with the leakage path held off |
 | `make review-leak` | the drift with the leakage device's current scaled by 0.5 and 2 |
 | `make review-restart` | supply dips and ramps with EN tied high |
 | `make review-monitor` | the supply monitor's VOK over 20 mismatch samples at ss with bcs passives, 0 C, on the bias unit alone |
 | `make review-jitter` | the period jitter estimated from .noise |
-| `make crossings` | the osc, drift, supply, startup and bias benches at the six crossings, which are corners of signoff/review.toml, core extracted |
+| `make crossings` | the osc, drift, supply, startup and bias benches at the eight crossings, which are corners of signoff/review.toml, core extracted |
 
-Their results, rerun once through signoff/review.toml (doc/review/rerun.rst compares each with its record from before the move):
+Their results (review-core, review-enable, review-restart, review-monitor and review-jitter were last run before the composite resistor, and doc/review/rerun.rst compares each with its record from before the move to signoff/review.toml):
 
-- `make crossings` runs the six crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C) and writes doc/review/crossings.rst. Every row is met. The worst drift is 1.71 % at sf, the worst supply sensitivity 1.008 %/V at ss with bcs passives, and every record holds 10 to 15 settled cycles.
-- `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.50 to 0.72 % at tt, 0.76 to 1.16 % at ss and 0.41 to 1.25 % at ff.
+- `make crossings` runs the eight crossings (sf and fs at 1.2 V, 27 C; ss at 1.08 V, 0 C with bcs passives; ff at 1.32 V, 70 C with wcs passives; ff at 1.08 V, 70 C; ss at 1.08 V, 70 C; and tt with rhigh's sheet resistance 27 % above and below its typical ratio to rppd's) and writes doc/review/crossings.rst. Every row is met. The worst drift is 0.92 % at ss with bcs passives, and the two ratio crossings read 0.04 and 0.61 %. The worst supply sensitivity is 1.036 %/V at ss with bcs passives, 0 C, and every record holds 10 to 17 settled cycles. The sheet bench reads rhigh's strip 26.7 % above and 27.1 % below its typical ratio to rppd's strip at the two ratio crossings, so the parameter reached the devices.
+- `make review-ramp` holds VC1 at mid-ramp and reads the currents into C1 against VB/R (schematic). Their ratio moves by -0.02, 0.00 and +0.04 % from 0 to 70 C at tt, ss and ff. On 1298ebe, with the thin-oxide PB enable switch, it fell 1.88 % at ff.
+- `make review-mim` extracts one MIM unit alone and runs the osc bench at tt on the extracted core with and without the units' own plate-to-plate capacitance. A unit gets 0.73 fF beside its 167 fF device, the real fringe at its edge, and without it the clock at tt would run at 32.52 kHz instead of 32.40 kHz (0.38 % faster).
+- `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.04 to 0.56 % at tt, 0.10 to 0.24 % at ss, 0.09 to 1.12 % at ff and 0.71 to 1.94 % at ff with wcs passives.
 - `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic), rerun with the supply monitor, the dips moved to 320 us so that READY is up when they begin. The clock restarts in every case, 1.9 to 29.4 us after the supply is back. Every case passes the READY rule as well: every period after READY's rise within 1 % of the settled one (at most 0.125 %), and in the dips READY high when the dip begins and low when the supply is back. READY fell 7.8 us (ff) and 69.7 us (ss) into the dips to 0.5 V, and in the dips to 0.3 V only on the supply's way back up.
 - `make review-monitor` runs plavon_bias alone on the monitor bench's slow sweep at ss with bcs passives, 0 C, over 20 mismatch samples (schematic). The rising VOK spans 0.953 to 1.033 V, every sample at or below 1.06 V, the falling VOK 0.903 to 0.965 V and the hysteresis 50 to 84 mV.
-- `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 1.83 %, 1.66 % and 3.47 % drift at tt, ss and ff. The same schematic with LCBC reads 0.61 %, 0.93 % and 0.41 % (`make review-leak` at the modelled leakage).
+- `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 0.34, 0.21 and 0.46 % drift at tt, ss and ff, 0.13 % at ff with wcs passives and 0.18 and 0.66 % at the two ratio crossings. The same schematic with LCBC reads 0.19, 0.12 and 0.51 % (`make review-leak` at the modelled leakage).
 - `make review-jitter` estimates the period jitter from .noise, since ngspice has no periodic noise analysis (schematic). It reads 35.5 ns rms at tt (1164 ppm of 1/32.768 kHz), 37.8 ns at ss and 36.8 ns at ff, most of it from the noise of the ramp current. doc/review/jitter.rst has the terms and what was left out.
 
 The leaf netlists come from the drawn schematics through xschem. `make netgen-leaves` compares them by netgen with those of 82f406e, the last commit whose leaves were typed out of device tables, and doc/review/netgen_leaves.rst records the runs.
