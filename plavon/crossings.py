@@ -1,10 +1,11 @@
 """Gathers the figures of make crossings into doc/review/crossings.rst, against the specification's limits."""
 
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+from plavon.bias_bench import BenchError, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "review.toml"
@@ -67,13 +68,10 @@ def sheets(out, corners):
         if not log.is_file():
             raise GatherError(f"{log}: no such file, so the sheet bench did not run at {corner}")
         text = log.read_text(errors="replace")
-        values = {}
-        for name in SHEET_FIGURES:
-            match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-            if not match:
-                raise GatherError(f"{log}: no line {name} = ...")
-            values[name] = float(match.group(1))
-        found[corner] = values
+        try:
+            found[corner] = {name: printed(text, name) for name in SHEET_FIGURES}
+        except BenchError as error:
+            raise GatherError(f"{log}: {error}") from None
     return found
 
 
