@@ -36,6 +36,9 @@ EXTRACTED_MARK = "* plavon_core, extracted by Magic"
 # what each bench simulates, beyond the core extracted in every transistor run
 NETLISTS = {"logic": "RTL in Icarus", "flow": "routed in OpenROAD", "model": "model, fitted to the extracted core"}
 MISMATCH_ROW = "drift_mismatch"
+# the condition of a row whose figure holds more than its name says, written after its name in both tables
+HYSTERESIS_CONDITION = "on 1.5 mV/us supply ramps, decision delay included"
+CONDITIONS = {"vok_hysteresis": HYSTERESIS_CONDITION}
 SAMPLE = re.compile(r"\bsample (\d+)$")
 VALUE_COLUMNS = ["commit", "config", "row", "corner", "value", "unit", "min", "max", "stretch", "samples",
                  "worst_sample", "simulated"]
@@ -57,7 +60,8 @@ README_ROWS = [
      "within {0.maximum:g} %", "{0:.3f} %"),
     ("Falling VOK above the supply where the period moves 1 %", ["vok_margin"], "at least {0.minimum:g} mV",
      "{0:.0f} mV"),
-    ("VOK hysteresis; BIASOK low after a 1.1 to 0.7 V drop in 5 us", ["vok_hysteresis", "vok_delay"],
+    (f"VOK hysteresis {HYSTERESIS_CONDITION}; BIASOK low after a 1.1 to 0.7 V drop in 5 us",
+     ["vok_hysteresis", "vok_delay"],
      "at least {0.minimum:g} mV; at most {1.maximum:g} us", "{0:.0f} mV; {1:.2f} us"),
     ("Supply monitor current", ["monitor_current"], "at most {0.maximum:g} nA", "{0:.2f} nA"),
     ("Reference start-up within 1 %", ["bias_startup"], "at most {0.maximum:g} us", "{0:.1f} us"),
@@ -480,7 +484,8 @@ def datasheet_table(commit, found):
         first = next(iter(cells.values()))
         values = [f"{cells[column].value:.4g}" if column in cells else "" for column in CORNERS]
         kinds = ", ".join(sorted({figure.simulated for figure in cells.values()}))
-        lines.append(f"| {row}{' (stretch)' * first.stretch} | {limit_text(first.minimum, first.maximum)} | "
+        condition = f" ({CONDITIONS[row]})" if row in CONDITIONS else ""
+        lines.append(f"| {row}{condition}{' (stretch)' * first.stretch} | {limit_text(first.minimum, first.maximum)} | "
                      f"{first.unit} | " + " | ".join(values) + f" | {kinds} | {config} |")
     return "\n".join(lines + ["", TABLE_END])
 

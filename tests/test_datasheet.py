@@ -178,6 +178,13 @@ def test_readme_table_of_recorded_values():
     assert datasheet.readme_table(commit, found) + "\n" == (CASES / "readme_table.md").read_text()
 
 
+def test_datasheet_row_carries_its_condition():
+    commit, found = datasheet.read_values(CASES / "results.csv")
+    table = datasheet.datasheet_table(commit, found)
+    assert "| vok_hysteresis (on 1.5 mV/us supply ramps, decision delay included) | at least 20 | mV |" in table
+    assert "| vok_delay | at most 5 | us |" in table
+
+
 def test_readme_row_without_values_fails():
     commit, found = datasheet.read_values(CASES / "results.csv")
     with pytest.raises(MeasureError, match="flow_slack_fast"):

@@ -52,7 +52,7 @@ Figures from the signoff run of a6e4360, configuration signoff/plavon.toml. Each
 | READY's CLK edge after BIASOK, both ramps (project row) | exactly 8 | 8 | 8 | 8 | extracted core |
 | CLK period after READY's rise against the settled period, both ramps | within 1 % | 0.003 % | 0.039 % | 0.158 % | extracted core |
 | Falling VOK above the supply where the period moves 1 % | at least 20 mV | 78 mV | 175 mV | 100 mV | extracted core |
-| VOK hysteresis; BIASOK low after a 1.1 to 0.7 V drop in 5 us | at least 20 mV; at most 5 us | 62 mV; 3.51 us | 61 mV; 2.55 us | 57 mV; 2.26 us | extracted core |
+| VOK hysteresis on 1.5 mV/us supply ramps, decision delay included; BIASOK low after a 1.1 to 0.7 V drop in 5 us | at least 20 mV; at most 5 us | 62 mV; 3.51 us | 61 mV; 2.55 us | 57 mV; 2.26 us | extracted core |
 | Supply monitor current | at most 5 nA | 3.84 nA | 3.95 nA | 4.40 nA | extracted core |
 | Reference start-up within 1 % | at most 500 us | 16.5 us | 22.2 us | 24.0 us | extracted core |
 | Reference return ratio, DC to 10 MHz | at most 0.8 | 0.36 | 0.36 | 0.37 | extracted core |

@@ -63,7 +63,7 @@ Figures from the signoff run of a6e4360 (signoff/plavon.toml, signoff/plavon_cor
 | ready_cycle | at least 8, at most 8 | cycles | 8 | 8 | 8 | extracted core | plavon |
 | ready_period | at most 1 | % | 0.002597 | 0.03882 | 0.1579 | extracted core | plavon |
 | vok_margin | at least 20 | mV | 77.83 | 174.9 | 99.61 | extracted core | plavon |
-| vok_hysteresis | at least 20 | mV | 62.29 | 61.01 | 57.09 | extracted core | plavon |
+| vok_hysteresis (on 1.5 mV/us supply ramps, decision delay included) | at least 20 | mV | 62.29 | 61.01 | 57.09 | extracted core | plavon |
 | vok_delay | at most 5 | us | 3.511 | 2.548 | 2.258 | extracted core | plavon |
 | monitor_current | at most 5 | nA | 3.837 | 3.953 | 4.402 | extracted core | plavon |
 | model_frequency | at least 21.2992, at most 44.2368 | kHz |  | 32.41 |  | model, fitted to the extracted core | plavon |
@@ -144,7 +144,7 @@ Plavon ports the LCBC technique of "1.81 kHz Relaxation Oscillator With Forward 
 
 **READY.** READY rises on the eighth rising CLK edge after EN and BIASOK are both high, eight periods (about 245 us at tt) after the clock starts, once C2's charge has settled and the period is final. It falls at once, without a CLK edge, when EN or BIASOK falls, and it is low from power-up whatever its registers hold. CLK is never gated, so logic that needs a settled clock should wait for READY.
 
-BIASOK is high while the bias current is up and the supply stands above the supply monitor's VOK. The monitor's falling VOK lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V, its rising VOK at most at 1.06 V, with at least 20 mV of hysteresis, and BIASOK falls within 5 us of VDD passing below the falling VOK (the vok rows in the results table, monitor bench). So READY guarantees a valid clock: on both start-up ramps every CLK period from READY's rise on lies within 1 % of the settled period (ready_period row), and on a supply that sags below the falling VOK READY falls while CLK runs on. The monitor draws at most 5 nA (monitor_current row).
+BIASOK is high while the bias current is up and the supply stands above the supply monitor's VOK. The monitor's falling VOK lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V, its rising VOK at most at 1.06 V, with at least 20 mV between its rising and falling VOK as read on 1.5 mV/us supply ramps, which includes the monitor's decision delay, so the static thresholds lie closer, and BIASOK falls within 5 us of VDD passing below the falling VOK (the vok rows in the results table, monitor bench). So READY guarantees a valid clock: on both start-up ramps every CLK period from READY's rise on lies within 1 % of the settled period (ready_period row), and on a supply that sags below the falling VOK READY falls while CLK runs on. The monitor draws at most 5 nA (monitor_current row).
 
 Below about 0.7 V the monitor slows, since its devices run out of gate drive. In the restart review (`make review-restart`, schematic, 200 us dips from 1.08 V at ss, 0 C and from 1.32 V at ff, 70 C), READY fell 7.8 us (ff) and 69.7 us (ss) after the supply began to drop to 0.5 V. In a dip to 0.3 V no gate conducts, so READY follows the supply down and falls only on its way back up, by 0.84 V at ss. In every case READY was low when the supply came back to 1.08 V, and it rose again only with the clock within 1 % of its settled period. An always-on domain that acts on READY at a supply below about 0.9 V should treat its level as undefined, as for any logic level on that supply.
 

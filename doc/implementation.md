@@ -62,7 +62,7 @@ plavon_bias puts out two levels. IBOK is high while the bias current is up; it h
 
 The monitor compares VDD with VGT + VSG, where VSG is that of a thick-oxide PMOS stack (5 units of 0.3 by 4 um) carrying IB/10, sunk from S by two stacked units on VG. VGT is a PTAT level, n VT ln 1800 of a pair of thin-oxide NMOS devices in weak inversion at about IB/100, held on 380 fF of MIM. The thick-oxide VSG falls with temperature and rises with process; VGT rises with temperature and offsets part of that, so that the threshold spreads least over the corners of any form tried (design failure notes: the long sense device, the diode and mirror). A PMOS referenced to VDD turns S into MONB against a pull-down of about IB/20, so the decision comes while the supply is still falling, and MONB adds IB/33 to the sink for the hysteresis, switched from below. The pull-down carries current only while MONB is pulled up; at IB/100 it let the output NOR sit near mid-rail after a dip, where the simulator lost its time step (design failure note: the monitor's output at mid-rail). A NOR with IBOK and two inverters give BIASOK.
 
-VOK is set by what it guards. Falling, it lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V (vok_margin), rising at most at 1.06 V at ss, 0 C with bcs passives (vok_rise), with a hysteresis of at least 20 mV (vok_hysteresis), BIASOK falls within 5 us of VDD going below the falling VOK (vok_delay), and the monitor draws at most 5 nA (monitor_current). These are the project's rows; the results tables give the figures. The monitor draws most at ss with bcs passives, where IB is largest, and the trim's code with the most IB will raise IB by about a third, so the monitor's current and its rising VOK must be checked again at that code once the trim is built.
+VOK is set by what it guards. Falling, it lies at least 20 mV above the supply at which the period has moved 1 % from its value at 1.08 V (vok_margin), rising at most at 1.06 V at ss, 0 C with bcs passives (vok_rise), with at least 20 mV between its rising and falling VOK as read on 1.5 mV/us supply ramps, which includes the monitor's decision delay, so the static thresholds lie closer (vok_hysteresis), BIASOK falls within 5 us of VDD going below the falling VOK (vok_delay), and the monitor draws at most 5 nA (monitor_current). These are the project's rows; the results tables give the figures. The monitor draws most at ss with bcs passives, where IB is largest, and the trim's code with the most IB will raise IB by about a third, so the monitor's current and its rising VOK must be checked again at that code once the trim is built.
 
 The monitor bench (benches/monitor.sp) runs the oscillator without the READY gates, EN tied high, with the supply through 1 kohm from 1.2 V down to 0.66 V and back to 1.1 V at 1.5 mV/us, then down to 0.7 V in 5 us. plavon/monitor.py cuts the record into the slow falling sweep, the slow rising sweep and the fast drop by the slope of VDD, judges BIASOK against VDD, and reads the period on the falling sweep, so VOK and the supply at which the period moved 1 % come from the same run. Where the period stays within 1 % down to the lowest supply read, vok_margin_mv is a lower bound, the falling VOK less that supply. The monitor's current is measured on a second plavon_monitor on its own supply, fed from the same VG, PB and IBOK, since plavon_bias has one supply pin. A run takes 138 to 166 s of CPU time in signoff/plavon.toml and 220 s at the ss crossing with bcs passives (CI run of 55dc4a2, doc/cpu_time.md).
 

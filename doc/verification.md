@@ -50,7 +50,7 @@ Their results (review-core, review-enable, review-restart, review-monitor and re
 - `make review-mim` extracts one MIM unit alone and runs the osc bench at tt on the extracted core with and without the units' own plate-to-plate capacitance. A unit gets 0.73 fF beside its 167 fF device, the real fringe at its edge, and without it the clock at tt would run at 32.52 kHz instead of 32.40 kHz (0.38 % faster).
 - `make review-leak` scales the leakage device's current in a copy of the netlist (schematic). The drift stays within 0.04 to 0.56 % at tt, 0.10 to 0.24 % at ss, 0.09 to 1.12 % at ff and 0.71 to 1.94 % at ff with wcs passives.
 - `make review-restart` ramps the supply in 10 us and 1 ms and dips it to 0.5 and 0.3 V for 200 us, at ss and ff (schematic), rerun with the supply monitor, the dips moved to 320 us so that READY is up when they begin. The clock restarts in every case, 1.9 to 29.4 us after the supply is back. Every case passes the READY rule as well: every period after READY's rise within 1 % of the settled one (at most 0.125 %), and in the dips READY high when the dip begins and low when the supply is back. READY fell 7.8 us (ff) and 69.7 us (ss) into the dips to 0.5 V, and in the dips to 0.3 V only on the supply's way back up.
-- `make review-monitor` runs plavon_bias alone on the monitor bench's slow sweep at ss with bcs passives, 0 C, over 20 mismatch samples (schematic). The rising VOK spans 0.953 to 1.033 V, every sample at or below 1.06 V, the falling VOK 0.903 to 0.965 V and the hysteresis 50 to 84 mV.
+- `make review-monitor` runs plavon_bias alone on the monitor bench's slow sweep at ss with bcs passives, 0 C, over 20 mismatch samples (schematic). The rising VOK spans 0.953 to 1.033 V, every sample at or below 1.06 V, the falling VOK 0.903 to 0.965 V, and the difference between the two, read on that sweep's 1.5 mV/us ramps and so including the monitor's decision delay, 50 to 84 mV.
 - `make review-leakoff` holds the leakage path off (schematic, present circuit) and reads 0.34, 0.21 and 0.46 % drift at tt, ss and ff, 0.13 % at ff with wcs passives and 0.18 and 0.66 % at the two ratio crossings. The same schematic with LCBC reads 0.19, 0.12 and 0.51 % (`make review-leak` at the modelled leakage).
 - `make review-jitter` estimates the period jitter from .noise, since ngspice has no periodic noise analysis (schematic). It reads 35.5 ns rms at tt (1164 ppm of 1/32.768 kHz), 37.8 ns at ss and 36.8 ns at ff, most of it from the noise of the ramp current. doc/review/jitter.rst has the terms and what was left out.
 

@@ -14,7 +14,7 @@ Figures from the signoff run of 55dc4a2, configuration signoff/plavon.toml. Each
 | READY's CLK edge after BIASOK, both ramps (project row) | exactly 8 | 8 | 8 | 8 | extracted core |
 | CLK period after READY's rise against the settled period, both ramps | within 1 % | 0.004 % | 0.061 % | 0.148 % | extracted core |
 | Falling VOK above the supply where the period moves 1 % | at least 20 mV | 79 mV | 170 mV | 108 mV | extracted core |
-| VOK hysteresis; BIASOK low after a 1.1 to 0.7 V drop in 5 us | at least 20 mV; at most 5 us | 64 mV; 3.49 us | 60 mV; 2.54 us | 60 mV; 2.48 us | extracted core |
+| VOK hysteresis on 1.5 mV/us supply ramps, decision delay included; BIASOK low after a 1.1 to 0.7 V drop in 5 us | at least 20 mV; at most 5 us | 64 mV; 3.49 us | 60 mV; 2.54 us | 60 mV; 2.48 us | extracted core |
 | Supply monitor current | at most 5 nA | 3.96 nA | 3.94 nA | 4.19 nA | extracted core |
 | Reference start-up within 1 % | at most 500 us | 15.7 us | 20.7 us | 21.3 us | extracted core |
 | Reference return ratio, DC to 10 MHz | at most 0.8 | 0.39 | 0.39 | 0.41 | extracted core |
